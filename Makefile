@@ -1,0 +1,74 @@
+# tonal-bricks. Targets (design review R2, one meaning each):
+#   build   every layout and netlist, nothing else: one Magic process a cell, in build/CELL/
+#   all     deps, build, `signoff run` of every configuration (the default)
+#   check   deps, build, test, `signoff run` of every configuration, then signoff/pending (CI)
+#   test    the tcltest suite (tests/all.tcl)
+#   deps    installs with apt-get only what is missing
+#   clean   removes build/ and spec/
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+SWEEP     := design/prims/sweep.tcl
+LIB       := $(wildcard lib/*.tcl)
+CONFIGS   := signoff/prims.toml
+CELLS     := $(shell tclsh design/prims/names.tcl $(SWEEP))
+ifeq ($(strip $(CELLS)),)
+$(error the sweep $(SWEEP) lists no cells or cannot be read)
+endif
+MAGS      := $(foreach c,$(CELLS),build/$(c)/$(c).mag)
+
+# Commands that the project runs, and the Debian package that gives each.
+APT_TOOLS := tclsh:tcl8.6 rsync:rsync patch:patch
+
+.PHONY: all build check test deps signoff pending clean
+all: deps
+	$(MAKE) build
+	$(MAKE) signoff
+
+check: deps
+	$(MAKE) build
+	$(MAKE) test
+	$(MAKE) signoff
+	$(MAKE) pending
+
+build: $(MAGS)
+
+define CELL_RULE
+build/$(1)/$(1).mag: $(LIB) $(SWEEP) design/prims/build.tcl
+	@rm -rf build/$(1) && mkdir -p build/$(1)
+	@CELL=$(1) OUT=build/$(1) $(MAGIC) design/prims/build.tcl > build/$(1)/build.log 2>&1 \
+	  || { cat build/$(1)/build.log; rm -f build/$(1)/$(1).mag; exit 1; }
+	@grep '^built ' build/$(1)/build.log
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
+
+test:
+	$(MAGIC) tests/all.tcl 2>&1 | tee build/test.log | grep -v RLIMIT | sed -n '/^==== /p;/passed, .* failed/p'
+	@tail -n 5 build/test.log | grep -q '^[0-9]* passed, 0 failed$$'
+
+# Every configuration, whole; SIGNOFF FAIL or ERROR (exit 1 or 2) fails the target.
+signoff: build
+	@for c in $(CONFIGS); do \
+	  echo "signoff run $$c"; \
+	  signoff run $$c | tee build/$$(basename $$c .toml).signoff.txt | tail -n 40; \
+	  rc=$${PIPESTATUS[0]}; [ $$rc -eq 0 ] || { echo "signoff run $$c: exit $$rc"; exit 1; }; \
+	done
+
+pending:
+	@echo "==== signoff/pending (figures and parts not met yet)"
+	@cat signoff/pending
+
+deps:
+	@missing=""; for tp in $(APT_TOOLS); do \
+	  command -v $${tp%%:*} >/dev/null 2>&1 || missing="$$missing $${tp##*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing:$$missing"; \
+	  SUDO=$$( [ $$(id -u) -eq 0 ] || echo sudo ); \
+	  $$SUDO apt-get update -q && $$SUDO apt-get install -y -q $$missing; \
+	fi
+
+clean:
+	rm -rf build spec

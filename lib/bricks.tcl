@@ -1,0 +1,13 @@
+# The primitive library: one proc a file, all in namespace bricks, loaded in a fixed order.
+namespace eval bricks {
+    variable libdir [file dirname [file normalize [info script]]]
+}
+foreach f {
+    rules number ongrid rect via portlabel netlist write_text check_mos
+    centroid_pattern pattern_units mosrow_plan mosrow gate_connector guardring
+    mirror_params mirror_netlist mirror read_sweep build_cell
+} {
+    source [file join $bricks::libdir $f.tcl]
+}
+unset f
+package provide bricks 0.1

@@ -1,0 +1,23 @@
+# Builds one cell of a sweep in the running Magic: checks its parameters and writes nothing if
+# they fail; else draws it in a new cell and writes OUTDIR/NAME.mag and OUTDIR/NAME.spice
+# (the netlist from the parameters, never from the layout). Returns the primitive's dict.
+proc bricks::build_cell {sweep name outdir} {
+    set cells [read_sweep $sweep]
+    if {![dict exists $cells $name]} {
+        error "bricks: cell '$name' is not in $sweep"
+    }
+    set kind [dict get $cells $name kind]
+    set opts [dict get $cells $name args]
+    # Checks first: the netlist proc reads and checks every parameter.
+    set spice [${kind}_netlist $name {*}$opts]
+    # A file of that name here would be loaded instead of a new, empty cell.
+    if {[file exists $name.mag]} {
+        error "bricks: $name.mag in [pwd] would be loaded in place of a new cell"
+    }
+    load $name -silent
+    set r [$kind {*}$opts]
+    file mkdir $outdir
+    save [file join $outdir $name.mag]
+    write_text [file join $outdir $name.spice] $spice
+    return $r
+}

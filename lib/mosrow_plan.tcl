@@ -1,0 +1,101 @@
+# Plans a row of fingers with shared diffusion, without drawing: where each finger, strip and
+# diffusion island lies along x. Used by mosrow to draw and by callers to place rails.
+#   units   list of dicts {dev NAME outer NET middle NET}: a unit is S f D f S, two fingers of
+#           device NAME around a middle strip, outer strips on net `outer`.
+#   dummies 1 to add a dummy finger at each end of the row, tied to the net of the strip it
+#           shares with the end unit.
+#   breaks  unit boundaries (k: between unit k and k+1) where the diffusion is broken even
+#           though the facing strips are on one net (to align rows that are stacked).
+# Adjacent units share their facing strip when both are on one net and no break is asked for;
+# otherwise the diffusion is broken (difftap.3). Strip widths come from the contact rules:
+# a shared strip is licon.11 + licon.1 + licon.11, an end strip licon.11 + licon.1 + licon.5c.
+proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
+    if {[llength $units] == 0} { error "bricks: a row needs at least one unit" }
+    set l [number $l "L"]
+    set c [rule licon.1]
+    set g [rule licon.11]
+    set sw [expr {2*$g + $c}]
+    set ew [expr {$g + $c + [rule licon.5c]}]
+    set fingers {}
+    set strips {}
+    set islands {}
+    set x $x0
+    set island_x1 $x
+
+    # A strip whose contact lies `g` off the gate on its left or right or in its middle.
+    set addstrip {apply {{strips x1 x2 net kind side tie} {
+        set c [bricks::rule licon.1]; set g [bricks::rule licon.11]
+        switch -- $side {
+            left   { set cx2 [expr {$x2 - $g}]; set cx1 [expr {$cx2 - $c}] }
+            right  { set cx1 [expr {$x1 + $g}]; set cx2 [expr {$cx1 + $c}] }
+            middle { set cx1 [expr {($x1 + $x2 - $c) / 2.0}]; set cx2 [expr {$cx1 + $c}] }
+        }
+        lappend strips [dict create x1 $x1 x2 $x2 cx1 $cx1 cx2 $cx2 \
+            xc [expr {($cx1 + $cx2) / 2.0}] net $net kind $kind tie $tie]
+        return $strips
+    }}}
+
+    set first [lindex $units 0]
+    set last [lindex $units end]
+    set n [llength $units]
+    if {$dummies} {
+        set net [dict get $first outer]
+        set strips [{*}$addstrip $strips $x [expr {$x+$ew}] $net end left 1]
+        set x [expr {$x + $ew}]
+        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev dummy dummy 1 net $net \
+            outer 0 inner 1]
+        set x [expr {$x + $l}]
+        set strips [{*}$addstrip $strips $x [expr {$x+$sw}] $net shared middle 1]
+        set x [expr {$x + $sw}]
+    } else {
+        set strips [{*}$addstrip $strips $x [expr {$x+$ew}] [dict get $first outer] end left 0]
+        set x [expr {$x + $ew}]
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set u [lindex $units $k]
+        foreach key {dev outer middle} {
+            if {![dict exists $u $key]} { error "bricks: row unit $k has no $key" }
+        }
+        set dev [dict get $u dev]
+        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $dev dummy 0 unit $k]
+        set x [expr {$x + $l}]
+        set strips [{*}$addstrip $strips $x [expr {$x+$sw}] [dict get $u middle] shared middle 0]
+        set x [expr {$x + $sw}]
+        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $dev dummy 0 unit $k]
+        set x [expr {$x + $l}]
+        if {$k == $n - 1} {
+            set net [dict get $u outer]
+            if {$dummies} {
+                set strips [{*}$addstrip $strips $x [expr {$x+$sw}] $net shared middle 1]
+                set x [expr {$x + $sw}]
+                set nin [expr {[llength $strips] - 1}]
+                lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev dummy dummy 1 \
+                    net $net outer [expr {$nin + 1}] inner $nin]
+                set x [expr {$x + $l}]
+                set strips [{*}$addstrip $strips $x [expr {$x+$ew}] $net end right 1]
+            } else {
+                set strips [{*}$addstrip $strips $x [expr {$x+$ew}] $net end right 0]
+            }
+            set x [expr {$x + $ew}]
+            lappend islands [list $island_x1 $x]
+        } else {
+            set next [lindex $units [expr {$k + 1}]]
+            set here_net [dict get $u outer]
+            set next_net [dict get $next outer]
+            if {$here_net eq $next_net && [lsearch -exact $breaks $k] < 0} {
+                set strips [{*}$addstrip $strips $x [expr {$x+$sw}] $here_net shared middle 0]
+                set x [expr {$x + $sw}]
+            } else {
+                set strips [{*}$addstrip $strips $x [expr {$x+$ew}] $here_net end right 0]
+                set x [expr {$x + $ew}]
+                lappend islands [list $island_x1 $x]
+                set x [expr {$x + [rule difftap.3]}]
+                set island_x1 $x
+                set strips [{*}$addstrip $strips $x [expr {$x+$ew}] $next_net end left 0]
+                set x [expr {$x + $ew}]
+            }
+        }
+    }
+    return [dict create fingers $fingers strips $strips islands $islands \
+        xmin $x0 xmax $x l $l]
+}

@@ -1,0 +1,67 @@
+# Design rules of sky130A used by the primitives, in microns, each named after its rule in the
+# sky130 periphery rules (KLayout deck names; Magic calls the difftap rules diff/tap.N).
+# Every proc reads its numbers from here through bricks::rule.
+
+namespace eval bricks {
+    variable rules
+    array set rules {
+        grid        0.005
+        poly.1a     0.15
+        poly.2      0.21
+        poly.4      0.075
+        poly.5      0.055
+        poly.7      0.25
+        poly.8      0.13
+        difftap.1   0.15
+        difftap.3   0.27
+        difftap.8   0.18
+        difftap.9   0.34
+        difftap.10  0.18
+        difftap.11  0.13
+        licon.1     0.17
+        licon.2     0.17
+        licon.5a    0.04
+        licon.5c    0.06
+        licon.7     0.12
+        licon.8     0.05
+        licon.8a    0.08
+        licon.9     0.235
+        licon.11    0.055
+        licon.14    0.19
+        li.1        0.17
+        li.3        0.17
+        li.5        0.08
+        li.6        0.0561
+        ct.1        0.17
+        ct.2        0.19
+        m1.1        0.14
+        m1.2        0.14
+        m1.4        0.03
+        m1.5        0.06
+        via.1a      0.15
+        via.2       0.17
+        via.4a      0.055
+        via.5a      0.085
+        m2.1        0.14
+        m2.2        0.14
+        m2.4        0.055
+        m2.5        0.085
+        nwell.1     0.84
+        nwell.2a    1.27
+    }
+    # Model limits of the kit's 1.8 V devices (sky130_fd_pr nfet_01v8 and pfet_01v8 bins):
+    # the narrowest finger is 0.42 um, the shortest gate is poly.1a.
+    array set rules {
+        mos.wmin    0.42
+        mos.lmin    0.15
+    }
+}
+
+# Returns the value of the named rule; an unknown name is an error, never a zero.
+proc bricks::rule {name} {
+    variable rules
+    if {![info exists rules($name)]} {
+        error "bricks: no rule named '$name'"
+    }
+    return $rules($name)
+}
