@@ -67,22 +67,33 @@ proc bricks::mosrow {type w l y0 plan rails gate} {
     for {set i 0} {$i < [llength $strips]} {incr i} {
         set s [lindex $strips $i]
         set cx1 [dict get $s cx1]; set cx2 [dict get $s cx2]; set xc [dict get $s xc]
-        rect $dc $cx1 [expr {$y0 + $e}] $cx2 [expr {$ytop_diff - $e}]
+        foreach col [dict get $s cols] {
+            rect $dc [lindex $col 0] [expr {$y0 + $e}] [lindex $col 1] [expr {$ytop_diff - $e}]
+        }
         rect li $cx1 [expr {$y0 + $e - $lie}] $cx2 [expr {$ytop_diff - $e + $lie}]
         set dir [lindex $dirs $i]
         if {$dir eq "none"} continue
-        rect mcon $cx1 [expr {$y0 + $e}] $cx2 [expr {$ytop_diff - $e}]
+        foreach col [dict get $s cols] {
+            rect mcon [lindex $col 0] [expr {$y0 + $e}] [lindex $col 1] [expr {$ytop_diff - $e}]
+        }
+        # Metal1 over every column (m1.4 beyond the mcon), at least a via pad wide.
+        set mx1 [expr {min($xc - $half, $cx1 - [rule m1.4])}]
+        set mx2 [expr {max($xc + $half, $cx2 + [rule m1.4])}]
         lassign [dict get $rails [dict get $s net]] ry1 ry2
         set ryc [expr {($ry1 + $ry2) / 2.0}]
+        # The stub runs over the whole via pad, so that pads side by side leave no notch.
+        set pad [expr {[rule via.1a]/2.0 + [rule via.5a]}]
         if {$dir eq "up"} {
-            rect m1 [expr {$xc-$half}] $y0 [expr {$xc+$half}] $ryc
+            rect m1 $mx1 $y0 $mx2 [expr {$ryc + $pad}]
             if {[dict get $s net] eq $gate} {
                 rect mcon $cx1 $pcy1 $cx2 $pcy2
             }
         } else {
-            rect m1 [expr {$xc-$half}] $ryc [expr {$xc+$half}] $ytop_diff
+            rect m1 $mx1 [expr {$ryc - $pad}] $mx2 $ytop_diff
         }
-        via1 $xc $ryc
+        foreach col [dict get $s cols] {
+            via1 [expr {([lindex $col 0] + [lindex $col 1]) / 2.0}] $ryc
+        }
     }
 
     # Gates: active fingers up to the strap; a pc in every gap between active fingers that no

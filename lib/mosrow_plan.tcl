@@ -9,6 +9,10 @@
 # Adjacent units share their facing strip when both are on one net and no break is asked for;
 # otherwise the diffusion is broken (difftap.3). Strip widths come from the contact rules:
 # a shared strip is licon.11 + licon.1 + licon.11, an end strip licon.11 + licon.1 + licon.5c.
+# A strip shared by two units carries the current of two fingers of different units, so it
+# gets a contact column for each (licon.11 off each gate, ct.2 apart): every active finger
+# then reaches its outer strip through one contact of its own, as at the row's ends, and no
+# finger's source sees more contact resistance than another's.
 proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
     if {[llength $units] == 0} { error "bricks: a row needs at least one unit" }
     set l [number $l "L"]
@@ -16,6 +20,7 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
     set g [rule licon.11]
     set sw [expr {2*$g + $c}]
     set ew [expr {$g + $c + [rule licon.5c]}]
+    set dw [expr {2*$g + 2*$c + [rule ct.2]}]
     set fingers {}
     set strips {}
     set islands {}
@@ -29,8 +34,14 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
             left   { set cx2 [expr {$x2 - $g}]; set cx1 [expr {$cx2 - $c}] }
             right  { set cx1 [expr {$x1 + $g}]; set cx2 [expr {$cx1 + $c}] }
             middle { set cx1 [expr {($x1 + $x2 - $c) / 2.0}]; set cx2 [expr {$cx1 + $c}] }
+            both   { set cx1 [expr {$x1 + $g}]; set cx2 [expr {$x2 - $g}] }
         }
-        lappend strips [dict create x1 $x1 x2 $x2 cx1 $cx1 cx2 $cx2 \
+        if {$side eq "both"} {
+            set cols [list [list $cx1 [expr {$cx1 + $c}]] [list [expr {$cx2 - $c}] $cx2]]
+        } else {
+            set cols [list [list $cx1 $cx2]]
+        }
+        lappend strips [dict create x1 $x1 x2 $x2 cx1 $cx1 cx2 $cx2 cols $cols \
             xc [expr {($cx1 + $cx2) / 2.0}] net $net kind $kind tie $tie]
         return $strips
     }}}
@@ -83,8 +94,8 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
             set here_net [dict get $u outer]
             set next_net [dict get $next outer]
             if {$here_net eq $next_net && [lsearch -exact $breaks $k] < 0} {
-                set strips [{*}$addstrip $strips $x [expr {$x+$sw}] $here_net shared middle 0]
-                set x [expr {$x + $sw}]
+                set strips [{*}$addstrip $strips $x [expr {$x+$dw}] $here_net double both 0]
+                set x [expr {$x + $dw}]
             } else {
                 set strips [{*}$addstrip $strips $x [expr {$x+$ew}] $here_net end right 0]
                 set x [expr {$x + $ew}]
