@@ -45,6 +45,7 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
 
 test:
+	@mkdir -p build
 	$(MAGIC) tests/all.tcl 2>&1 | tee build/test.log | grep -v RLIMIT | sed -n '/^==== /p;/passed, .* failed/p'
 	@tail -n 5 build/test.log | grep -q '^[0-9]* passed, 0 failed$$'
 

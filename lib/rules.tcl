@@ -49,8 +49,9 @@ namespace eval bricks {
         nwell.1     0.84
         nwell.2a    1.27
     }
-    # Model limits of the kit's 1.8 V devices (sky130_fd_pr nfet_01v8 and pfet_01v8 bins):
-    # the narrowest finger is 0.42 um, the shortest gate is poly.1a.
+    # Limits of the 1.8 V devices: no finger narrower than 0.42 um, the narrowest bin of the
+    # kit's pfet_01v8 model (nfet_01v8 is binned from 0.36 um; both are held to one limit),
+    # and no gate shorter than poly.1a.
     array set rules {
         mos.wmin    0.42
         mos.lmin    0.15

@@ -1,0 +1,63 @@
+# tonal-bricks
+
+A Tcl library of Magic layout primitives for the SKY130 open PDK (sky130A), for analog designers
+who want cells they can trust: each primitive is one parameterised Magic Tcl proc that draws the
+layout and writes its own SPICE netlist from the same parameters, and every size of the sweep is
+signed off (DRC, LVS, extraction with wire resistance, and the specification's figures over
+fifteen corners). The library is to be proved on a beta-multiplier voltage reference beside
+digital logic, with a folded-cascode OTA as its neighbour; see docs/review.md for what is built
+and signoff/pending for what is not.
+
+Built now: the row of fingers with shared diffusion (lib/mosrow.tcl), the interdigitated current
+mirror with end dummies, optional cascode row and optional split sources (lib/mirror.tcl), and
+the P-tap and N-tap guard rings (lib/guardring.tcl), over the sweep in design/prims/sweep.tcl.
+
+## Set-up and the two commands
+
+On a fresh machine with the tools below, from the project's root:
+
+    make          # the main job: installs what is missing (apt-get), builds every layout and
+                  # netlist, and runs `signoff run` on every configuration
+    make check    # what CI runs: the same build, the tcltest suite, `signoff run` of every
+                  # configuration, then prints signoff/pending
+
+`.ci/run` checks that the tools are on PATH and runs `make check`; it passes with an empty HOME.
+Other targets: `make build` (layouts and netlists only, one Magic process a cell, each in
+build/CELL/, side by side under `make -j`), `make test`, `make clean`.
+
+## Tools it needs
+
+- `signoff`, the machine's sign-off command: the project's sign-off. Only a run whose last line
+  is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that fails stands on
+  signoff/pending, and is not a sign-off.
+- Magic 8.3 (batch, `-dnull -noconsole`, with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`),
+  netgen and KLayout (used by signoff for LVS and DRC), ngspice 45.
+- tclsh 8.6 with tcltest (Debian package tcl8.6; `make deps` installs it if it is missing, with
+  rsync and patch).
+- The kit sky130A under `$PDK_ROOT` (default /opt/pdk): sky130_fd_pr devices only.
+
+Every tool that the plan names for this stage is on this machine; none is replaced by another.
+The flow's `make lvs` is not used: LVS is Magic and netgen through signoff.
+
+## How a cell is made
+
+    design/prims/sweep.tcl --(make build: magic -dnull, design/prims/build.tcl)--> build/CELL/CELL.mag
+                                                                            build/CELL/CELL.spice
+    signoff/prims.toml + benches/prims/*.sp --(signoff run)--> build/signoff/prims/report.json
+
+The netlist is written by the primitive's netlist proc from the parameters, never by extraction,
+so that LVS holds the drawing against an independent circuit. A parameter outside the kit's
+rules stops the proc with a clear error, and nothing is written.
+
+## Layout of the repository
+
+    lib/            the library (package bricks): rules.tcl, geometry helpers, netlist writer,
+                    mosrow, mirror, guardring, sweep reader and cell builder; one proc a file
+    design/prims/   sweep.tcl (every instance), build.tcl (one cell in Magic), names.tcl
+    benches/prims/  mirror.sp, mirror_mc.sp, and mirror_bias.tcl, which writes mirror_bias.inc
+    signoff/        prims.toml, the locked *.limits.toml copies, pending
+    tests/          all.tcl (tcltest), cases/ (inputs written here)
+    docs/           review.md (design review table), budget.md (times), prims.md (figures)
+
+The locked specification is copied in with `rsync -rl --exclude pending ../shared/lock/ .`
+while developing; CI never refreshes it, and signoff compares the copies itself.

@@ -1,0 +1,46 @@
+# Design review table
+
+One row for each finding of the plan's design review (R1 to R13), then the cases of the second
+review. "CI run" means `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of the commit that
+closes issue 2 (first cells); its figures are in docs/prims.md.
+
+| # | What it asks of the project | Test or run that shows it | State |
+|---|---|---|---|
+| R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | CI run: `signoff run signoff/prims.toml` ends SIGNOFF OPEN with exactly the three open rows pair_offset, res_taps and mim_ratio, and no row that covers nothing; CI prints the file | met |
+| R2 | one meaning for each make target: `build` draws and writes only; `all` = deps, build, sign-off; `check` (CI) = deps, build, test, sign-off of every configuration, print signoff/pending; faults build with `make build` | CI run: .ci/run calls `make check`, which runs those steps in that order and fails on SIGNOFF FAIL or ERROR | met for the prims configuration; the ring check joins `check` with its part |
+| R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | not built yet (the reference's benches) | open: brief:bmr_schematic |
+| R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | not built yet | open: brief:bmr_schematic |
+| R5 | two fault entries startup_open (spec:startup) and startup_open_current (spec:startup_current) | not built yet | open: brief:fault_startup_open, brief:fault_startup_open_current |
+| R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | not built yet (comes with the differential pair) | open: brief:fault_poly_diff |
+| R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | in part: the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); the k_one fault and the start-up are not built yet | open: brief:fault_k_one |
+| R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | not built yet | open: brief:hand_analysis |
+| R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | not built yet | open: brief:hand_analysis |
+| R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | not built yet | open: brief:bmr_schematic |
+| R11 | an LSB of about 5 to 6 mV at the steepest corner | not built yet | open: brief:bmr_schematic |
+| R12 | the schematic, layout and next-release work split into issues of a day or so | issues 3 and 4 each take one step of the plan's order of work | not built yet for the reference's issues |
+| R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | CI run: every mirror cell is extracted with "rc" (signoff/prims.toml) and pex passes on all twelve; the passive arrays are not built yet, and the second review's case 3 below asks for "rc" on them too | met for the MOS cells |
+
+## Second review (cases found by reading the plan)
+
+Each case was tried with the shortest run that shows it, where a part exists to run.
+
+1. **TRIM held at a fixed 1.8 V hides supply sensitivity through the ladder switches.** Held for
+   the plan. A one-device run (benches/review/switch_ron.sp, an nfet_01v8 W = 1 um, L = 0.15 um
+   switch at ff, 125 C, source at 0.2 V) gives Ron = 1276, 1072 and 950 ohm at a gate drive of
+   1.6, 1.8 and 2.0 V: a fall of 30% of the 1.8 V value across the line bench's range, as the
+   case estimates. Rule for the reference's benches and tile: each high TRIM bit is driven from
+   the swept, ramped or ac-driven VDD node and each low bit from VSS, the code chosen with
+   `alter` on a control source. The reference is not built yet: brief:bmr_trim_drive.
+2. **The shared-diffusion mirror cannot form M1 and M2, whose sources differ.** Held for the plan,
+   and fixed: the mirror has a `-split 1` option, a source port for each device (SA, SB), the
+   diffusion broken between unlike units, and each end dummy tied to the source of the unit
+   beside it. The 1:4 instance mirror_n_split_1to4_w1_l4_f2 is in the sweep, signed off with
+   drc, lvs and pex in every CI run, held to mirror_ratio at fifteen corners, and is the
+   mirror_sigma instance; tests/all.tcl checks its netlist's ports and source pins.
+3. **Resistor tap accuracy signed off without wire resistance.** Held for the plan: the lock's
+   heading asks for every instance "after extraction with wire resistance", and R13 gives the
+   passive arrays "c". The case's figure is arithmetic on the kit's sheet resistances (2128 of
+   8128 ohm at the first tap, 26.2% against 25%); no array exists yet to simulate. Rule for the
+   resistor array: extract it with "rc" in a test cell that includes its NMOS trim switches; if
+   Magic's resistance extraction fails there, res_taps stays pending with a 'tool:' reason.
+   Not built yet: brief:res_taps_rc.
