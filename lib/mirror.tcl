@@ -15,9 +15,12 @@ proc bricks::mirror {args} {
     set split [dict get $p split]
     set cascode [dict get $p cascode]
     set pcd [expr {$type eq "nmos" ? [rule licon.14] : [rule licon.9]}]
+    # Metal2 rails: wider than a via1 pad (via.1a + 2 x m2.4 = 0.26) to keep their resistance
+    # low, m2.2 and more apart.
     set rw 0.30
     set rp 0.50
-    # Below a row: the dummy gate heads (pcd + contact + licon.8a); above: strap and bus.
+    # Below a row: the dummy gate heads (pcd + contact + licon.8a); above: strap and bus; each
+    # with 0.1 um of air before the rails, which are on metal2 and need no rule from them.
     set below [expr {$pcd + [rule licon.1] + [rule licon.8a] + 0.10}]
     set above [expr {$pcd + [rule licon.1] + [rule licon.8] + 0.10}]
 
@@ -68,6 +71,7 @@ proc bricks::mirror {args} {
     set ytop [expr {$y - $rp + $rw}]
 
     set r1 [mosrow $type $w $l $y1 $plan1 $rails IN]
+    # Rails run 0.6 um past the row's ends, over the gate risers and their via pads.
     set xl [expr {[dict get $plan1 xmin] - 0.6}]
     set xr [expr {[dict get $plan1 xmax] + 0.6}]
     if {$cascode} {
@@ -80,9 +84,12 @@ proc bricks::mirror {args} {
         rect m2 $xl [lindex $r 0] $xr [lindex $r 1]
     }
 
-    # Ring: inner edge 0.3 um clear of everything drawn (more than difftap.3, li.3, m1.2).
+    # Ring: its inner edge clear of everything drawn by the widest rule between the ring's
+    # layers (tap, li, metal1) and the same layers inside.
+    set clear [expr {max([rule difftap.3], [rule li.3], [rule m1.2])}]
     set ybot [expr {min(0.0, [dict get $r1 ybot])}]
-    set box [list [expr {$xl - 0.3}] [expr {$ybot - 0.3}] [expr {$xr + 0.3}] [expr {$ytop + 0.3}]]
+    set box [list [expr {$xl - $clear}] [expr {$ybot - $clear}] \
+        [expr {$xr + $clear}] [expr {$ytop + $clear}]]
     set ringtype [expr {$type eq "nmos" ? "ptap" : "ntap"}]
     set ports [dict get $p ports]
     set ring [guardring $ringtype $box B [expr {[lsearch -exact $ports B] + 1}]]
