@@ -7,6 +7,7 @@
 #   clean   removes build/ and spec/
 
 SHELL     := /bin/bash
+MAKEFLAGS += --no-print-directory
 PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
