@@ -14,9 +14,12 @@ MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 SWEEP     := design/prims/sweep.tcl
 LIB       := $(wildcard lib/*.tcl)
 CONFIGS   := signoff/prims.toml
+# The cell list needs tclsh; without it only `deps` (which installs it) and `clean` can run.
+ifneq ($(shell command -v tclsh),)
 CELLS     := $(shell tclsh design/prims/names.tcl $(SWEEP))
 ifeq ($(strip $(CELLS)),)
 $(error the sweep $(SWEEP) lists no cells or cannot be read)
+endif
 endif
 MAGS      := $(foreach c,$(CELLS),build/$(c)/$(c).mag)
 
@@ -35,6 +38,7 @@ check: deps
 	$(MAKE) pending
 
 build: $(MAGS)
+	@[ -n "$(CELLS)" ] || { echo "make build: tclsh is missing; run make deps" >&2; exit 1; }
 
 define CELL_RULE
 build/$(1)/$(1).mag: $(LIB) $(SWEEP) design/prims/build.tcl

@@ -59,5 +59,6 @@ rules stops the proc with a clear error, and nothing is written.
     tests/          all.tcl (tcltest), cases/ (inputs written here)
     docs/           review.md (design review table), budget.md (times), prims.md (figures)
 
-The locked specification is copied in with `rsync -rl --exclude pending ../shared/lock/ .`
-while developing; CI never refreshes it, and signoff compares the copies itself.
+signoff/*.limits.toml are equal copies of the workplace's locked specification, refreshed while
+developing with the rsync command that `signoff help project` gives; CI never refreshes them,
+and `signoff run` compares the copies with the lock itself.
