@@ -18,6 +18,9 @@ proc bricks::mosrow {type w l y0 plan rails gate} {
     set e    [rule licon.5c]
     set lie  [rule li.5]
     set half [expr {[rule via.1a]/2.0 + [rule via.4a]}]
+    # A stub runs over the whole via pad (half-height via.1a/2 + via.5a), so that pads side by
+    # side leave no notch.
+    set pad [expr {[rule via.1a]/2.0 + [rule via.5a]}]
     set ytop_diff [expr {$y0 + $w}]
 
     foreach isl [dict get $plan islands] {
@@ -81,8 +84,6 @@ proc bricks::mosrow {type w l y0 plan rails gate} {
         set mx2 [expr {max($xc + $half, $cx2 + [rule m1.4])}]
         lassign [dict get $rails [dict get $s net]] ry1 ry2
         set ryc [expr {($ry1 + $ry2) / 2.0}]
-        # The stub runs over the whole via pad, so that pads side by side leave no notch.
-        set pad [expr {[rule via.1a]/2.0 + [rule via.5a]}]
         if {$dir eq "up"} {
             rect m1 $mx1 $y0 $mx2 [expr {$ryc + $pad}]
             if {[dict get $s net] eq $gate} {
