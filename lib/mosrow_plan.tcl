@@ -1,7 +1,10 @@
 # Plans a row of fingers with shared diffusion, without drawing: where each finger, strip and
 # diffusion island lies along x. Used by mosrow to draw and by callers to place rails.
 #   units   list of dicts {dev NAME outer NET middle NET}: a unit is S f D f S, two fingers of
-#           device NAME around a middle strip, outer strips on net `outer`.
+#           device NAME around a middle strip, outer strips on net `outer`. A unit whose two
+#           fingers or two outer strips differ gives `devs {LEFT RIGHT}` in place of dev, or
+#           `left NET right NET` in place of outer (a differential pair's middle unit,
+#           D f S f D, has A on one side of the shared tail and B on the other).
 #   dummies 1 to add a dummy finger at each end of the row, tied to the net of the strip it
 #           shares with the end unit.
 #   breaks  unit boundaries (k: between unit k and k+1) where the diffusion is broken even
@@ -46,11 +49,36 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
         return $strips
     }}}
 
+    # Each unit as {devs {L R} left NET middle NET right NET}.
+    set norm {}
+    set k 0
+    foreach u $units {
+        if {[dict exists $u devs]} {
+            set devs [dict get $u devs]
+        } elseif {[dict exists $u dev]} {
+            set devs [list [dict get $u dev] [dict get $u dev]]
+        } else {
+            error "bricks: row unit $k has no dev"
+        }
+        if {[llength $devs] != 2} { error "bricks: row unit $k: devs must name two fingers" }
+        foreach side {left right} {
+            if {[dict exists $u $side]} {
+                set $side [dict get $u $side]
+            } elseif {[dict exists $u outer]} {
+                set $side [dict get $u outer]
+            } else {
+                error "bricks: row unit $k has no outer"
+            }
+        }
+        if {![dict exists $u middle]} { error "bricks: row unit $k has no middle" }
+        lappend norm [dict create devs $devs left $left middle [dict get $u middle] right $right]
+        incr k
+    }
+    set units $norm
     set first [lindex $units 0]
-    set last [lindex $units end]
     set n [llength $units]
     if {$dummies} {
-        set net [dict get $first outer]
+        set net [dict get $first left]
         set strips [{*}$addstrip $strips $x [expr {$x+$ew}] $net end left 1]
         set x [expr {$x + $ew}]
         lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev dummy dummy 1 net $net \
@@ -59,23 +87,20 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
         set strips [{*}$addstrip $strips $x [expr {$x+$sw}] $net shared middle 1]
         set x [expr {$x + $sw}]
     } else {
-        set strips [{*}$addstrip $strips $x [expr {$x+$ew}] [dict get $first outer] end left 0]
+        set strips [{*}$addstrip $strips $x [expr {$x+$ew}] [dict get $first left] end left 0]
         set x [expr {$x + $ew}]
     }
     for {set k 0} {$k < $n} {incr k} {
         set u [lindex $units $k]
-        foreach key {dev outer middle} {
-            if {![dict exists $u $key]} { error "bricks: row unit $k has no $key" }
-        }
-        set dev [dict get $u dev]
-        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $dev dummy 0 unit $k]
+        lassign [dict get $u devs] devl devr
+        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $devl dummy 0 unit $k]
         set x [expr {$x + $l}]
         set strips [{*}$addstrip $strips $x [expr {$x+$sw}] [dict get $u middle] shared middle 0]
         set x [expr {$x + $sw}]
-        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $dev dummy 0 unit $k]
+        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $devr dummy 0 unit $k]
         set x [expr {$x + $l}]
         if {$k == $n - 1} {
-            set net [dict get $u outer]
+            set net [dict get $u right]
             if {$dummies} {
                 set strips [{*}$addstrip $strips $x [expr {$x+$sw}] $net shared middle 1]
                 set x [expr {$x + $sw}]
@@ -91,8 +116,8 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
             lappend islands [list $island_x1 $x]
         } else {
             set next [lindex $units [expr {$k + 1}]]
-            set here_net [dict get $u outer]
-            set next_net [dict get $next outer]
+            set here_net [dict get $u right]
+            set next_net [dict get $next left]
             if {$here_net eq $next_net && [lsearch -exact $breaks $k] < 0} {
                 set strips [{*}$addstrip $strips $x [expr {$x+$dw}] $here_net double both 0]
                 set x [expr {$x + $dw}]
