@@ -4,8 +4,9 @@ namespace eval bricks {
 }
 foreach f {
     rules number ongrid rect via portlabel netlist write_text check_mos
-    centroid_pattern pattern_units mosrow_plan mosrow gate_connector guardring
-    mirror_params mirror_netlist mirror read_sweep build_cell
+    centroid_pattern pattern_units mosrow_plan mosrow gate_connector rail_link guardring
+    mirror_params mirror_netlist mirror diffpair_params diffpair_pattern diffpair_units
+    diffpair_netlist diffpair read_sweep build_cell
 } {
     source [file join $bricks::libdir $f.tcl]
 }

@@ -513,7 +513,8 @@ test lists-bench-nodes-match-ports {each X line of a signed-off bench has as man
             if {![regexp -nocase {^X} $line]} continue
             set name [lindex $line end]
             if {![dict exists $cells $name]} continue
-            set ports [dict get [bricks::mirror_params {*}[dict get $cells $name args]] ports]
+            set kind [dict get $cells $name kind]
+            set ports [dict get [bricks::${kind}_params {*}[dict get $cells $name args]] ports]
             set nodes [lrange $line 1 end-1]
             if {[llength $nodes] != [llength $ports]} {
                 lappend bad "$deck: [lindex $line 0] has [llength $nodes] nodes for {$ports}"
@@ -603,6 +604,17 @@ test bias-current-gives-the-overdrive {the written current gives a 0.2 V overdri
     if {![regexp -line {^ov (\S+) (\S+)$} $log -> ovn ovp]} { error "no overdrive in:\n$log" }
     list [expr {abs($ovn - 0.2) < 0.005}] [expr {abs($ovp - 0.2) < 0.005}]
 } -result {1 1}
+
+# ---------------------------------------------------------------------------------------------
+# The other parts, one tcltest file each (tests/*.test), with the helpers above in scope. A file
+# that cannot be read or stops with an error counts as a failed test.
+
+foreach part [lsort [glob -nocomplain -directory $here *.test]] {
+    if {[catch {source $part} err]} {
+        test part-[file rootname [file tail $part]]-loads "[file tail $part] runs to its end" \
+            -body [list error $err] -result {}
+    }
+}
 
 # ---------------------------------------------------------------------------------------------
 # Summary: the Makefile looks for `N passed, 0 failed` in the last lines.
