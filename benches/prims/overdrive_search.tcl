@@ -1,0 +1,71 @@
+# Finds, for each device, the drain current that gives it an overdrive |Vgs| - |vth| of vov (the
+# kit's model, diode-connected, tt, 27 C, 1.8 V): one ngspice run sweeps each gate in 2 mV steps
+# (NMOS 0.3 to 1.6 V, PMOS |Vgs| 0.3 to 1.6 V) and interpolates linearly at the first step that
+# reaches vov. Sourced by mirror_bias.tcl and pair_bias.tcl.
+#   devices  a list of {name type model geometry}: type nmos|pmos, geometry the instance's
+#            parameters as SPICE text (W=1 L=0.5 m=4)
+#   vov      the overdrive in V
+#   dir      the folder for the deck, bias.sp
+# Returns a dict name -> {current |vgs|}, in the order of devices. Needs ngspice and $PDK_ROOT.
+# An overdrive not reached within the gate sweep, an ngspice error, or a missing or garbled
+# result stops it with an error.
+proc overdrive_search {devices vov dir} {
+    set vdd 1.8
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set deck "* overdrive search: each device diode-connected, gate swept\n"
+    append deck ".lib $lib tt\n.temp 27\nVg gn 0 0.5\nVgp gp 0 1.3\nVdd vdd 0 $vdd\n"
+    set k 0
+    foreach d $devices {
+        lassign $d name type model geo
+        if {$type eq "nmos"} {
+            append deck "V$k gn d$k 0\nX$k d$k gn 0 0 $model $geo\n"
+        } else {
+            append deck "V$k d$k gp 0\nX$k d$k gp vdd vdd $model $geo\n"
+        }
+        incr k
+    }
+    append deck ".control\nset num_threads=1\n"
+    set k 0
+    foreach d $devices {
+        lassign $d name type model
+        set dev "@m.x$k.m$model"
+        # The gate is swept on both kinds of device; nmos by Vg, pmos by Vgp (down from vdd).
+        if {$type eq "nmos"} {
+            append deck "save $dev\[vth\] i(v$k) v(gn)\ndc Vg 0.3 1.6 0.002\n"
+            append deck "let vgs = v(gn)\nlet vth = abs($dev\[vth\])\nlet id = abs(i(v$k))\n"
+        } else {
+            append deck "save $dev\[vth\] i(v$k) v(gp)\ndc Vgp 1.5 0.2 -0.002\n"
+            append deck "let vgs = $vdd - v(gp)\nlet vth = abs($dev\[vth\])\nlet id = abs(i(v$k))\n"
+        }
+        append deck "let ov = vgs - vth\nlet n = length(ov)\nlet j = 0\nlet hit = -1\n"
+        append deck "while j < n\n if ov\[j\] >= $vov\n  if hit < 0\n   let hit = j\n  end\n end\n let j = j + 1\nend\n"
+        append deck "if hit < 1\n echo nohit $name\nelse\n"
+        append deck " let a = hit - 1\n let f = ($vov - ov\[a\]) / (ov\[hit\] - ov\[a\])\n"
+        append deck " let i0 = id\[a\] + f * (id\[hit\] - id\[a\])\n let g0 = vgs\[a\] + f * (vgs\[hit\] - vgs\[a\])\n"
+        append deck " echo bias $name \$&i0 \$&g0\nend\ndestroy all\n"
+        incr k
+    }
+    append deck ".endc\n.end\n"
+    file mkdir $dir
+    bricks::write_text [file join $dir bias.sp] $deck
+    set log [exec ngspice -b [file join $dir bias.sp] 2>@1]
+    if {[regexp -line {^.*(Error|error:).*$} $log bad]} { error "ngspice: $bad" }
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^nohit (\S+)} $line -> name]} { error "no $vov V overdrive found for $name" }
+        if {[regexp {^bias (\S+) (\S+) (\S+)} $line -> name i0 g0]} {
+            if {![string is double -strict $i0] || ![string is double -strict $g0] || $i0 <= 0} {
+                error "garbled bias line: $line"
+            }
+            dict set found $name [list $i0 $g0]
+        }
+    }
+    set out [dict create]
+    foreach d $devices {
+        set name [lindex $d 0]
+        if {![dict exists $found $name]} { error "ngspice gave no bias for $name:\n$log" }
+        dict set out $name [dict get $found $name]
+    }
+    return $out
+}
