@@ -594,7 +594,7 @@ test bias-current-gives-the-overdrive {the written current gives a 0.2 V overdri
     append deck "In vdd dn [dict get $params small_n_1to2_f2]\n"
     append deck "Xp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4\n"
     append deck "Ip dp 0 [dict get $params small_p_split_1to1_f4]\n"
-    append deck ".control\nop\n"
+    append deck ".control\nset num_threads=1\nop\n"
     append deck "let ovn = v(dn) - abs(@m.xn.msky130_fd_pr__nfet_01v8\[vth\])\n"
     append deck "let ovp = 1.8 - v(dp) - abs(@m.xp.msky130_fd_pr__pfet_01v8\[vth\])\n"
     append deck "echo ov $&ovn $&ovp\n.endc\n.end\n"

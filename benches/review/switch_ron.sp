@@ -11,6 +11,7 @@ Vs s 0 0.2
 Vd d s 1m
 X1 d g s 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 .control
+set num_threads=1
 foreach vg 1.6 1.8 2.0
   alter Vg dc = $vg
   op
