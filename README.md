@@ -9,8 +9,10 @@ digital logic, with a folded-cascode OTA as its neighbour; see docs/review.md fo
 and signoff/pending for what is not.
 
 Built now: the row of fingers with shared diffusion (lib/mosrow.tcl), the interdigitated current
-mirror with end dummies, optional cascode row and optional split sources (lib/mirror.tcl), and
-the P-tap and N-tap guard rings (lib/guardring.tcl), over the sweep in design/prims/sweep.tcl.
+mirror with end dummies, optional cascode row and optional split sources (lib/mirror.tcl), the
+common-centroid differential pair, a cross-quad of two rows drawn as its own mirror image about
+its tail rail (lib/diffpair.tcl), and the P-tap and N-tap guard rings (lib/guardring.tcl), over
+the sweep in design/prims/sweep.tcl.
 
 ## Set-up and the two commands
 
@@ -52,11 +54,15 @@ rules stops the proc with a clear error, and nothing is written.
 ## Layout of the repository
 
     lib/            the library (package bricks): rules.tcl, geometry helpers, netlist writer,
-                    mosrow, mirror, guardring, sweep reader and cell builder; one proc a file
+                    mosrow, mirror, diffpair, guardring, sweep reader and cell builder; one proc
+                    a file
     design/prims/   sweep.tcl (every instance), build.tcl (one cell in Magic), names.tcl
-    benches/prims/  mirror.sp, mirror_mc.sp, and mirror_bias.tcl, which writes mirror_bias.inc
+    benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp; mirror_bias.tcl and
+                    pair_bias.tcl, which write mirror_bias.inc and pair_bias.inc with the
+                    search they share (overdrive_search.tcl)
     signoff/        prims.toml, the locked *.limits.toml copies, pending
-    tests/          all.tcl (tcltest), cases/ (inputs written here)
+    tests/          all.tcl (tcltest; it also runs every tests/*.test file), cases/ (inputs
+                    written here), faults/ (planted patches, each a deliberate test bug)
     docs/           review.md (design review table), budget.md (times), prims.md (figures)
 
 signoff/*.limits.toml are equal copies of the workplace's locked specification, refreshed while

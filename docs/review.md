@@ -1,24 +1,25 @@
 # Design review table
 
 One row for each finding of the plan's design review (R1 to R13), then the cases of the second
-review. "CI run" means `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of the commit that
-closes issue 2 (first cells); its figures are in docs/prims.md.
+review. "CI run" means `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 1c835e7
+(issue 3: the differential pair and the fault poly_diff); its figures, and those of the run
+that closed issue 2, are in docs/prims.md.
 
 | # | What it asks of the project | Test or run that shows it | State |
 |---|---|---|---|
-| R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | CI run: `signoff run signoff/prims.toml` ends SIGNOFF OPEN with exactly the three open rows pair_offset, res_taps and mim_ratio, and no row that covers nothing; CI prints the file | met |
+| R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | CI run: `signoff run signoff/prims.toml` ends SIGNOFF OPEN with exactly the two open rows res_taps and mim_ratio; pair_offset, met at all fifteen corners, lost its row in the same commit (a signoff run with the row still there failed: "nothing fails under the pending row"), and the diff pair, pair_sigma and poly_diff lost their brief rows; CI prints the file | met |
 | R2 | one meaning for each make target: `build` draws and writes only; `all` = deps, build, sign-off; `check` (CI) = deps, build, test, sign-off of every configuration, print signoff/pending; faults build with `make build` | CI run: .ci/run calls `make check`, which runs those steps in that order and fails on SIGNOFF FAIL or ERROR | met for the prims configuration; the ring check joins `check` with its part |
 | R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | not built yet (the reference's benches) | open: brief:bmr_schematic |
 | R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | not built yet | open: brief:bmr_schematic |
 | R5 | two fault entries startup_open (spec:startup) and startup_open_current (spec:startup_current) | not built yet | open: brief:fault_startup_open, brief:fault_startup_open_current |
-| R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | not built yet (comes with the differential pair) | open: brief:fault_poly_diff |
+| R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | tests/faults/poly_diff.patch moves the inner edge of every contact head that mosrow draws (lone fingers and end dummies) 0.08 um nearer the diffusion, so NMOS heads wider than their finger come 0.03 um from it; the [[fault]] poly_diff in signoff/prims.toml has build = "make build" and fails = "drc"; CI run: the faults check passes, the copy caught by drc with eight Magic poly.4 errors on mirror_n_1to4_w0p42_l0p15_f2 | met |
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | in part: the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); the k_one fault and the start-up are not built yet | open: brief:fault_k_one |
 | R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | not built yet | open: brief:hand_analysis |
 | R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | not built yet | open: brief:hand_analysis |
 | R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | not built yet | open: brief:bmr_schematic |
 | R11 | an LSB of about 5 to 6 mV at the steepest corner | not built yet | open: brief:bmr_schematic |
 | R12 | the schematic, layout and next-release work split into issues of a day or so | issues 3 and 4 each take one step of the plan's order of work | not built yet for the reference's issues |
-| R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | CI run: every mirror cell is extracted with "rc" (signoff/prims.toml) and pex passes on all twelve; the passive arrays are not built yet, and the second review's case 3 below asks for "rc" on them too | met for the MOS cells |
+| R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | CI run: every mirror and pair cell is extracted with "rc" (signoff/prims.toml) and pex passes on all twenty; the passive arrays are not built yet, and the second review's case 3 below asks for "rc" on them too | met for the MOS cells |
 
 ## Second review (cases found by reading the plan)
 
