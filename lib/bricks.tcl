@@ -3,9 +3,9 @@ namespace eval bricks {
     variable libdir [file dirname [file normalize [info script]]]
 }
 foreach f {
-    rules number ongrid rect via portlabel netlist write_text check_mos
+    rules number ongrid rect via portlabel netlist write_text check_mos read_options
     centroid_pattern pattern_units mosrow_plan mosrow gate_connector rail_link guardring
-    mirror_params mirror_netlist mirror diffpair_params diffpair_pattern diffpair_units
+    device_ring mirror_params mirror_netlist mirror diffpair_params diffpair_pattern diffpair_units
     diffpair_netlist diffpair read_sweep build_cell
 } {
     source [file join $bricks::libdir $f.tcl]

@@ -96,15 +96,9 @@ proc bricks::diffpair {args} {
         rect m2 $xl [lindex $r 0] $xr [lindex $r 1]
     }
 
-    # Ring: its inner edge clear of everything drawn by the widest rule between the ring's
-    # layers (tap, li, metal1) and the same layers inside.
-    set clear [expr {max([rule difftap.3], [rule li.3], [rule m1.2])}]
     set ybot [expr {min(0.0, [dict get $r1 ybot])}]
-    set box [list [expr {$xl - $clear}] [expr {$ybot - $clear}] \
-        [expr {$xr + $clear}] [expr {$ytop + $clear}]]
-    set ringtype [expr {$type eq "nmos" ? "ptap" : "ntap"}]
     set ports [dict get $p ports]
-    set ring [guardring $ringtype $box B [expr {[lsearch -exact $ports B] + 1}]]
+    set ring [device_ring $type [list $xl $ybot $xr $ytop] $ports]
 
     # Each port on one of its rails: A's on the lower rails, B's on their mirror images above.
     set portboxes [dict create B [list m1 [dict get $ring m1]]]
@@ -123,8 +117,6 @@ proc bricks::diffpair {args} {
                 x [expr {([dict get $f x1] + [dict get $f x2]) / 2.0}] y [expr {$yr + $w / 2.0}]]
         }
     }
-    set bbox [dict get $ring outer]
-    if {[dict exists $ring nwell]} { set bbox [dict get $ring nwell] }
-    return [dict create bbox $bbox ports $portboxes pattern [diffpair_pattern $p] \
-        params $p fingers $fingers]
+    return [dict create bbox [dict get $ring bbox] ports $portboxes \
+        pattern [diffpair_pattern $p] params $p fingers $fingers]
 }

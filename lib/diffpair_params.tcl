@@ -10,19 +10,7 @@
 # tie).
 proc bricks::diffpair_params {args} {
     set known {-type -w -l -fingers}
-    if {[llength $args] % 2 != 0} {
-        error "bricks: diffpair parameters must come in pairs, got '$args'"
-    }
-    set p [dict create]
-    foreach {k v} $args {
-        if {[lsearch -exact $known $k] < 0} {
-            error "bricks: unknown diffpair parameter '$k' (known: $known)"
-        }
-        dict set p $k $v
-    }
-    foreach k $known {
-        if {![dict exists $p $k]} { error "bricks: diffpair needs $k" }
-    }
+    set p [read_options diffpair $known {} $known $args]
     set type [dict get $p -type]
     set w [dict get $p -w]
     set l [dict get $p -l]

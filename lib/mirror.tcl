@@ -84,15 +84,9 @@ proc bricks::mirror {args} {
         rect m2 $xl [lindex $r 0] $xr [lindex $r 1]
     }
 
-    # Ring: its inner edge clear of everything drawn by the widest rule between the ring's
-    # layers (tap, li, metal1) and the same layers inside.
-    set clear [expr {max([rule difftap.3], [rule li.3], [rule m1.2])}]
     set ybot [expr {min(0.0, [dict get $r1 ybot])}]
-    set box [list [expr {$xl - $clear}] [expr {$ybot - $clear}] \
-        [expr {$xr + $clear}] [expr {$ytop + $clear}]]
-    set ringtype [expr {$type eq "nmos" ? "ptap" : "ntap"}]
     set ports [dict get $p ports]
-    set ring [guardring $ringtype $box B [expr {[lsearch -exact $ports B] + 1}]]
+    set ring [device_ring $type [list $xl $ybot $xr $ytop] $ports]
 
     set portboxes [dict create B [list m1 [dict get $ring m1]]]
     foreach net $ports {
@@ -103,7 +97,5 @@ proc bricks::mirror {args} {
         dict set portboxes $net [list m2 $pb]
     }
     set pattern D[join [lmap u [dict get $p units] {string repeat $u 2}] ""]D
-    set bbox [dict get $ring outer]
-    if {[dict exists $ring nwell]} { set bbox [dict get $ring nwell] }
-    return [dict create bbox $bbox ports $portboxes pattern $pattern params $p]
+    return [dict create bbox [dict get $ring bbox] ports $portboxes pattern $pattern params $p]
 }

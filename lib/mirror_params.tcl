@@ -8,20 +8,8 @@
 #   -split 0|1       a source port for each device (SA, SB), the diffusion broken between them
 # Ports: IN OUT [VC] S|SA SB B, with B the guard ring, the only body tie.
 proc bricks::mirror_params {args} {
-    set known {-type -w -l -ratio -fingers -pattern -cascode -split}
-    if {[llength $args] % 2 != 0} {
-        error "bricks: mirror parameters must come in pairs, got '$args'"
-    }
-    set p [dict create -ratio 1 -pattern "" -cascode 0 -split 0]
-    foreach {k v} $args {
-        if {[lsearch -exact $known $k] < 0} {
-            error "bricks: unknown mirror parameter '$k' (known: $known)"
-        }
-        dict set p $k $v
-    }
-    foreach k {-type -w -l -fingers} {
-        if {![dict exists $p $k]} { error "bricks: mirror needs $k" }
-    }
+    set p [read_options mirror {-type -w -l -ratio -fingers -pattern -cascode -split} \
+        {-ratio 1 -pattern "" -cascode 0 -split 0} {-type -w -l -fingers} $args]
     set type [dict get $p -type]
     set w [dict get $p -w]
     set l [dict get $p -l]
