@@ -101,13 +101,7 @@ proc bricks::diffpair {args} {
     set ring [device_ring $type [list $xl $ybot $xr $ytop] $ports]
 
     # Each port on one of its rails: A's on the lower rails, B's on their mirror images above.
-    set portboxes [dict create B [list m1 [dict get $ring m1]]]
-    foreach {net rail} {DA DA_b DB DB_t GA GA_b GB GB_t T T} {
-        set r [dict get $rails $rail]
-        set pb [list $xl [lindex $r 0] $xr [lindex $r 1]]
-        portlabel $net m2 $pb [expr {[lsearch -exact $ports $net] + 1}]
-        dict set portboxes $net [list m2 $pb]
-    }
+    set portboxes [rail_ports $ports $rails $xl $xr $ring {DA DA_b DB DB_t GA GA_b GB GB_t}]
 
     set fingers {}
     foreach plan [list $plan1 $plan2] yr [list $y1 $y2] row {0 1} {

@@ -88,14 +88,7 @@ proc bricks::mirror {args} {
     set ports [dict get $p ports]
     set ring [device_ring $type [list $xl $ybot $xr $ytop] $ports]
 
-    set portboxes [dict create B [list m1 [dict get $ring m1]]]
-    foreach net $ports {
-        if {$net eq "B"} continue
-        set r [dict get $rails $net]
-        set pb [list $xl [lindex $r 0] $xr [lindex $r 1]]
-        portlabel $net m2 $pb [expr {[lsearch -exact $ports $net] + 1}]
-        dict set portboxes $net [list m2 $pb]
-    }
+    set portboxes [rail_ports $ports $rails $xl $xr $ring]
     set pattern D[join [lmap u [dict get $p units] {string repeat $u 2}] ""]D
     return [dict create bbox [dict get $ring bbox] ports $portboxes pattern $pattern params $p]
 }
