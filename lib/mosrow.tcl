@@ -77,9 +77,9 @@ proc bricks::mosrow {type w l y0 plan rails gate {straps {{* up}}}} {
     }
 
     # Each group's strap (or head) and li bus, d out on its side: the pc row at pcd, the
-    # strap licon.8 round it, a head licon.8a (one-way enclosure) along y.
-    # A contact head (on a lone finger or a dummy) is hw either side of the finger's middle
-    # and reaches from head_in to head_out out from the diffusion.
+    # strap licon.8 round it. A contact head (on a lone finger or a dummy) is hw either side
+    # of the finger's middle and reaches from head_in to head_out out from the diffusion,
+    # licon.8a (the one-way enclosure) beyond its pc along y.
     set hw [expr {max($l / 2.0, $c / 2.0 + [rule licon.8])}]
     set head_in [expr {$pcd - [rule licon.8a]}]
     set head_out [expr {$pcd + $c + [rule licon.8a]}]
