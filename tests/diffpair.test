@@ -294,6 +294,12 @@ test diffpair-ext-no-nodes-fails {ext_nodes of a file with no node lines fails} 
     ext_nodes $f
 } -returnCodes error -match glob -result "*no node lines*"
 
+test diffpair-ext-unparsed-device-fails {ext_devices of a device line without its terminals fails} -body {
+    set f [file join $scratch diffpair garbled_device.ext]
+    bricks::write_text $f "tech sky130A\ndevice msubckt sky130_fd_pr__nfet_01v8 1 2 3 4 l=30 w=84 \"B\"\n"
+    ext_devices $f
+} -returnCodes error -match glob -result "*unparsed device line*"
+
 test diffpair-classes-differ-both-orders {classes_differ finds one differing value in either order} -body {
     set nodes [dict create X {10 4 0 0 7 2} Y {10 4 0 0 8 2}]
     list [llength [classes_differ $nodes X Y]] [llength [classes_differ $nodes Y X]] \
