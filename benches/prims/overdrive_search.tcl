@@ -2,8 +2,8 @@
 # kit's model, diode-connected, tt, 27 C, 1.8 V): one ngspice run sweeps each gate in 2 mV steps
 # (NMOS 0.3 to 1.6 V, PMOS |Vgs| 0.3 to 1.6 V) and interpolates linearly at the first step that
 # reaches vov. Sourced by mirror_bias.tcl and pair_bias.tcl.
-#   devices  a list of {name type model geometry}: type nmos|pmos, geometry the instance's
-#            parameters as SPICE text (W=1 L=0.5 m=4)
+#   devices  a dict name -> parameters (as sweep_params gives them): type nmos|pmos, model,
+#            w, l and fingers of the device searched (m = fingers)
 #   vov      the overdrive in V
 #   dir      the folder for the deck, bias.sp
 # Returns a dict name -> {current |vgs|}, in the order of devices. Needs ngspice and $PDK_ROOT.
@@ -15,38 +15,32 @@ proc overdrive_search {devices vov dir} {
     set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set deck "* overdrive search: each device diode-connected, gate swept\n"
     append deck ".lib $lib tt\n.temp 27\nVg gn 0 0.5\nVgp gp 0 1.3\nVdd vdd 0 $vdd\n"
+    # One pass writes each device's circuit lines into the deck and its search into control.
+    set control ".control\nset num_threads=1\n"
     set k 0
-    foreach d $devices {
-        lassign $d name type model geo
-        if {$type eq "nmos"} {
-            append deck "V$k gn d$k 0\nX$k d$k gn 0 0 $model $geo\n"
-        } else {
-            append deck "V$k d$k gp 0\nX$k d$k gp vdd vdd $model $geo\n"
-        }
-        incr k
-    }
-    append deck ".control\nset num_threads=1\n"
-    set k 0
-    foreach d $devices {
-        lassign $d name type model
+    dict for {name p} $devices {
+        set model [dict get $p model]
+        set geo "W=[dict get $p w] L=[dict get $p l] m=[dict get $p fingers]"
         set dev "@m.x$k.m$model"
         # The gate is swept on both kinds of device; nmos by Vg, pmos by Vgp (down from vdd).
-        if {$type eq "nmos"} {
-            append deck "save $dev\[vth\] i(v$k) v(gn)\ndc Vg 0.3 1.6 0.002\n"
-            append deck "let vgs = v(gn)\nlet vth = abs($dev\[vth\])\nlet id = abs(i(v$k))\n"
+        if {[dict get $p type] eq "nmos"} {
+            append deck "V$k gn d$k 0\nX$k d$k gn 0 0 $model $geo\n"
+            append control "save $dev\[vth\] i(v$k) v(gn)\ndc Vg 0.3 1.6 0.002\n"
+            append control "let vgs = v(gn)\nlet vth = abs($dev\[vth\])\nlet id = abs(i(v$k))\n"
         } else {
-            append deck "save $dev\[vth\] i(v$k) v(gp)\ndc Vgp 1.5 0.2 -0.002\n"
-            append deck "let vgs = $vdd - v(gp)\nlet vth = abs($dev\[vth\])\nlet id = abs(i(v$k))\n"
+            append deck "V$k d$k gp 0\nX$k d$k gp vdd vdd $model $geo\n"
+            append control "save $dev\[vth\] i(v$k) v(gp)\ndc Vgp 1.5 0.2 -0.002\n"
+            append control "let vgs = $vdd - v(gp)\nlet vth = abs($dev\[vth\])\nlet id = abs(i(v$k))\n"
         }
-        append deck "let ov = vgs - vth\nlet n = length(ov)\nlet j = 0\nlet hit = -1\n"
-        append deck "while j < n\n if ov\[j\] >= $vov\n  if hit < 0\n   let hit = j\n  end\n end\n let j = j + 1\nend\n"
-        append deck "if hit < 1\n echo nohit $name\nelse\n"
-        append deck " let a = hit - 1\n let f = ($vov - ov\[a\]) / (ov\[hit\] - ov\[a\])\n"
-        append deck " let i0 = id\[a\] + f * (id\[hit\] - id\[a\])\n let g0 = vgs\[a\] + f * (vgs\[hit\] - vgs\[a\])\n"
-        append deck " echo bias $name \$&i0 \$&g0\nend\ndestroy all\n"
+        append control "let ov = vgs - vth\nlet n = length(ov)\nlet j = 0\nlet hit = -1\n"
+        append control "while j < n\n if ov\[j\] >= $vov\n  if hit < 0\n   let hit = j\n  end\n end\n let j = j + 1\nend\n"
+        append control "if hit < 1\n echo nohit $name\nelse\n"
+        append control " let a = hit - 1\n let f = ($vov - ov\[a\]) / (ov\[hit\] - ov\[a\])\n"
+        append control " let i0 = id\[a\] + f * (id\[hit\] - id\[a\])\n let g0 = vgs\[a\] + f * (vgs\[hit\] - vgs\[a\])\n"
+        append control " echo bias $name \$&i0 \$&g0\nend\ndestroy all\n"
         incr k
     }
-    append deck ".endc\n.end\n"
+    append deck $control ".endc\n.end\n"
     file mkdir $dir
     bricks::write_text [file join $dir bias.sp] $deck
     set log [exec ngspice -b [file join $dir bias.sp] 2>@1]
@@ -62,8 +56,7 @@ proc overdrive_search {devices vov dir} {
         }
     }
     set out [dict create]
-    foreach d $devices {
-        set name [lindex $d 0]
+    foreach name [dict keys $devices] {
         if {![dict exists $found $name]} { error "ngspice gave no bias for $name:\n$log" }
         dict set out $name [dict get $found $name]
     }

@@ -20,19 +20,12 @@ set vov [expr {$argc > 2 ? [bricks::number [lindex $argv 2] overdrive] : 0.15}]
 set vtail 0.25
 set vload 0.6
 set vdd 1.8
-if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+source [file join $here sweep_params.tcl]
 source [file join $here overdrive_search.tcl]
 
-set devices {}
-dict for {name cell} [bricks::read_sweep $sweep] {
-    if {[dict get $cell kind] ne "diffpair"} continue
-    set p [bricks::diffpair_params {*}[dict get $cell args]]
-    lappend devices [list $name [dict get $p type] [dict get $p model] \
-        "W=[dict get $p w] L=[dict get $p l] m=[dict get $p fingers]"]
-    dict set types $name [dict get $p type]
-}
-if {[llength $devices] == 0} { error "the sweep $sweep lists no differential pair" }
-set bias [overdrive_search $devices $vov [file join [pwd] build pair_bias]]
+# One side of each pair: -fingers counts a side's fingers.
+set pairs [sweep_params $sweep diffpair]
+set bias [overdrive_search $pairs $vov [file join [pwd] build pair_bias]]
 
 # The sweep as the header names it: relative to the project, so no path of a machine is written.
 set from [file normalize $sweep]
@@ -47,7 +40,7 @@ append text "* 27 C, kit model, diode-connected), input common mode for a tail $
 append text "* rail, and load resistors that drop $vload V at balance, for each differential pair.\n"
 dict for {name b} $bias {
     lassign $b i0 g0
-    set vcm [expr {[dict get $types $name] eq "nmos" ? $g0 + $vtail : $vdd - $vtail - $g0}]
+    set vcm [expr {[dict get $pairs $name type] eq "nmos" ? $g0 + $vtail : $vdd - $vtail - $g0}]
     append text [format ".param itail_%s = %.4g\n" $name [expr {2 * $i0}]]
     append text [format ".param vcm_%s = %.4f\n" $name $vcm]
     append text [format ".param rload_%s = %.5g\n" $name [expr {$vload / $i0}]]
