@@ -59,7 +59,7 @@ rules stops the proc with a clear error, and nothing is written.
     design/prims/   sweep.tcl (every instance), build.tcl (one cell in Magic), names.tcl
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp; mirror_bias.tcl and
                     pair_bias.tcl, which write mirror_bias.inc and pair_bias.inc with the
-                    search they share (overdrive_search.tcl)
+                    sweep reader and search they share (sweep_params.tcl, overdrive_search.tcl)
     signoff/        prims.toml, the locked *.limits.toml copies, pending
     tests/          all.tcl (tcltest; it also runs every tests/*.test file), cases/ (inputs
                     written here), faults/ (planted patches, each a deliberate test bug)
