@@ -12,6 +12,7 @@ namespace eval bricks {
         poly.5      0.055
         poly.7      0.25
         poly.8      0.13
+        poly.9      0.48
         difftap.1   0.15
         difftap.3   0.27
         difftap.8   0.18
@@ -19,6 +20,7 @@ namespace eval bricks {
         difftap.10  0.18
         difftap.11  0.13
         licon.1     0.17
+        licon.1c    2.0
         licon.2     0.17
         licon.5a    0.04
         licon.5c    0.06
@@ -55,6 +57,13 @@ namespace eval bricks {
     array set rules {
         mos.wmin    0.42
         mos.lmin    0.15
+    }
+    # res_xhigh_po: the shortest l that the kit's model and its generator take, and what
+    # Magic's extraction adds to the drawn body between the contact heads (its device line
+    # writes l = l + 0.16), so that a drawn body of l - 0.16 extracts as l.
+    array set rules {
+        xres.lmin   0.50
+        xres.lext   0.16
     }
 }
 
