@@ -3,11 +3,12 @@ namespace eval bricks {
     variable libdir [file dirname [file normalize [info script]]]
 }
 foreach f {
-    rules number ongrid rect via portlabel netlist write_text check_mos read_options
+    rules number ongrid rect via portlabel netlabel netlist write_text check_mos read_options
     centroid_pattern pattern_units mosrow_plan mosrow gate_connector rail_link guardring
     device_ring rail_ports tapstrip mirror_params mirror_netlist mirror
     diffpair_params diffpair_pattern diffpair_units diffpair_netlist diffpair
     resarray_params resarray_netlist resarray
+    mimarray_pattern mimarray_params mimarray_netlist mimarray
     read_sweep build_cell
 } {
     source [file join $bricks::libdir $f.tcl]

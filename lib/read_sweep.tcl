@@ -9,7 +9,7 @@ proc bricks::read_sweep {path} {
     set f [open $path r]
     set text [read $f]
     close $f
-    set kinds {mirror diffpair resarray}
+    set kinds {mirror diffpair resarray mimarray}
     set cells [dict create]
     set n 0
     foreach line [split $text \n] {

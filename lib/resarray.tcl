@@ -7,7 +7,8 @@
 # foot of unit 1 to HI at unit N. Every port but B is a metal2 rail across the array: the rails
 # of joints and ends at the bottom lie below it, those at the top above it, each reached by a
 # metal1 riser from its pad and a via1; the riser of a joint stands in the gap between its two
-# units, so no unit carries a lead that another lacks. Each dummy has a metal1 strap from head
+# units, so no unit carries a lead that another lacks; a joint that is no tap is labelled J<k>
+# on its bar, as the netlist names it. Each dummy has a metal1 strap from head
 # to head, run on to its net's rail (or to the tap, for B). A closed P-tap guard ring (-ring 1)
 # or a P-tap strip below the rails is port B, the body of every unit.
 # Returns a dict: bbox, ports (name -> {layer box}), pattern, params.
@@ -57,6 +58,8 @@ proc bricks::resarray {args} {
         set top [expr {$k % 2}]
         set y0 [expr {$top ? $htop - $pad : 0.0}]
         rect m1 $x0 $y0 $x1 [expr {$y0 + $pad}]
+        # An inner joint keeps the schematic's name J<k>, for the benches to probe.
+        if {$k ni $taps} { netlabel J$k m1 [list $x0 $y0 $x1 [expr {$y0 + $pad}]] }
         dict set joints $k [list [expr {($k + 1) * $pitch - [rule poly.2]/2.0}] $top]
     }
     # Where each port's rail is reached: x of its riser, and whether at the top.

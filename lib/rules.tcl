@@ -51,6 +51,26 @@ namespace eval bricks {
         nwell.1     0.84
         nwell.2a    1.27
     }
+    # Metal3, via3, metal4 and the MiM capacitor (capm) over metal3: the bottom plate is
+    # metal3, the top plate is reached by via3 (Magic's mimcc) from metal4. Magic draws a via3
+    # or mimcc as its contact area, the via3.1 cut plus via3.4 on every side.
+    array set rules {
+        met3.1      0.30
+        met3.2      0.30
+        met3.3d     0.40
+        met4.1      0.30
+        met4.2      0.30
+        met4.3      0.065
+        via3.1      0.20
+        via3.2      0.20
+        via3.4      0.06
+        via3.5      0.09
+        capm.2a     0.84
+        capm.3      0.14
+        capm.4      0.14
+        capm.5      0.14
+        capm.11     1.34
+    }
     # Limits of the 1.8 V devices: no finger narrower than 0.42 um, the narrowest bin of the
     # kit's pfet_01v8 model (nfet_01v8 is binned from 0.36 um; both are held to one limit),
     # and no gate shorter than poly.1a.
@@ -64,6 +84,11 @@ namespace eval bricks {
     array set rules {
         xres.lmin   0.50
         xres.lext   0.16
+    }
+    # cap_mim_m3_1: the side lengths that the kit's model takes, 2 to 30 um.
+    array set rules {
+        mim.wmin    2.0
+        mim.wmax    30.0
     }
 }
 
