@@ -108,19 +108,73 @@ proc files_under {dir} {
     return $out
 }
 
-# Writes a one-line sweep into a new folder of build/tests/limits, calls bricks::build_cell on
-# it, and returns whether it failed (1) and every file it wrote besides the sweep.
+# Writes a one-line sweep of one cell of any kind into a new folder of build/tests/limits, calls
+# bricks::build_cell on it, and returns whether it failed (1) and every file it wrote besides
+# the sweep.
 proc build_writes {tag line} {
     set dir [file join $::scratch limits $tag]
     file delete -force $dir
     file mkdir $dir
     set sweep [file join $dir sweep.tcl]
-    bricks::write_text $sweep "# $tag: one mirror whose parameters must fail\n$line\n"
+    bricks::write_text $sweep "# $tag: one [lindex $line 0] whose parameters must fail\n$line\n"
     set name [lindex $line 1]
     set rc [catch {bricks::build_cell $sweep $name [file join $dir out]} err]
     set written [lsearch -all -inline -not -exact [files_under $dir] $sweep]
     if {[file exists $name.mag]} { lappend written ./$name.mag }
     return [list $rc $written]
+}
+
+# Starts CMD in the folder DIR without waiting, under the name TAG (unique over all the test
+# files); bg_wait gives its exit code and output. ngspice reads .spiceinit from the folder it
+# starts in: one thread a run.
+proc bg_start {tag dir cmd} {
+    file mkdir $dir
+    bricks::write_text [file join $dir .spiceinit] "set num_threads=1\n"
+    set here [pwd]
+    cd $dir
+    try {
+        set ::bg_ch($tag) [open |[concat $cmd [list 2>@1]] r]
+    } finally {
+        cd $here
+    }
+}
+
+# Waits for the run TAG; returns {exit-code output}, both kept for the next call. A run that
+# could not start (its error in ::bg_failed(TAG)) fails the test that waits for it.
+proc bg_wait {tag} {
+    if {[info exists ::bg_failed($tag)]} { error "run $tag did not start: $::bg_failed($tag)" }
+    if {![info exists ::bg_done($tag)]} {
+        set ch $::bg_ch($tag)
+        set out [read $ch]
+        set rc [catch {close $ch}]
+        set ::bg_done($tag) [list $rc $out]
+    }
+    return $::bg_done($tag)
+}
+
+# The port names of a Magic .mag file, in the order of their port numbers.
+proc mag_port_order {path} {
+    set ports {}
+    set label ""
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^[rf]label\s.*\s(\S+)$} $line -> label]} continue
+        if {[regexp {^port\s+(\d+)} $line -> n]} { lappend ports [list $n $label] }
+    }
+    return [lmap p [lsort -integer -index 0 $ports] {lindex $p 1}]
+}
+
+# Builds every cell of tests/cases/sweep_passive.tcl once, each in a new Magic cell, into
+# build/tests/passive; returns the folder.
+proc build_passive {} {
+    set out [file join $::scratch passive]
+    if {![info exists ::passive_built]} {
+        set ::passive_built 1
+        set sweep [file join $::cases sweep_passive.tcl]
+        foreach name [dict keys [bricks::read_sweep $sweep]] {
+            bricks::build_cell $sweep $name $out
+        }
+    }
+    return $out
 }
 
 # Lines of a file without SPICE continuation lines (+ joins a line to the one before).
@@ -453,13 +507,7 @@ test build-cell-ports-of-mag-match-spice {the .mag's port numbers follow the .su
     set bad {}
     foreach name {small_n_1to2_f2 small_p_split_1to1_f4} {
         set order [subckt_ports [read_file [file join $out $name.spice]]]
-        set ports {}
-        set label ""
-        foreach line [split [read_file [file join $out $name.mag]] \n] {
-            if {[regexp {^[rf]label\s.*\s(\S+)$} $line -> label]} continue
-            if {[regexp {^port\s+(\d+)} $line -> n]} { lappend ports [list $n $label] }
-        }
-        set mag [lmap p [lsort -integer -index 0 $ports] {lindex $p 1}]
+        set mag [mag_port_order [file join $out $name.mag]]
         if {$mag ne $order} { lappend bad "$name: .mag ports {$mag}, .subckt {$order}" }
     }
     set bad

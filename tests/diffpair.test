@@ -74,21 +74,6 @@ proc diffpair_error {cell args} {
     return "no error"
 }
 
-# Writes a one-line sweep of one pair, builds it with bricks::build_cell, and returns whether
-# it failed (1) and every file written besides the sweep.
-proc pair_build_writes {tag line} {
-    set dir [file join $::scratch limits $tag]
-    file delete -force $dir
-    file mkdir $dir
-    set sweep [file join $dir sweep.tcl]
-    bricks::write_text $sweep "# $tag: one pair whose parameters must fail\n$line\n"
-    set name [lindex $line 1]
-    set rc [catch {bricks::build_cell $sweep $name [file join $dir out]} err]
-    set written [lsearch -all -inline -not -exact [files_under $dir] $sweep]
-    if {[file exists $name.mag]} { lappend written ./$name.mag }
-    return [list $rc $written]
-}
-
 # ---------------------------------------------------------------------------------------------
 # Netlist: ports in order, one line for each device with m = fingers a side.
 
@@ -137,7 +122,7 @@ test diffpair-limit-w-0p415-fails {W = 0.415 um, under the kit's minimum, fails}
 } -returnCodes error -match glob -result "*minimum*"
 
 test diffpair-limit-w-0p415-writes-nothing {build_cell with W = 0.415 writes nothing} -body {
-    pair_build_writes pair_w0p415 "diffpair t_pair_w0p415 $pbase -w 0.415"
+    build_writes pair_w0p415 "diffpair t_pair_w0p415 $pbase -w 0.415"
 } -result {1 {}}
 
 test diffpair-limit-l-0p145-fails {L = 0.145 um, under poly.1a, fails} -body {
@@ -145,7 +130,7 @@ test diffpair-limit-l-0p145-fails {L = 0.145 um, under poly.1a, fails} -body {
 } -returnCodes error -match glob -result "*minimum*"
 
 test diffpair-limit-l-0p145-writes-nothing {build_cell with L = 0.145 writes nothing} -body {
-    pair_build_writes pair_l0p145 "diffpair t_pair_l0p145 $pbase -l 0.145"
+    build_writes pair_l0p145 "diffpair t_pair_l0p145 $pbase -l 0.145"
 } -result {1 {}}
 
 test diffpair-limit-fingers-odd-fails {3 fingers a side (odd: half in each row) fails} -body {
@@ -153,7 +138,7 @@ test diffpair-limit-fingers-odd-fails {3 fingers a side (odd: half in each row) 
 } -returnCodes error -match glob -result "*fingers*"
 
 test diffpair-limit-fingers-odd-writes-nothing {build_cell with 3 fingers writes nothing} -body {
-    pair_build_writes pair_f3 "diffpair t_pair_f3 $pbase -fingers 3"
+    build_writes pair_f3 "diffpair t_pair_f3 $pbase -fingers 3"
 } -result {1 {}}
 
 test diffpair-limit-fingers-0-fails {0 fingers fails} -body {
@@ -165,7 +150,7 @@ test diffpair-limit-type-unknown-fails {an unknown device type fails and names i
 } -returnCodes error -match glob -result "*nfet_nokit*"
 
 test diffpair-limit-type-unknown-writes-nothing {build_cell with an unknown type writes nothing} -body {
-    pair_build_writes pair_nokit "diffpair t_pair_nokit $pbase -type nfet_nokit"
+    build_writes pair_nokit "diffpair t_pair_nokit $pbase -type nfet_nokit"
 } -result {1 {}}
 
 test diffpair-limit-w-off-grid-fails {W = 0.4213 um, off the 5 nm grid, fails} -body {

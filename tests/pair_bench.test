@@ -2,35 +2,10 @@
 # pair_offset and pair_sigma) and their bias generator benches/prims/pair_bias.tcl: bad inputs
 # fail and write nothing, a second simulation holds the bias to its definition, and offsets
 # planted in stand-in cells read back with their size and sign. Sourced by tests/all.tcl inside
-# Magic, with its helpers (read_file, spice_lines, sweep_cells) and root, scratch and cases.
+# Magic, with its helpers (read_file, spice_lines, sweep_cells, bg_start, bg_wait) and root,
+# scratch and cases.
 # Reading the kit's .lib takes ngspice about 5 s, so every run starts at the top, side by side
 # (each ngspice one thread), and each test waits for the runs it reads.
-
-# Starts CMD in the folder DIR without waiting; pairbench_wait gives its exit code and output.
-proc pairbench_start {tag dir cmd} {
-    file mkdir $dir
-    # ngspice reads .spiceinit from the folder it starts in: one thread a run.
-    bricks::write_text [file join $dir .spiceinit] "set num_threads=1\n"
-    set here [pwd]
-    cd $dir
-    try {
-        set ::pairbench_ch($tag) [open |[concat $cmd [list 2>@1]] r]
-    } finally {
-        cd $here
-    }
-}
-
-# Waits for the run TAG; returns {exit-code output}, both kept for the next call.
-proc pairbench_wait {tag} {
-    if {[info exists ::pairbench_failed($tag)]} { error "run $tag did not start: $::pairbench_failed($tag)" }
-    if {![info exists ::pairbench_done($tag)]} {
-        set ch $::pairbench_ch($tag)
-        set out [read $ch]
-        set rc [catch {close $ch}]
-        set ::pairbench_done($tag) [list $rc $out]
-    }
-    return $::pairbench_done($tag)
-}
 
 # The harness: runs DECK of benches/prims as signoff would at tt, 27 C, 1.8 V, in
 # build/tests/pairbench/TAG: $ROOT and {vdd} filled in, the kit's tt models and .temp 27 added
@@ -61,7 +36,7 @@ proc pairbench_run {tag deck {plants {}}} {
     bricks::write_text [file join $dir run.sp] [string cat [string range $text 0 $title] \
         ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n" \
         $cells [string range $text [expr {$title + 1}] end]]
-    pairbench_start $tag $dir [list ngspice -b run.sp]
+    bg_start $tag $dir [list ngspice -b run.sp]
 }
 
 # The readings of a bench's output: NAME VALUE for each `vos_mv = VALUE`, NAME from the line
@@ -132,13 +107,13 @@ bricks::write_text [file join $pairbench_dir gen_far sweep.tcl] \
 set pairbench_plant_ga {pair_n_w4_l0p5_f8 {GA 0.30} pair_p_w2_l0p5_f4 {GA 0.30}}
 set pairbench_plant_gb {pair_n_w4_l0p5_f8 {GB 0.30} pair_p_w2_l0p5_f4 {GB 0.30}}
 foreach {tag body} {
-    gen_far {pairbench_start gen_far [file join $pairbench_dir gen_far] [list tclsh $pairbench_gen \
+    gen_far {bg_start gen_far [file join $pairbench_dir gen_far] [list tclsh $pairbench_gen \
         [file join $pairbench_dir gen_far sweep.tcl] [file join $pairbench_dir gen_far far.inc] 1.5]}
-    gen_now {pairbench_start gen_now [file join $pairbench_dir gen_now] [list tclsh $pairbench_gen \
+    gen_now {bg_start gen_now [file join $pairbench_dir gen_now] [list tclsh $pairbench_gen \
         [file join $root design prims sweep.tcl] [file join $pairbench_dir gen_now pair_bias.inc]]}
     overdrive {
         bricks::write_text [file join $pairbench_dir overdrive run.sp] [pairbench_overdrive_deck]
-        pairbench_start overdrive [file join $pairbench_dir overdrive] [list ngspice -b run.sp]
+        bg_start overdrive [file join $pairbench_dir overdrive] [list ngspice -b run.sp]
     }
     clean {pairbench_run clean pair.sp}
     plant_ga {pairbench_run plant_ga pair.sp $pairbench_plant_ga}
@@ -147,7 +122,7 @@ foreach {tag body} {
     mc_ga {pairbench_run mc_ga pair_mc.sp {pair_n_w4_l0p5_f8 {GA 0.30}}}
     mc_gb {pairbench_run mc_gb pair_mc.sp {pair_n_w4_l0p5_f8 {GB 0.30}}}
 } {
-    if {[catch $body err]} { set pairbench_failed($tag) $err }
+    if {[catch $body err]} { set bg_failed($tag) $err }
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -157,8 +132,8 @@ foreach {tag body} {
 proc pairbench_bias {tag sweep args} {
     set out [file join $::pairbench_dir $tag out.inc]
     file delete -force $out
-    pairbench_start $tag [file join $::pairbench_dir $tag] [list tclsh $::pairbench_gen $sweep $out {*}$args]
-    list [lindex [pairbench_wait $tag] 0] [file exists $out]
+    bg_start $tag [file join $::pairbench_dir $tag] [list tclsh $::pairbench_gen $sweep $out {*}$args]
+    list [lindex [bg_wait $tag] 0] [file exists $out]
 }
 
 test pairbench-bias-missing-sweep-fails {pair_bias.tcl with a missing sweep fails and writes nothing} -body {
@@ -174,7 +149,7 @@ test pairbench-bias-no-pair-fails {pair_bias.tcl with a sweep of mirrors only fa
 } -result {1 0}
 
 test pairbench-bias-unreachable-overdrive-fails {an overdrive past the gate sweep (1.5 V) fails, writes nothing} -body {
-    list [lindex [pairbench_wait gen_far] 0] [file exists [file join $pairbench_dir gen_far far.inc]]
+    list [lindex [bg_wait gen_far] 0] [file exists [file join $pairbench_dir gen_far far.inc]]
 } -result {1 0}
 
 # ---------------------------------------------------------------------------------------------
@@ -206,7 +181,7 @@ test pairbench-bias-has-each-pair {pair_bias.inc: itail_, vcm_ and rload_ for ea
 } -result {}
 
 test pairbench-bias-is-generated-now {pair_bias.inc is what pair_bias.tcl writes from the sweep now} -body {
-    lassign [pairbench_wait gen_now] rc out
+    lassign [bg_wait gen_now] rc out
     if {$rc} { error "pair_bias.tcl failed:\n$out" }
     expr {[read_file [file join $pairbench_dir gen_now pair_bias.inc]] eq [read_file $pairbench_inc]}
 } -result 1
@@ -227,7 +202,7 @@ test pairbench-bias-load-drops-0p6 {rload x itail / 2 is 0.6 V within 0.1% for e
 # moves it by about 80 mV), and vcm |vgs| + 0.25 V for NMOS, 1.8 - 0.25 - |vgs| for PMOS,
 # within 2 mV (a swapped sign moves the PMOS common mode by about 0.5 V).
 test pairbench-bias-current-gives-the-overdrive {itail / 2 gives 0.15 V overdrive, vcm the 0.25 V tail} -body {
-    lassign [pairbench_wait overdrive] rc out
+    lassign [bg_wait overdrive] rc out
     set params [pairbench_params]
     set bad {}
     set seen {}
@@ -287,24 +262,24 @@ test pairbench-mc-holds-the-ota-pair {pair_mc.sp has one X line: pair_n_w4_l0p5_
 # The measurement on stand-in schematics: clean, planted on each gate, planted out of the sweep.
 
 test pairbench-clean-reads-zero {pair.sp, clean stand-ins: each pair once, under 1 nV, no error} -body {
-    lassign [pairbench_wait clean] rc out
+    lassign [bg_wait clean] rc out
     set bad [pairbench_check [pairbench_readings $out] {}]
     if {[regexp -nocase -line {^.*error.*$} $out line]} { lappend bad $line }
     set bad
 } -result {}
 
 test pairbench-planted-ga-reads-0p30 {+0.30 mV in series with GA (an NMOS and a PMOS pair) reads 0.30 mV} -body {
-    lassign [pairbench_wait plant_ga] rc out
+    lassign [bg_wait plant_ga] rc out
     pairbench_check [pairbench_readings $out] [dict keys $pairbench_plant_ga]
 } -result {}
 
 test pairbench-planted-gb-reads-0p30 {+0.30 mV in series with GB (the other order) reads 0.30 mV} -body {
-    lassign [pairbench_wait plant_gb] rc out
+    lassign [bg_wait plant_gb] rc out
     pairbench_check [pairbench_readings $out] [dict keys $pairbench_plant_gb]
 } -result {}
 
 test pairbench-out-of-sweep-errors {100 mV on GA: an ngspice error, no reading for that pair, the others read} -body {
-    lassign [pairbench_wait plant_far] rc out
+    lassign [bg_wait plant_far] rc out
     set names [lmap {n v} [pairbench_readings $out] {set n}]
     list [regexp -line {^Error} $out] [expr {"pair_n_w1_l1_f6" in $names}] [llength $names]
 } -result {1 0 7}
@@ -312,7 +287,7 @@ test pairbench-out-of-sweep-errors {100 mV on GA: an ngspice error, no reading f
 test pairbench-mc-signed {pair_mc.sp: +0.30 mV on GA reads -0.30, on GB +0.30 (within 5 uV)} -body {
     set bad {}
     foreach {tag want} {mc_ga -0.30 mc_gb 0.30} {
-        lassign [pairbench_wait $tag] rc out
+        lassign [bg_wait $tag] rc out
         set r [pairbench_readings $out]
         if {[llength $r] != 2 || ![string is double -strict [lindex $r 1]]} {
             lappend bad "$tag: readings {$r}"
