@@ -532,20 +532,24 @@ test lists-signoff-cells-equal-sweep {signoff/prims.toml [library] cells = the s
     expr {$toml eq $sweep ? "equal" : "toml {$toml} sweep {$sweep}"}
 } -result equal
 
-test lists-bench-instantiates-each-mirror-once {mirror.sp has one X line for each mirror of the sweep} -body {
-    set count [dict create]
-    foreach line [spice_lines [file join $root benches prims mirror.sp]] {
-        if {![regexp -nocase {^X} $line]} continue
-        dict incr count [lindex $line end]
-    }
+test lists-bench-instantiates-each-cell-once {each kind's bench has one X line for each cell of that kind} -body {
     set bad {}
-    dict for {name cell} [sweep_cells] {
-        if {[dict get $cell kind] ne "mirror"} continue
-        set n [expr {[dict exists $count $name] ? [dict get $count $name] : 0}]
-        if {$n != 1} { lappend bad "$name: $n" }
-    }
-    dict for {name n} $count {
-        if {![dict exists [sweep_cells] $name]} { lappend bad "$name: not in the sweep" }
+    foreach {kind deck} {mirror mirror.sp diffpair pair.sp resarray res.sp mimarray mim.sp} {
+        set count [dict create]
+        foreach line [spice_lines [file join $root benches prims $deck]] {
+            if {![regexp -nocase {^X} $line]} continue
+            dict incr count [lindex $line end]
+        }
+        dict for {name cell} [sweep_cells] {
+            if {[dict get $cell kind] ne $kind} continue
+            set n [expr {[dict exists $count $name] ? [dict get $count $name] : 0}]
+            if {$n != 1} { lappend bad "$deck: $name $n times" }
+        }
+        dict for {name n} $count {
+            if {![dict exists [sweep_cells] $name] || [dict get [sweep_cells] $name kind] ne $kind} {
+                lappend bad "$deck: $name is no $kind of the sweep"
+            }
+        }
     }
     set bad
 } -result {}

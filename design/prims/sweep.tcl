@@ -35,3 +35,29 @@ diffpair pair_p_w8_l2_f12       -type pmos -w 8    -l 2    -fingers 12
 # The OTA's input pair (NMOS), and its PMOS twin.
 diffpair pair_n_w4_l0p5_f8      -type nmos -w 4    -l 0.5  -fingers 8
 diffpair pair_p_w4_l0p5_f8      -type pmos -w 4    -l 0.5  -fingers 8
+
+# Unit-resistor arrays of res_xhigh_po (-l is each unit's length as the model takes it),
+# widths 0.35 to 5.73 um, 4 to 64 units. -taps lists the joints brought out as ports, counted
+# in units up from LO; -dummy names the net of the two end dummies; -ring 1 puts it inside a
+# P-tap guard ring, else a P-tap strip below ties the body.
+resarray res_w0p35_l2_u4_taps3         -w 0.35 -l 2  -units 4  -taps {1 2 3}
+# The reference's trim ladder: 64 narrow units, a tap every eighth.
+resarray res_w0p35_l5_u64_taps7_ring   -w 0.35 -l 5  -units 64 -taps {8 16 24 32 40 48 56} -ring 1
+resarray res_w0p69_l5_u8_tap1_ring     -w 0.69 -l 5  -units 8  -taps {4} -ring 1 -dummy LO
+resarray res_w1p41_l10_u16_ring        -w 1.41 -l 10 -units 16 -ring 1
+resarray res_w1p41_l20_u6_taps5        -w 1.41 -l 20 -units 6  -taps {1 2 3 4 5} -dummy VD
+resarray res_w2p85_l4_u5               -w 2.85 -l 4  -units 5  -dummy HI
+resarray res_w5p73_l3_u4_tap1          -w 5.73 -l 3  -units 4  -taps {2}
+
+# MiM capacitor arrays of cap_mim_m3_1: -rows x -cols units of -w x -l um inside a ring of
+# dummies; -ratio splits them into groups A, B, C about one centroid.
+mimarray mim_w2_l2_r2c2                -w 2  -l 2  -rows 2 -cols 2
+mimarray mim_w5_l5_r3c3                -w 5  -l 5  -rows 3 -cols 3
+mimarray mim_w3_l3_r2c2_1to1           -w 3  -l 3  -rows 2 -cols 2 -ratio {1 1}
+mimarray mim_w4_l8_r2c4_1to1           -w 4  -l 8  -rows 2 -cols 4 -ratio {1 1}
+mimarray mim_w7_l7_r2c5_1to4           -w 7  -l 7  -rows 2 -cols 5 -ratio {1 4}
+mimarray mim_w5_l5_r2c3_1to1to1        -w 5  -l 5  -rows 2 -cols 3 -ratio {1 1 1}
+# The OTA's switched-capacitor CMFB: two sampling groups and their double.
+mimarray mim_w6_l6_r4c4_1to1to2        -w 6  -l 6  -rows 4 -cols 4 -ratio {1 1 2}
+# The reference's 2 pF output filter: ten 10 x 10 um units, one group.
+mimarray mim_w10_l10_r2c5_2pf          -w 10 -l 10 -rows 2 -cols 5
