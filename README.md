@@ -11,8 +11,11 @@ and signoff/pending for what is not.
 Built now: the row of fingers with shared diffusion (lib/mosrow.tcl), the interdigitated current
 mirror with end dummies, optional cascode row and optional split sources (lib/mirror.tcl), the
 common-centroid differential pair, a cross-quad of two rows drawn as its own mirror image about
-its tail rail (lib/diffpair.tcl), and the P-tap and N-tap guard rings (lib/guardring.tcl), over
-the sweep in design/prims/sweep.tcl.
+its tail rail (lib/diffpair.tcl), the P-tap and N-tap guard rings (lib/guardring.tcl), the
+unit-resistor array of res_xhigh_po with end dummies and trim taps (lib/resarray.tcl), and the
+MiM capacitor array of cap_mim_m3_1 units in groups about one centroid, in a ring of dummies,
+each group's top plate on shielded metal4 wires (lib/mimarray.tcl), over the sweep in
+design/prims/sweep.tcl.
 
 ## Set-up and the two commands
 
@@ -54,12 +57,13 @@ rules stops the proc with a clear error, and nothing is written.
 ## Layout of the repository
 
     lib/            the library (package bricks): rules.tcl, geometry helpers, netlist writer,
-                    mosrow, mirror, diffpair, guardring, sweep reader and cell builder; one proc
-                    a file
+                    mosrow, mirror, diffpair, guardring, tapstrip, resarray, mimarray, sweep
+                    reader and cell builder; one proc a file
     design/prims/   sweep.tcl (every instance), build.tcl (one cell in Magic), names.tcl
-    benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp; mirror_bias.tcl and
-                    pair_bias.tcl, which write mirror_bias.inc and pair_bias.inc with the
-                    sweep reader and search they share (sweep_params.tcl, overdrive_search.tcl)
+    benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
+                    mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
+                    pair_bias.inc with the sweep reader and search they share
+                    (sweep_params.tcl, overdrive_search.tcl)
     signoff/        prims.toml, the locked *.limits.toml copies, pending
     tests/          all.tcl (tcltest; it also runs every tests/*.test file), cases/ (inputs
                     written here), faults/ (planted patches, each a deliberate test bug)

@@ -9,6 +9,12 @@ mirrors, eight pairs), mirror_ratio and pair_offset are met at all fifteen corne
 poly_diff is caught, and only res_taps and mim_ratio stay open on signoff/pending, as their
 primitives are not built yet.
 
+Resistor and MiM arrays (issue 4): from `signoff run signoff/prims.toml` on the tree of the
+commit that closes issue 4, run on 2026-12-25 before that commit's CI run (the run logs of
+build/signoff/prims/spec/res/ and spec/mim/), verdict SIGNOFF PASS: drc, lvs and pex pass on
+all thirty-five cells, every one extracted with wire resistance ("rc"), and res_taps and
+mim_ratio are met at all fifteen corners.
+
 ## mirror_ratio: worst |Iout / (ratio x Iin) - 1| over the fifteen corners (limit 1%)
 
 Input current for an overdrive of 0.2 V of the input device at tt, 27 C
@@ -93,3 +99,72 @@ tests/faults/poly_diff.patch moves the inner edge of every contact head that mos
 um nearer the diffusion. In the CI run on commit 1c835e7 signoff's faults check passed: the
 patched copy, rebuilt with `make build`, failed drc, first on mirror_n_1to4_w0p42_l0p15_f2 with
 eight 'poly spacing to Diffusion < 0.075um (poly.4)' errors in Magic.
+
+## res_taps: worst |V(tap) / V(HI) - k / N| x 100 over the fifteen corners (limit 1%)
+
+HI on 1.8 V, LO, the body B and the dummies on 0 (benches/prims/res.sp); extraction "rc". An
+array without trim taps is judged at its inner joints J1 to J(N-1), which the layout labels.
+
+| instance | units, taps | worst tap_err_pct | at | tt_27 | area um2 |
+|---|---|---|---|---|---|
+| res_w0p35_l2_u4_taps3 | 4; T1, T2, T3 | 0.0165 | ss_rl_125 | 0.0158 | 38.2 |
+| res_w0p35_l5_u64_taps7_ring | 64; every eighth joint | 0.0118 | ss_rh_125 | 0.0118 | 597 |
+| res_w0p69_l5_u8_tap1_ring | 8; T4 | 0.0117 | ff_rh_125 | 0.0116 | 134 |
+| res_w1p41_l10_u16_ring | 16; none (J1 to J15) | 0.0124 | ss_rl_125 | 0.0123 | 523 |
+| res_w1p41_l20_u6_taps5 | 6; T1 to T5 | 0.0130 | ss_rh_125 | 0.0130 | 395 |
+| res_w2p85_l4_u5 | 5; none (J1 to J4) | **0.0424** | ss_rl_125 | 0.0372 | 222 |
+| res_w5p73_l3_u4_tap1 | 4; T2 | 0.0065 | ff_rh_125 | 0.0057 | 350 |
+
+Most of the figure is the kit's own model, not the wiring: res_xhigh_po's body resistance
+falls with the voltage from its body to one end (a tanh of V(sub, r1)), so units further up
+the chain read lower, by about 0.012% at a tap on 1.8 V whatever the size; the schematic alone
+reads 0.011 to 0.012% (`signoff sim signoff/prims.toml res --schematic --corner tt_27`). The
+rest is the wire resistance of the leads, largest where the units are short and wide:
+res_w2p85_l4_u5, 2.8 kohm a unit, reads 0.037% at tt_27 with "rc" and 0.012% with "c" (the
+sign-off run of an earlier tree of issue 4 that gave the passive arrays parasitics "c"). Magic extracts each
+unit with its ends in the other order than the netlist writes them; the resistor is symmetric
+for LVS, and the model's one-ended body term moves the figure by under 0.002%.
+
+A second simulation holds the figure to a hand calculation (tests/passive_bench.test): on stand-in
+schematics with the end unit doubled, the worst tap of a 4-unit array reads 15% and the worst
+joint of a 5-unit array 13.33%, which is 100 (N - 1) / (N (N + 1)), with the doubled unit at
+either end.
+
+## mim_ratio: worst |C(i) / C(j) / drawn ratio - 1| x 100 over the fifteen corners (limit 2%)
+
+The bottom plate driven with ac 1, every group's top plate held at 0 V and read at 100 kHz
+(benches/prims/mim.sp); extraction "rc". The pattern is given top row first.
+
+| instance | pattern | worst ratio_err_pct | at | C a group at tt_27, fF | area um2 |
+|---|---|---|---|---|---|
+| mim_w3_l3_r2c2_1to1 | AB/BA | 0 (2e-14) | | 46.5, 46.5 | 388 |
+| mim_w4_l8_r2c4_1to1 | ABAB/BABA | 0 (2e-14) | | 299.0, 299.0 | 1314 |
+| mim_w7_l7_r2c5_1to4 | BBABB/BBABB | 0.399 | ss_rl_m40 | 238.8, 951.8 | 2227 |
+| mim_w5_l5_r2c3_1to1to1 | ABC/CBA | **0.549** | ss_rl_m40 | 121.0, 121.0, 120.4 | 981 |
+| mim_w6_l6_r4c4_1to1to2 (the CMFB's) | CABC/CABC/CBAC/CBAC | 0.276 | ss_rl_m40 | 341.4, 341.4, 681.2 | 2107 |
+
+Single-group arrays, judged by no row (c_ta_ff, printed by the same bench):
+
+| instance | units | C at tt_27, fF | over the fifteen corners, fF | area um2 |
+|---|---|---|---|---|
+| mim_w2_l2_r2c2 | 4 of 2 x 2 um | 41.8 | 34.9 to 49.8 | 196 |
+| mim_w5_l5_r3c3 | 9 of 5 x 5 um | 493.2 | 425.2 to 567.9 | 1019 |
+| mim_w10_l10_r2c5_2pf (the reference's filter) | 10 of 10 x 10 um | **2093.6** | 1832.8 (ff_rl_125) to 2373.7 (ss_rh_m40) | 3689 |
+
+The kit's typical unit is 2.0 fF/um2 over (w + 0.15) x (l + 0.15) um: the 2 pF array's ten
+units give 2060.5 fF, and its wiring adds 33 fF. tests/passive_bench.test holds mim.sp to that
+hand calculation on a schematic (the 3 x 3 um 1:1 array, 39.69 fF a group) and reads a unit
+added to one group back as the ratio error it makes (50%, 25% and 12.5%), on A and on the last
+group.
+
+What is left of the error is the bus of each group, a metal3 line along the array 3.5 um from
+the bottom plate's edge: its sidewall coupling to the plate adds the same to each group, so the
+group with fewer units reads high (A of 1:4 by 0.35% at tt_27), and in 1:1:1 the third group,
+whose bus lies behind A's, reads 0.48% low. The wires themselves add in proportion: each group
+has as many wires in each column as its share of the ratio, each between two shields on the
+bottom plate's net, so every wire sees the same neighbours. Two earlier drawings, tried on
+scratch cells and worked out from the wiring capacitance that Magic extracted and the kit's
+unit, did not: one wire a group in each column adds the same to every group, and put a 1:1:2
+array of 4 x 4 um units about 7% off; as many unshielded wires as the ratio still put a 1:4
+array of 5 x 5 um units about 4% off, for a lone wire beside the others takes more than a
+quarter of what a bundle of four does (2.8 fF against 8.0 fF a column).

@@ -2,12 +2,13 @@
 
 One row for each finding of the plan's design review (R1 to R13), then the cases of the second
 review. "CI run" means `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 1c835e7
-(issue 3: the differential pair and the fault poly_diff); its figures, and those of the run
-that closed issue 2, are in docs/prims.md.
+(issue 3: the differential pair and the fault poly_diff); its figures, those of the run that
+closed issue 2 and those of the sign-off run of the resistor and MiM arrays (issue 4) are in
+docs/prims.md.
 
 | # | What it asks of the project | Test or run that shows it | State |
 |---|---|---|---|
-| R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | CI run: `signoff run signoff/prims.toml` ends SIGNOFF OPEN with exactly the two open rows res_taps and mim_ratio; pair_offset, met at all fifteen corners, lost its row in the same commit (a signoff run with the row still there failed: "nothing fails under the pending row"), and the diff pair, pair_sigma and poly_diff lost their brief rows; CI prints the file | met |
+| R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | `signoff run signoff/prims.toml` on the tree that closes issue 4 ends SIGNOFF PASS with no prims row left on signoff/pending: res_taps and mim_ratio, met at all fifteen corners, lost their rows in that commit (the run with the rows still there failed: "nothing fails under the pending row ... remove the row"), and the arrays lost their brief rows; earlier, pair_offset went the same way in issue 3; CI prints the file | met |
 | R2 | one meaning for each make target: `build` draws and writes only; `all` = deps, build, sign-off; `check` (CI) = deps, build, test, sign-off of every configuration, print signoff/pending; faults build with `make build` | CI run: .ci/run calls `make check`, which runs those steps in that order and fails on SIGNOFF FAIL or ERROR | met for the prims configuration; the ring check joins `check` with its part |
 | R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | not built yet (the reference's benches) | open: brief:bmr_schematic |
 | R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | not built yet | open: brief:bmr_schematic |
@@ -16,10 +17,10 @@ that closed issue 2, are in docs/prims.md.
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | in part: the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); the k_one fault and the start-up are not built yet | open: brief:fault_k_one |
 | R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | not built yet | open: brief:hand_analysis |
 | R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | not built yet | open: brief:hand_analysis |
-| R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | not built yet | open: brief:bmr_schematic |
+| R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | in part: the ladder's resistor array exists, res_xhigh_po units in series with a tap brought out at any joint (res_w0p35_l5_u64_taps7_ring, 64 units with a tap every eighth, is signed off with drc, lvs and "rc" extraction and reads its taps within 0.012% of k/N at all fifteen corners, docs/prims.md); the bits, the switches and the stepping of every code come with the reference's schematic | open: brief:bmr_schematic, brief:res_taps_rc |
 | R11 | an LSB of about 5 to 6 mV at the steepest corner | not built yet | open: brief:bmr_schematic |
 | R12 | the schematic, layout and next-release work split into issues of a day or so | issues 3 and 4 each take one step of the plan's order of work | not built yet for the reference's issues |
-| R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | CI run: every mirror and pair cell is extracted with "rc" (signoff/prims.toml) and pex passes on all twenty; the passive arrays are not built yet, and the second review's case 3 below asks for "rc" on them too | met for the MOS cells |
+| R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | the case did not arise: Magic's resistance extraction runs on every resistor and MiM array of the sweep (seven and eight cells, 3 to 4 s for all in `signoff run --only pex`, 2026-12-25), so signoff/prims.toml gives all thirty-five cells "rc", as the specification's heading asks ("after extraction with wire resistance"), and pex passes on each; res_taps and mim_ratio are met with it. With "c" on the arrays (an earlier run of the same tree) the figures moved by under 0.03% (docs/prims.md). "c" stays the fallback for an array on which rc fails, with a 'tool:' row. No [[rebuilt]] view exists yet | met for the primitives |
 
 ## Second review (cases found by reading the plan)
 
@@ -44,4 +45,6 @@ Each case was tried with the shortest run that shows it, where a part exists to 
    8128 ohm at the first tap, 26.2% against 25%); no array exists yet to simulate. Rule for the
    resistor array: extract it with "rc" in a test cell that includes its NMOS trim switches; if
    Magic's resistance extraction fails there, res_taps stays pending with a 'tool:' reason.
-   Not built yet: brief:res_taps_rc.
+   In part now: every resistor array of the sweep is extracted with "rc" (R13) and its leads
+   are metal1 and metal2, not li; res_taps reads at most 0.042% (res_w2p85_l4_u5, ss_rl_125).
+   The test cell with the switches is not built yet: brief:res_taps_rc.
