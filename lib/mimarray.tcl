@@ -84,6 +84,8 @@ proc bricks::mimarray {args} {
     # Buses: A, C ... below, B, D ... above, outward in that order.
     set bw [expr {max($va + 2*$m3e, [rule met3.1])}]
     set bp [expr {$bw + [rule met3.2]}]
+    # A bus adds its sidewall coupling to the plate alike to every group, not in proportion
+    # to its units: 3 um beyond what capm.11 and met3.3d ask keeps it to about 1 fF.
     set clear [expr {max([rule capm.11], $margin + [rule met3.3d]) + 3.0}]
     set buses [dict create]
     set ylo [expr {-$margin}]
