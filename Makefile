@@ -1,7 +1,9 @@
 # tonal-bricks. Targets (design review R2, one meaning each):
 #   build   every layout and netlist, nothing else: one Magic process a cell, in build/CELL/
 #   all     deps, build, `signoff run` of every configuration (the default)
-#   check   deps, build, test, `signoff run` of every configuration, then signoff/pending (CI)
+#   check   deps, build, ringcheck, test, `signoff run` of every configuration, then
+#           signoff/pending (CI)
+#   ringcheck  the guard-ring check (checks/ringcheck.tcl) on every cell that draws a ring
 #   test    the tcltest suite (tests/all.tcl)
 #   deps    installs with apt-get only what is missing
 #   clean   removes build/ and spec/
@@ -20,19 +22,22 @@ CELLS     := $(shell tclsh design/prims/names.tcl $(SWEEP))
 ifeq ($(strip $(CELLS)),)
 $(error the sweep $(SWEEP) lists no cells or cannot be read)
 endif
+GUARDED   := $(shell tclsh design/prims/names.tcl -guarded $(SWEEP))
+UNGUARDED := $(shell tclsh design/prims/names.tcl -unguarded $(SWEEP))
 endif
 MAGS      := $(foreach c,$(CELLS),build/$(c)/$(c).mag)
 
 # Commands that the project runs, and the Debian package that gives each.
 APT_TOOLS := tclsh:tcl8.6 rsync:rsync patch:patch
 
-.PHONY: all build check test deps signoff pending clean
+.PHONY: all build check ringcheck test deps signoff pending clean
 all: deps
 	$(MAKE) build
 	$(MAKE) signoff
 
 check: deps
 	$(MAKE) build
+	$(MAKE) ringcheck
 	$(MAKE) test
 	$(MAKE) signoff
 	$(MAKE) pending
@@ -48,6 +53,13 @@ build/$(1)/$(1).mag: $(LIB) $(SWEEP) design/prims/build.tcl
 	@grep '^built ' build/$(1)/build.log
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
+
+# Every guarded cell of the sweep (the tile and the reference join it when they exist); a cell
+# that draws no guard ring is named, not judged. Any fault, or no line from the check, fails.
+ringcheck: build
+	@echo "ringcheck: not judged, as they draw no guard ring (MiM arrays, resistor arrays without -ring 1): $(UNGUARDED)"
+	@set -o pipefail; RINGCHECK_CELLS="$(foreach c,$(GUARDED),build/$(c)/$(c).mag)" \
+	  $(MAGIC) checks/ringcheck.tcl 2>&1 | grep '^ringcheck'
 
 test:
 	@mkdir -p build

@@ -7,7 +7,7 @@ foreach f {
     centroid_pattern pattern_units mosrow_plan mosrow gate_connector rail_link guardring
     device_ring rail_ports tapstrip mirror_params mirror_netlist mirror
     diffpair_params diffpair_pattern diffpair_units diffpair_netlist diffpair
-    resarray_params resarray_netlist resarray
+    resarray_params resarray_netlist resarray guarded
     mimarray_pattern mimarray_params mimarray_netlist mimarray
     read_sweep build_cell
 } {
