@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect 0 0 100 20
+rect 0 20 20 one
+<< end >>
