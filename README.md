@@ -15,7 +15,9 @@ its tail rail (lib/diffpair.tcl), the P-tap and N-tap guard rings (lib/guardring
 unit-resistor array of res_xhigh_po with end dummies and trim taps (lib/resarray.tcl), and the
 MiM capacitor array of cap_mim_m3_1 units in groups about one centroid, in a ring of dummies,
 each group's top plate on shielded metal4 wires (lib/mimarray.tcl), over the sweep in
-design/prims/sweep.tcl.
+design/prims/sweep.tcl. The guard rings are signed off inside every primitive instance that
+draws one, not as cells of their own: signoff's LVS rejects a cell with no device ("the
+schematic holds no device").
 
 ## Set-up and the two commands
 
@@ -23,12 +25,12 @@ On a fresh machine with the tools below, from the project's root:
 
     make          # the main job: installs what is missing (apt-get), builds every layout and
                   # netlist, and runs `signoff run` on every configuration
-    make check    # what CI runs: the same build, the tcltest suite, `signoff run` of every
-                  # configuration, then prints signoff/pending
+    make check    # what CI runs: the same build, the guard-ring check, the tcltest suite,
+                  # `signoff run` of every configuration, then prints signoff/pending
 
 `.ci/run` checks that the tools are on PATH and runs `make check`; it passes with an empty HOME.
 Other targets: `make build` (layouts and netlists only, one Magic process a cell, each in
-build/CELL/, side by side under `make -j`), `make test`, `make clean`.
+build/CELL/, side by side under `make -j`), `make ringcheck`, `make test`, `make clean`.
 
 ## Tools it needs
 
@@ -54,11 +56,40 @@ The netlist is written by the primitive's netlist proc from the parameters, neve
 so that LVS holds the drawing against an independent circuit. A parameter outside the kit's
 rules stops the proc with a clear error, and nothing is written.
 
+## The guard-ring check
+
+Extraction cannot see the substrate: a guard ring with a gap, or a digital cell inside a ring,
+extracts and simulates like a good one. `make ringcheck` (checks/ringcheck.tcl, in Magic
+batch; `make check` runs it after the build and before sign-off) judges every cell of the
+sweep that draws a guard ring, and prints `ringcheck CELL: pass` or `ringcheck CELL: fail:
+REASON` with the layer and box in microns. It reads the .mag files as written, used cells and
+all, and proves:
+
+- every tap region (P-tap or N-tap diffusion, contacts included), found by its geometry
+  whatever its labels, is closed: the diffusion alone encloses an area, so a gap of any width,
+  at a side or a corner, is open even where li and metal1 bridge it;
+- every nfet_01v8 lies inside a closed P-tap ring, every pfet_01v8 inside a closed N-tap ring
+  within one N-well that also holds the ring's tap;
+- no sky130_fd_sc_hd use overlaps a ring or its inside, judged by the use's bounding box; such
+  uses are listed first (one whose .mag cannot be found fails) and left out of the rest, so
+  their own taps and devices are not judged as rings.
+
+It does not prove that a ring is wired to the right net (LVS does), that a tap lies near enough
+to every diffusion for latch-up (DRC's LU rules), well-to-well spacing (DRC), or anything of a
+cell that draws no ring: the MiM arrays (no device on the substrate, no tap) and the resistor
+arrays without `-ring 1` (their tap strip encloses nothing), which `make ringcheck` names and
+leaves out. A missing, unreadable or garbled .mag, a cell with no ring, another transistor type,
+an arrayed use or a non-Manhattan shape fails; nothing passes unjudged. The fault
+ring_tap_gone (tests/faults/ring_tap_gone.patch) removes the top side's tap from every ring:
+the check fails on every guarded cell, while lvs, pex and spec pass and drc fails only on the
+two largest pairs, by its latch-up distance rules (docs/review.md, R15).
+
 ## Layout of the repository
 
     lib/            the library (package bricks): rules.tcl, geometry helpers, netlist writer,
                     mosrow, mirror, diffpair, guardring, tapstrip, resarray, mimarray, sweep
                     reader and cell builder; one proc a file
+    checks/         ringcheck.tcl (the guard-ring check) and its procs in ringcheck/, one a file
     design/prims/   sweep.tcl (every instance), build.tcl (one cell in Magic), names.tcl
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and

@@ -47,11 +47,13 @@ contact column for each finger, and the worst reads 0.21% at tt_27 and 0.237% ov
 
 | run | corner | sigma of (Iout / (4 Iin) - 1) x 100 |
 |---|---|---|
-| `signoff run signoff/prims.toml` (the CI run) | tt_m40 | 1.49% |
+| `signoff run signoff/prims.toml` (the CI run of issue 2) | tt_m40 | 1.49% |
 | `signoff sim signoff/prims.toml mirror_mc --samples 30 --corner tt_27` | tt_27 | 1.32% |
+| `signoff run signoff/prims.toml` (the sign-off run of issue 4) | tt_27 | 1.32% |
 
-signoff takes its first typical corner, tt_m40, for a stretch row with samples; the lock's
-heading names tt_27, so the tt_27 figure is given beside it.
+The lock's stretch rows with samples now name their corner, tt_27, as its heading does
+(corners = ["tt_27"]); the run of issue 2 took signoff's first typical corner, tt_m40, before
+that, and signoff now takes the row at tt_27.
 
 ## pair_offset: worst |systematic input offset| over the fifteen corners (limit 0.5 mV)
 
