@@ -5,6 +5,9 @@
 #           signoff/pending (CI)
 #   ringcheck  the guard-ring check (checks/ringcheck.tcl) on every cell that draws a ring
 #   test    the tcltest suite (tests/all.tcl)
+#   analysis   the hand analysis of the reference (analysis/bmr.tcl): prints its tables and
+#              writes them into docs/analysis.md
+#   kit_params the kit's figures that it reads (analysis/kit_params.tcl: 15 ngspice runs)
 #   deps    installs with apt-get only what is missing
 #   clean   removes build/ and spec/
 
@@ -30,7 +33,7 @@ MAGS      := $(foreach c,$(CELLS),build/$(c)/$(c).mag)
 # Commands that the project runs, and the Debian package that gives each.
 APT_TOOLS := tclsh:tcl8.6 rsync:rsync patch:patch
 
-.PHONY: all build check ringcheck test deps signoff pending clean
+.PHONY: all build check ringcheck test deps signoff pending clean analysis kit_params
 all: deps
 	$(MAKE) build
 	$(MAKE) signoff
@@ -73,6 +76,12 @@ signoff: build
 	  signoff run $$c | tee build/$$(basename $$c .toml).signoff.txt | tail -n 40; \
 	  rc=$${PIPESTATUS[0]}; [ $$rc -eq 0 ] || { echo "signoff run $$c: exit $$rc"; exit 1; }; \
 	done
+
+analysis:
+	tclsh analysis/bmr.tcl
+
+kit_params:
+	tclsh analysis/kit_params.tcl
 
 pending:
 	@echo "==== signoff/pending (figures and parts not met yet)"

@@ -30,7 +30,9 @@ On a fresh machine with the tools below, from the project's root:
 
 `.ci/run` checks that the tools are on PATH and runs `make check`; it passes with an empty HOME.
 Other targets: `make build` (layouts and netlists only, one Magic process a cell, each in
-build/CELL/, side by side under `make -j`), `make ringcheck`, `make test`, `make clean`.
+build/CELL/, side by side under `make -j`), `make ringcheck`, `make test`, `make clean`, and the
+reference's hand analysis: `make analysis` prints its tables and writes them into
+docs/analysis.md; `make kit_params` reruns the kit's characterisation that it reads.
 
 ## Tools it needs
 
@@ -84,6 +86,19 @@ ring_tap_gone (tests/faults/ring_tap_gone.patch) removes the top side's tap from
 the check fails on every guarded cell, while lvs, pex and spec pass and drc fails only on the
 two largest pairs, by its latch-up distance rules (docs/review.md, R15).
 
+## The reference's hand analysis
+
+Before the reference is drawn, its sizes (design/bmr/sizes.tcl, read by the analysis and, later,
+by the schematic's test and the layout) come from the equations of "Process and Temperature
+Performance of a CMOS Beta-Multiplier Voltage Reference" (Liu and Baker), sections II and III,
+with the kit's own figures: analysis/kit_params.tcl runs the drawn M1 and one drawn resistor unit
+at the fifteen locked corners (one ngspice run each, the resistor corners' own model files
+included) and writes analysis/kit_params.txt; analysis/bmr.tcl (tclsh) gives the current, Vref,
+the zero-TC R, the trim and its steps, and the current budget at every corner. docs/analysis.md
+holds the tables, the reasoning and a worked example; they are predictions to compare with the
+schematic's benches, never pass marks. Table 1 of the paper is tests/fixtures/liu_baker_table1.csv,
+extracted by tools/extract_table1.tcl (run while developing, with the paper's path).
+
 ## Layout of the repository
 
     lib/            the library (package bricks): rules.tcl, geometry helpers, netlist writer,
@@ -91,14 +106,20 @@ two largest pairs, by its latch-up distance rules (docs/review.md, R15).
                     reader and cell builder; one proc a file
     checks/         ringcheck.tcl (the guard-ring check) and its procs in ringcheck/, one a file
     design/prims/   sweep.tcl (every instance), build.tcl (one cell in Magic), names.tcl
+    design/bmr/     sizes.tcl: the reference's sizes, one place for each
+    analysis/       the hand analysis (package-less Tcl, procs in procs/, one a file):
+                    kit_params.tcl, kit_params.txt (generated), bmr.tcl
+    tools/          extract_table1.tcl (the paper's Table 1 into tests/fixtures/)
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share
                     (sweep_params.tcl, overdrive_search.tcl)
     signoff/        prims.toml, the locked *.limits.toml copies, pending
     tests/          all.tcl (tcltest; it also runs every tests/*.test file), cases/ (inputs
-                    written here), faults/ (planted patches, each a deliberate test bug)
-    docs/           review.md (design review table), budget.md (times), prims.md (figures)
+                    written here), fixtures/ (files taken from elsewhere), faults/ (planted
+                    patches, each a deliberate test bug)
+    docs/           review.md (design review table), budget.md (times), prims.md (figures),
+                    analysis.md (the reference's hand analysis)
 
 signoff/*.limits.toml are equal copies of the workplace's locked specification, refreshed while
 developing with the rsync command that `signoff help project` gives; CI never refreshes them,

@@ -5,10 +5,14 @@ under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one th
 
 | what | 8 cores | 2 cores |
 |---|---|---|
-| `make build` (20 cells: 12 mirrors, 8 pairs; one Magic process each, `make -j`) | 1.7 s | 4.1 s |
-| `make test` (107 tcltest cases; tests/pair_bench.test starts its ten ngspice and tclsh runs side by side, one thread each) | 25 s | 46 s |
-| `signoff run signoff/prims.toml` (drc, lvs, pex with "rc" on 20 cells; 15 corners of mirror and of pair; 30 samples each of mirror_mc and pair_mc; the fault poly_diff) | 43 s | 96 s |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone (deps, build, test, sign-off, pending) | 63 s | 147 s |
+| `make build` (35 cells: 12 mirrors, 8 pairs, 7 resistor and 8 MiM arrays; one Magic process each, `make -j`) | | 9.0 s |
+| `make ringcheck` (one Magic process, 23 guarded cells) | | 1.0 s |
+| the ring check of the largest cell alone, pair_n_w8_l2_f16 (983 rectangles), in tclsh | 0.2 s | |
+| `make test` (191 tcltest cases) | | 79 s |
+| `signoff run signoff/prims.toml`, by check: drc / lvs / pex / spec / faults (35 cells; 15 corners of mirror, pair, res and mim; 30 samples each of mirror_mc and pair_mc; the faults poly_diff and ring_tap_gone) | | 36 / 44 / 46 / 118 / 37 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone (deps, build, ringcheck, test, sign-off, pending) | | 245 s |
+| `make kit_params` (15 ngspice runs, two at a time) | | 1.9 s |
+| `make analysis` | | 0.02 s |
 | one run of the mirror bench (all 12 mirrors, one corner; `ngspice -b run.sp` in its run folder) | 2.0 s | |
 | one run of the mirror_mc bench (one mismatch sample) | 0.25 s | |
 | one run of the pair bench (all 8 pairs, 41 points of vid; signoff's .spiceinit): tt_27 / ff_rh_125 | 1.6 s / 10.6 s | |
@@ -17,11 +21,15 @@ under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one th
 | `signoff sim signoff/prims.toml mirror_mc --samples 30` | | 7.3 s |
 | `tclsh benches/prims/mirror_bias.tcl` (regenerates mirror_bias.inc; not in CI) | 6 s | |
 
-Rows of the pairs, the test count and the whole of CI: measured on the CI runs of commit 1c835e7
-(issue 3); the `make build` and sign-off rows on a clone of that commit, each command alone. The
-pair bench at 125 C is slow because signoff runs ngspice with `ngbehavior=hsa`, under which the
+The test count, the sign-off's checks and the whole of CI: the CI run of commit bba3e23 (issue 8)
+on a fresh clone under `taskset -c 0,1`; `make build`, `make ringcheck`, `make kit_params` and
+`make analysis` on a clone of that commit and of the hand analysis's tree, each command alone
+under `taskset -c 0,1`; the ring check of the largest cell from checks/ringcheck.tcl's procs in
+tclsh on its built .mag. The mirror and pair rows: measured on the CI runs of commit 1c835e7 (issue 3). The pair bench at 125 C is slow because signoff runs ngspice with `ngbehavior=hsa`, under which the
 extracted pair_n_w8_l2_f16 needs gmin stepping at each point of the dc sweep (the same deck took
 103 s with 501 points; hence 0.5 mV steps, see benches/prims/pair.sp).
 
 The plan's budget on 2 cores is 3 minutes for `make build`, 2 for the tests and 15 for the prims
-sign-off; all of CI under 60 minutes. Each is met with a wide margin at this stage.
+sign-off; all of CI under 60 minutes. Each is met at this stage; the tests, at 79 s of 120, are
+the nearest to their budget (the pair bench test starts ten ngspice runs, the passive benches
+and the ring check's cases draw in Magic).

@@ -15,10 +15,10 @@ docs/prims.md.
 | R5 | two fault entries startup_open (spec:startup) and startup_open_current (spec:startup_current) | not built yet | open: brief:fault_startup_open, brief:fault_startup_open_current |
 | R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | tests/faults/poly_diff.patch moves the inner edge of every contact head that mosrow draws (lone fingers and end dummies) 0.08 um nearer the diffusion, so NMOS heads wider than their finger come 0.03 um from it; the [[fault]] poly_diff in signoff/prims.toml has build = "make build" and fails = "drc"; CI run: the faults check passes, the copy caught by drc with eight Magic poly.4 errors on mirror_n_1to4_w0p42_l0p15_f2 | met |
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | in part: the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); the k_one fault and the start-up are not built yet | open: brief:fault_k_one |
-| R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | not built yet | open: brief:hand_analysis |
-| R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | not built yet | open: brief:hand_analysis |
+| R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | in part: the hand analysis gives equation (11), 0.667 at K = 4 and 1 at K = 1 (tests/analysis.test, analysis-loop-gain-k4 and analysis-k1-no-current); the gm form of equation (10) and the deck with M2's gate split need the schematic's operating point | open: brief:bmr_schematic |
+| R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | `make analysis` (docs/analysis.md, trimmed table): with M1 of W 1 um, L 4 um, two fingers, the trimmed branch is beta1 (0.75 V - VTHN)^2 / 2 = 2.17 uA at tt_27, and the total of 3.5 branches runs from 4.18 uA (ss_rh_m40) to 11.87 uA (ff_rl_125), inside 1 to 20 uA at every corner (analysis-current-budget); predictions, to be measured by the op bench | met in the hand analysis; the op bench measures it with the schematic |
 | R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | in part: the ladder's resistor array exists, res_xhigh_po units in series with a tap brought out at any joint (res_w0p35_l5_u64_taps7_ring, 64 units with a tap every eighth, is signed off with drc, lvs and "rc" extraction and reads its taps within 0.012% of k/N at all fifteen corners, docs/prims.md); the bits, the switches and the stepping of every code come with the reference's schematic | open: brief:bmr_schematic, brief:res_taps_rc |
-| R11 | an LSB of about 5 to 6 mV at the steepest corner | not built yet | open: brief:bmr_schematic |
+| R11 | an LSB of about 5 to 6 mV at the steepest corner | `make analysis`: the LSB at the trimmed code is 3.68 mV at the steepest corner (ff_rh_125), finer than asked on purpose: with the least R pinned by the range, the largest step over every code is about 2.2 LSB of the steepest corner, so 5 to 6 mV would put it near 12 mV against the 10 mV row; with 3.7 mV it is predicted at 8.17 mV (docs/analysis.md, "The ladder chosen") | open: brief:bmr_schematic (the trim bench measures it) |
 | R12 | the schematic, layout and next-release work split into issues of a day or so | issues 3 and 4 each take one step of the plan's order of work | not built yet for the reference's issues |
 | R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | the case did not arise: Magic's resistance extraction runs on every resistor and MiM array of the sweep (seven and eight cells, 3 to 4 s for all in `signoff run --only pex`, 2026-12-25), so signoff/prims.toml gives all thirty-five cells "rc", as the specification's heading asks ("after extraction with wire resistance"), and pex passes on each; res_taps and mim_ratio are met with it. With "c" on the arrays (an earlier run of the same tree) the figures moved by under 0.03% (docs/prims.md). "c" stays the fallback for an array on which rc fails, with a 'tool:' row. No [[rebuilt]] view exists yet | met for the primitives |
 
@@ -27,6 +27,7 @@ docs/prims.md.
 | # | What it asks of the project | Test or run that shows it | State |
 |---|---|---|---|
 | R15 | the ring check walks the hierarchy first and lists the sky130_fd_sc_hd uses with their boxes (a use whose .mag is not found fails), flattens the rest without them, takes every tap region as a ring by its geometry (it must enclose a hole), then judges devices and overlaps | checks/ringcheck.tcl with its procs in checks/ringcheck/ does so, on a grid of the shapes' own edges; tests/ringcheck.test passes every case the plan lists: a buffer and its tap cell beside a guarded nfet (pass), the buffer inside the ring and over its edge by 5 nm (fail), just outside (pass), a ring labelled only in a sub-cell (pass), a missing sky130_fd_sc_hd .mag (fail), gaps at a side, a corner, 5 nm wide and bridged by li and metal1 (fail), an nfet outside, a pfet in a P-tap ring (fail), two rings with either one open (the open one named), no ring, a missing and a garbled .mag (fail). `make ringcheck` passes on the 23 guarded cells of the sweep. The fault ring_tap_gone: in a patched copy rebuilt with `make build` (2026-12-25), `make ringcheck` failed on every guarded cell ("fail: open ring"), while `signoff run --only drc,lvs,pex,spec` passed lvs, pex and spec on all 35 cells and failed drc on two only, pair_n_w8_l2_f16 (LU.2) and pair_p_w8_l2_f12 (LU.3), where the missing side leaves diffusion over 15 um from a tap; the [[fault]] entry in signoff/prims.toml runs it in every sign-off | met for the primitives; the tile and the reference join `make ringcheck` when they exist |
+| R16 | characterise one drawn R unit at all fifteen corners with the resistor corner files included; a test fails if R at ss_rh_27 equals R at tt_27; print the largest step over every code at every corner | analysis/kit_params.tcl loads each corner as signoff does, with the rescap files of its res corner: the 405 Ohm unit of tt_27 reads 464 Ohm at ss_rh_27 and 346 at ss_rl_27 (analysis/kit_params.txt; tests/analysis.test, analysis-r-corner-ss-rh, and analysis-kit-params-current, which reruns the generator); `make analysis` prints the largest step over every code at every corner, at the code of least R (codes 126 to 127), 8.17 mV at worst (ss_rl_125) | met in the hand analysis; the trim bench steps every code with the schematic |
 
 ## Second review (cases found by reading the plan)
 
