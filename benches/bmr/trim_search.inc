@@ -1,0 +1,280 @@
+* trim_search.inc: the trim search shared by every bench of the reference bmr (design review
+* R18). One .control block that finds the trim code whose Vref lies nearest the target.
+*
+* Why: a plain successive approximation keeps the last code on one side of the target, a residue
+* of up to 1 LSB always of the same sign; and where a carry step falls back (a code that is not
+* monotone), the nearest code can lie further away. So after it, the codes beside the one found
+* are tried, the window widened while its steps are not monotone, and the nearest code kept.
+* TRIM is driven from VDD: a closed switch's Ron moves with the supply (second review, case 1),
+* so a bit held at a fixed 1.8 V would hide the supply sensitivity through the ladder switches.
+*
+* A deck that includes it defines first:
+*   ETRIM<k> trim<k> 0 vdd 0 0    one VCVS a bit, k = 0 .. trim_bits-1, on the DUT's TRIM<k>:
+*                                 gain 0 = low, on VSS; gain 1 = high, equal to V(vdd) in dc,
+*                                 ac and transient
+*   VTGT vtgt 0 {vtarget}         the target, read as v(vtgt) after an op
+*   .control
+*   set trim_bits = 7
+*   set bmr_nets = ( vdd vref ibias xdut.pg )   nodes held to -50 mV .. V(vdd) + 50 mV
+*   .endc
+*   .include $ROOT/benches/bmr/trim_search.inc
+* and its own .control after the include, which sees the sources at the kept code and the op
+* run there. Vectors set for it, in the const plot so that later plots see them: trim_code,
+* trim_vref and trim_err_mv ((Vref - target) x 1000). One line says the result:
+*   trim_search: code C, vref V, error E mV
+*
+* After every op, a node of bmr_nets below -50 mV or above V(vdd) + 50 mV voids the run (a
+* non-physical solution is never counted): a line `node_check: ...`, then quit 1. So does a name
+* that ngspice cannot read there, and bad input (trim_bits unset or not 1 to 10, a missing or an
+* ETRIM source, no vtgt, equal Vref at both end codes), with a line `trim_search: ...`.
+* The search's own vectors start with ts_. A run prints no ngspice error unless it is void:
+* signoff voids a run on any. So a name of bmr_nets that is also a vector of the const plot
+* (e, pi, yes, or a ts_ vector) is not refused: it would be read from there if its node were
+* missing; the names used (vdd, vref, ibias and the dut's xdut.* nets) are none of those.
+.control
+* Each op makes a new plot; vectors made in the const plot stay visible from all of them.
+setplot const
+
+* ---- Input.
+if $?trim_bits eq 0
+  echo "trim_search: trim_bits is not set (the deck sets it before the include)"
+  quit 1
+end
+* One word: ngspice would read a list ( 7 8 ) as 7.
+let ts_n = 0
+foreach ts_word $trim_bits
+  let ts_n = ts_n + 1
+end
+let ts_bits = 0
+if ts_n eq 1
+  let ts_bits = $trim_bits
+end
+if ts_bits < 1 or ts_bits > 10 or ts_bits ne floor(ts_bits)
+  echo trim_search: trim_bits is $trim_bits but must be a whole number from 1 to 10
+  quit 1
+end
+if $?bmr_nets eq 0
+  echo "trim_search: bmr_nets is not set (the deck sets it before the include)"
+  quit 1
+end
+let ts_n = 0
+foreach ts_net $bmr_nets
+  let ts_n = ts_n + 1
+end
+if ts_n eq 0
+  echo "trim_search: bmr_nets is empty"
+  quit 1
+end
+* One source a bit. (A source past the last bit is not probed: the probe of a missing device
+* prints an ngspice error, which voids a run under signoff.)
+let ts_k = 0
+while ts_k < ts_bits
+  let ts_g = -1
+  let ts_g = @etrim{$&ts_k}[gain]
+  if ts_g < 0
+    echo "trim_search: no source etrim$&ts_k for trim bit $&ts_k"
+    quit 1
+  end
+  let ts_k = ts_k + 1
+end
+
+* ---- State. The results are made here, in the const plot; later lets update them there.
+let ts_top = 2^ts_bits - 1
+* Vref at each code, and whether that code has been run.
+let ts_v = vector(ts_top + 1) * 0
+let ts_seen = vector(ts_top + 1) * 0
+* Phases: 0 code 0, 1 top code, 2 successive approximation, 3 window, 4 final op, 5 done.
+let ts_phase = 0
+let ts_was = 0
+let ts_code = 0
+let ts_vout = 0
+let ts_vt = 0
+let ts_v0 = 0
+let ts_vtop = 0
+let ts_sense = 0
+let ts_min = 0
+let ts_max = 0
+let ts_bit = 0
+let ts_c = 0
+let ts_w = 0
+let ts_lo = 0
+let ts_hi = 0
+let ts_from = 0
+let ts_to = 0
+let ts_i = 0
+let ts_mono = 0
+let ts_best = 0
+let ts_err = 0
+let ts_rest = 0
+let ts_vdd = 0
+let ts_vv = 0
+let trim_code = 0
+let trim_vref = 0
+let trim_err_mv = 0
+* ---- The search: one op a pass, at most 2 + 10 + 2 x 4 + 1 = 21 (ends, bits, window, final).
+repeat 21
+  * Sources at ts_code, MSB first: gain 1 (on vdd) for a high bit, 0 (on VSS) for a low one.
+  let ts_rest = ts_code
+  let ts_k = ts_bits - 1
+  while ts_k >= 0
+    if ts_rest >= 2^ts_k
+      alter etrim$&ts_k gain=1
+      let ts_rest = ts_rest - 2^ts_k
+    else
+      alter etrim$&ts_k gain=0
+    end
+    let ts_k = ts_k - 1
+  end
+  op
+
+  * Node check, after every op. A name not read keeps the value 1e30 and fails.
+  let ts_vdd = 1e30
+  let ts_vdd = v(vdd)
+  if ts_vdd > 1e29
+    echo "node_check: vdd not found after the op at code $&ts_code"
+    quit 1
+  end
+  foreach ts_net $bmr_nets
+    let ts_vv = 1e30
+    let ts_vv = v($ts_net)
+    if ts_vv > 1e29
+      echo "node_check: $ts_net not found after the op at code $&ts_code"
+      quit 1
+    end
+    if ts_vv < -0.05 or ts_vv > ts_vdd + 0.05
+      echo "node_check: $ts_net at $&ts_vv V, outside -0.05 .. V(vdd) + 0.05 with V(vdd) $&ts_vdd V, at code $&ts_code"
+      quit 1
+    end
+  end
+
+  let ts_vout = 1e30
+  let ts_vout = v(vref)
+  if ts_vout > 1e29
+    echo "trim_search: no node vref after the op at code $&ts_code"
+    quit 1
+  end
+  let ts_v[ts_code] = ts_vout
+  let ts_seen[ts_code] = 1
+  let ts_was = ts_phase
+
+  if ts_was eq 0
+    let ts_vt = 1e30
+    let ts_vt = v(vtgt)
+    if ts_vt > 1e29
+      echo "trim_search: no node vtgt (the deck defines VTGT vtgt 0 {vtarget})"
+      quit 1
+    end
+    let ts_v0 = ts_vout
+    let ts_code = ts_top
+    let ts_phase = 1
+  end
+
+  if ts_was eq 1
+    let ts_vtop = ts_vout
+    if ts_vtop eq ts_v0
+      echo "trim_search: vref is $&ts_v0 V at code 0 and at code $&ts_top, no sense to search in"
+      quit 1
+    end
+    let ts_sense = 1
+    let ts_min = ts_v0
+    let ts_max = ts_vtop
+    if ts_vtop < ts_v0
+      let ts_sense = -1
+      let ts_min = ts_vtop
+      let ts_max = ts_v0
+    end
+    if ts_vt < ts_min or ts_vt > ts_max
+      * Out of reach: the end code nearest the target.
+      let ts_code = 0
+      if abs(ts_vtop - ts_vt) < abs(ts_v0 - ts_vt)
+        let ts_code = ts_top
+      end
+      echo "trim_search: target $&ts_vt V outside the range $&ts_min .. $&ts_max; code $&ts_code at the end"
+      let ts_phase = 4
+    else
+      let ts_c = 0
+      let ts_bit = ts_bits - 1
+      let ts_code = 2^ts_bit
+      let ts_phase = 2
+    end
+  end
+
+  if ts_was eq 2
+    * The bit stays high unless the output passed the target in the code's sense.
+    if ts_sense * (ts_vout - ts_vt) <= 0
+      let ts_c = ts_code
+    end
+    let ts_bit = ts_bit - 1
+    if ts_bit >= 0
+      let ts_code = ts_c + 2^ts_bit
+    else
+      let ts_w = 1
+      let ts_phase = 3
+    end
+  end
+
+  if ts_was eq 4
+    let trim_code = ts_code
+    let trim_vref = ts_vout
+    let trim_err_mv = (ts_vout - ts_vt) * 1000
+    let ts_phase = 5
+    break
+  end
+
+  if ts_phase eq 3
+    * The window ts_c - ts_w .. ts_c + ts_w within 0 .. top: run a code of it not run yet, or,
+    * with all run, widen it while a step goes against the sense (at most 4 codes a side), else
+    * keep its nearest code. At most 4 passes here; 5 bounds them.
+    repeat 5
+      let ts_lo = ts_c - ts_w
+      let ts_hi = ts_c + ts_w
+      let ts_from = ts_lo
+      if ts_lo < 0
+        let ts_from = 0
+      end
+      let ts_to = ts_hi
+      if ts_hi > ts_top
+        let ts_to = ts_top
+      end
+      if ts_seen[ts_from] eq 0
+        let ts_code = ts_from
+        break
+      end
+      if ts_seen[ts_to] eq 0
+        let ts_code = ts_to
+        break
+      end
+      let ts_mono = 1
+      let ts_i = ts_from
+      while ts_i < ts_to
+        if ts_sense * (ts_v[ts_i + 1] - ts_v[ts_i]) <= 0
+          let ts_mono = 0
+        end
+        let ts_i = ts_i + 1
+      end
+      if ts_mono eq 1 or ts_w >= 4
+        * Least |Vref - target|; from the lowest code up, so a tie keeps the lower code.
+        let ts_best = ts_from
+        let ts_err = abs(ts_v[ts_from] - ts_vt)
+        let ts_i = ts_from + 1
+        while ts_i <= ts_to
+          if abs(ts_v[ts_i] - ts_vt) < ts_err
+            let ts_best = ts_i
+            let ts_err = abs(ts_v[ts_i] - ts_vt)
+          end
+          let ts_i = ts_i + 1
+        end
+        let ts_code = ts_best
+        let ts_phase = 4
+        break
+      end
+      let ts_w = ts_w + 1
+    end
+  end
+end
+if ts_phase ne 5
+  echo "trim_search: no result after 21 ops, in phase $&ts_phase"
+  quit 1
+end
+echo "trim_search: code $&trim_code, vref $&trim_vref, error $&trim_err_mv mV"
+.endc

@@ -1,0 +1,21 @@
+* trim_standin_bits1: a stand-in for bmr with one trim bit, the least trim_bits allowed, for the
+* trim search (tests/trim_search.test). Vref is 0.5 V at code 0 and 0.6 V at code 1; the target
+* 0.57 V is nearer code 1, which a successive approximation does not keep. The test replaces
+* TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+Vdd vdd 0 1.8
+ETRIM0 trim0 0 vdd 0 0
+Bout vref 0 V = 0.5 + 0.1*(1*v(trim0)/v(vdd))
+VTGT vtgt 0 0.57
+.control
+set num_threads=1
+set trim_bits = 1
+set bmr_nets = ( vdd vref )
+.endc
+.include TRIM_SEARCH
+.control
+op
+let vref_after = v(vref)
+echo code = $&trim_code
+echo vref_after = $&vref_after
+.endc
+.end

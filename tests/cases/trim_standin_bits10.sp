@@ -1,0 +1,32 @@
+* trim_standin_bits10: a stand-in for bmr with ten trim bits, the most trim_bits allowed, for the
+* trim search (tests/trim_search.test). Vref rises 0.48828125 mV (2^-11 V) a code from 0.5 V;
+* the target, 512.82 codes, is nearer 513 than 512, which a successive approximation keeps. The
+* test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+Vdd vdd 0 1.8
+ETRIM0 trim0 0 vdd 0 0
+ETRIM1 trim1 0 vdd 0 0
+ETRIM2 trim2 0 vdd 0 0
+ETRIM3 trim3 0 vdd 0 0
+ETRIM4 trim4 0 vdd 0 0
+ETRIM5 trim5 0 vdd 0 0
+ETRIM6 trim6 0 vdd 0 0
+ETRIM7 trim7 0 vdd 0 0
+ETRIM8 trim8 0 vdd 0 0
+ETRIM9 trim9 0 vdd 0 0
+Bout vref 0 V = 0.5 + 0.00048828125*(1*v(trim0)/v(vdd) + 2*v(trim1)/v(vdd) + 4*v(trim2)/v(vdd)
++ + 8*v(trim3)/v(vdd) + 16*v(trim4)/v(vdd) + 32*v(trim5)/v(vdd) + 64*v(trim6)/v(vdd)
++ + 128*v(trim7)/v(vdd) + 256*v(trim8)/v(vdd) + 512*v(trim9)/v(vdd))
+VTGT vtgt 0 0.7504
+.control
+set num_threads=1
+set trim_bits = 10
+set bmr_nets = ( vdd vref )
+.endc
+.include TRIM_SEARCH
+.control
+op
+let vref_after = v(vref)
+echo code = $&trim_code
+echo vref_after = $&vref_after
+.endc
+.end

@@ -1,0 +1,33 @@
+* trim_standin_carry: a stand-in for bmr with a backward carry step, for the trim search
+* (tests/trim_search.test). Vref rises 3.90625 mV a code from 0.5 V, but bit 3 weighs 5.5 codes
+* instead of 8, so Vref falls back by 1.5 codes at each carry into bit 3 (0111 -> 1000, in every
+* group of 16 codes): codes 36 to 44 read 36 37 38 39 37.5 38.5 39.5 40.5 41.5 codes above 0.5 V.
+* The target, 37.888 codes, is passed at 41 and not at 40, so a successive approximation keeps
+* 40 (37.5); the nearest code is 38, two codes off, which only the widened window reaches: at
+* one code a side (39 40 41) the steps are not monotone. The test replaces TRIM_SEARCH with the
+* path of benches/bmr/trim_search.inc.
+Vdd vdd 0 1.8
+ETRIM0 trim0 0 vdd 0 0
+ETRIM1 trim1 0 vdd 0 0
+ETRIM2 trim2 0 vdd 0 0
+ETRIM3 trim3 0 vdd 0 0
+ETRIM4 trim4 0 vdd 0 0
+ETRIM5 trim5 0 vdd 0 0
+ETRIM6 trim6 0 vdd 0 0
+Bout vref 0 V = 0.5 + 0.00390625*(1*v(trim0)/v(vdd) + 2*v(trim1)/v(vdd) + 4*v(trim2)/v(vdd)
++ + 5.5*v(trim3)/v(vdd) + 16*v(trim4)/v(vdd) + 32*v(trim5)/v(vdd) + 64*v(trim6)/v(vdd))
+VTGT vtgt 0 0.648
+.control
+set num_threads=1
+set trim_bits = 7
+set bmr_nets = ( vdd vref )
+.endc
+.include TRIM_SEARCH
+.control
+* The sources stay at the kept code: a new op reads its Vref.
+op
+let vref_after = v(vref)
+echo code = $&trim_code
+echo vref_after = $&vref_after
+.endc
+.end

@@ -1,0 +1,30 @@
+* trim_standin_probe: the rising stand-in of trim_standin_rise.sp with one more node in bmr_nets,
+* probe, held by a source, for the node check of the trim search (tests/trim_search.test sets
+* Vprobe at and past each limit, -50 mV and V(vdd) + 50 mV). At 0 V it passes and keeps code 78.
+* The test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+Vdd vdd 0 1.8
+ETRIM0 trim0 0 vdd 0 0
+ETRIM1 trim1 0 vdd 0 0
+ETRIM2 trim2 0 vdd 0 0
+ETRIM3 trim3 0 vdd 0 0
+ETRIM4 trim4 0 vdd 0 0
+ETRIM5 trim5 0 vdd 0 0
+ETRIM6 trim6 0 vdd 0 0
+Bout vref 0 V = 0.5 + 0.00390625*(1*v(trim0)/v(vdd) + 2*v(trim1)/v(vdd) + 4*v(trim2)/v(vdd)
++ + 8*v(trim3)/v(vdd) + 16*v(trim4)/v(vdd) + 32*v(trim5)/v(vdd) + 64*v(trim6)/v(vdd))
+VTGT vtgt 0 0.8035
+Vprobe probe 0 0
+.control
+set num_threads=1
+set trim_bits = 7
+set bmr_nets = ( vdd vref probe )
+.endc
+.include TRIM_SEARCH
+.control
+* The sources stay at the kept code: a new op reads its Vref.
+op
+let vref_after = v(vref)
+echo code = $&trim_code
+echo vref_after = $&vref_after
+.endc
+.end

@@ -1,0 +1,31 @@
+* trim_standin_probe_late: the rising stand-in with a node of bmr_nets, probe, that goes to
+* -0.1 V at code 39 only, for the trim search (tests/trim_search.test). The target, 40.3 codes,
+* makes the successive approximation run codes 0, 127, 64, 32, 48, 40, 44, 42 and 41 and keep
+* 40; code 39 is run by the window alone, so the run is voided there only if the node check
+* follows every op. The test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+Vdd vdd 0 1.8
+ETRIM0 trim0 0 vdd 0 0
+ETRIM1 trim1 0 vdd 0 0
+ETRIM2 trim2 0 vdd 0 0
+ETRIM3 trim3 0 vdd 0 0
+ETRIM4 trim4 0 vdd 0 0
+ETRIM5 trim5 0 vdd 0 0
+ETRIM6 trim6 0 vdd 0 0
+Bout vref 0 V = 0.5 + 0.00390625*(1*v(trim0)/v(vdd) + 2*v(trim1)/v(vdd) + 4*v(trim2)/v(vdd)
++ + 8*v(trim3)/v(vdd) + 16*v(trim4)/v(vdd) + 32*v(trim5)/v(vdd) + 64*v(trim6)/v(vdd))
+VTGT vtgt 0 0.657421875
+* Code 39 reads 0.65234375 V; its neighbours lie 3.9 mV away.
+Bprobe probe 0 V = abs(v(vref) - 0.65234375) < 0.001 ? -0.1 : 0
+.control
+set num_threads=1
+set trim_bits = 7
+set bmr_nets = ( vdd vref probe )
+.endc
+.include TRIM_SEARCH
+.control
+op
+let vref_after = v(vref)
+echo code = $&trim_code
+echo vref_after = $&vref_after
+.endc
+.end

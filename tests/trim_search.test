@@ -1,0 +1,277 @@
+# The trim search of the reference, benches/bmr/trim_search.inc (design review R18), on stand-in
+# decks tests/cases/trim_standin_*.sp: behavioural circuits without kit models, each run by
+# `ngspice -b run.sp` in build/tests/trim_search/TAG, one after another (each well under a
+# second). The code a run must keep is worked out here from the stand-in's weights and target.
+# Sourced by tests/all.tcl inside Magic, with its helper read_file and root, scratch and cases.
+
+# The text of the stand-in tests/cases/NAME.sp with each pair of EDITS (a text of the deck, what
+# replaces it) applied; a text that the deck does not hold fails, so that no edit goes unseen.
+proc trim_text {name {edits {}}} {
+    set text [read_file [file join $::cases $name.sp]]
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} { error "$name.sp holds no \"$old\"" }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+# Runs the stand-in NAME with EDITS in build/tests/trim_search/TAG, TRIM_SEARCH replaced with the
+# path of the search. Returns {exit-status output deck-text}.
+proc trim_run {tag name {edits {}}} {
+    set text [trim_text $name $edits]
+    set inc [file join $::root benches bmr trim_search.inc]
+    set dir [file join $::scratch trim_search $tag]
+    file delete -force $dir
+    bricks::write_text [file join $dir run.sp] [string map [list TRIM_SEARCH $inc] $text]
+    set here [pwd]
+    cd $dir
+    try {
+        set rc [catch {exec ngspice -b run.sp 2>@1} out opts]
+    } finally {
+        cd $here
+    }
+    set status 0
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error "ngspice did not run in $dir: $out" }
+        set status [lindex $code 2]
+    }
+    return [list $status $out $text]
+}
+
+# The stand-in's model from its deck text: a dict of base, lsb, weights (bit 0 first) and target,
+# where Vref(code) = base + lsb x (the sum of the weights of the code's high bits), read from
+# `Bout vref 0 V = BASE + LSB*(W0*v(trim0)/v(vdd) + ...)` and `VTGT vtgt 0 TARGET`.
+proc trim_model {text} {
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line {^Bout vref 0 V = (\S+) \+ (\S+)\*\((.*)\)\s*$} $text -> base lsb terms]} {
+        error "no Bout line of the form BASE + LSB*(...)"
+    }
+    set weights {}
+    foreach {all w k} [regexp -all -inline {([-+]?[\d.]+)\*v\(trim(\d+)\)} $terms] {
+        if {$k != [llength $weights]} { error "trim$k out of order in: $terms" }
+        lappend weights $w
+    }
+    if {![regexp -line {^VTGT vtgt 0 (\S+)\s*$} $text -> target]} { error "no VTGT line" }
+    return [dict create base $base lsb $lsb weights $weights target $target]
+}
+
+proc trim_vref {model code} {
+    set sum 0.0
+    set k 0
+    foreach w [dict get $model weights] {
+        if {($code >> $k) & 1} { set sum [expr {$sum + $w}] }
+        incr k
+    }
+    return [expr {[dict get $model base] + [dict get $model lsb] * $sum}]
+}
+
+# The code of least |Vref - target| over every code; a tie keeps the lower code.
+proc trim_nearest {model} {
+    set t [dict get $model target]
+    set best 0
+    set err [expr {abs([trim_vref $model 0] - $t)}]
+    for {set c 1} {$c < (1 << [llength [dict get $model weights]])} {incr c} {
+        set e [expr {abs([trim_vref $model $c] - $t)}]
+        if {$e < $err} { set best $c; set err $e }
+    }
+    return $best
+}
+
+# The code that a plain successive approximation keeps: each bit from the MSB stays high unless
+# Vref then passes the target in the sense of the end codes.
+proc trim_sar {model} {
+    set n [llength [dict get $model weights]]
+    set t [dict get $model target]
+    set sense [expr {[trim_vref $model [expr {(1 << $n) - 1}]] > [trim_vref $model 0] ? 1 : -1}]
+    set c 0
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set try [expr {$c | (1 << $k)}]
+        if {$sense * ([trim_vref $model $try] - $t) <= 0} { set c $try }
+    }
+    return $c
+}
+
+# What is wrong with RUN, which must end normally having kept code WANT: its exit status, its
+# `code = ` line, and the Vref of its trim_search line and of the deck's own op after the search
+# (each printed to 6 digits) and the error in mV, against the model.
+proc trim_kept_wrong {run want} {
+    lassign $run status out text
+    set m [trim_model $text]
+    set bad {}
+    if {$status != 0} { lappend bad "exit $status" }
+    if {![regexp -line {^code = (\S+)$} $out -> code]} {
+        return [lappend bad "no code line in:\n$out"]
+    }
+    if {$code != $want} { lappend bad "code $code, not $want" }
+    set v [trim_vref $m $want]
+    if {![regexp -line {^trim_search: code (\S+), vref (\S+), error (\S+) mV$} $out -> c vs e]} {
+        return [lappend bad "no trim_search result line"]
+    }
+    if {$c != $code} { lappend bad "trim_search line gives code $c, code line $code" }
+    if {abs($vs - $v) > 2e-6} { lappend bad "trim_search line: vref $vs, not $v" }
+    set want_e [expr {($v - [dict get $m target]) * 1000}]
+    if {abs($e - $want_e) > 1e-3} { lappend bad "trim_search line: error $e mV, not $want_e" }
+    if {![regexp -line {^vref_after = (\S+)$} $out -> va] || abs($va - $v) > 2e-6} {
+        lappend bad "the deck's own op after the search does not read vref $v"
+    }
+    return $bad
+}
+
+# The `outside the range` lines of a run's output that name CODE.
+proc trim_outside_lines {run code} {
+    regexp -all -line -inline "^trim_search: target \\S+ V outside the range \\S+ \\.\\. \\S+; code $code at the end\$" [lindex $run 1]
+}
+
+# A run that must be voided: {exit-status 1-if-a-line-matches-GLOB 1-if-a-code-line}.
+proc trim_voided {run glob} {
+    lassign $run status out
+    set matched 0
+    foreach line [split $out \n] {
+        if {[string match $glob $line]} { set matched 1 }
+    }
+    list $status $matched [regexp -line {^code = } $out]
+}
+
+# ---------------------------------------------------------------------------------------------
+# The nearest code, where a plain successive approximation keeps another. Each test gives what
+# is wrong (nothing) and how far the nearest code lies from the plain one.
+
+test trim-search-rise-nearer-upper {rising Vref, target nearer c+1 than c: keeps c+1} -body {
+    set run [trim_run rise trim_standin_rise]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
+} -result {{} 1}
+
+test trim-search-rise-nearer-lower {rising Vref, target nearer c than c+1: keeps c} -body {
+    set run [trim_run rise_lower trim_standin_rise {"VTGT vtgt 0 0.8035" "VTGT vtgt 0 0.8020"}]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
+} -result {{} 0}
+
+test trim-search-fall-nearer-upper {falling Vref (negative weights), target nearer c+1: keeps c+1} -body {
+    set run [trim_run fall trim_standin_fall]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
+} -result {{} 1}
+
+test trim-search-carry-widens {a carry step falling back 1.5 codes: the widened window keeps the nearest, 2 codes off} -body {
+    set run [trim_run carry trim_standin_carry]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
+} -result {{} -2}
+
+# Bit 0 weighs nothing, so codes 76 and 77 read the same Vref, 0.288 codes under the target:
+# equally near, the lower is kept (the plain search keeps 77).
+test trim-search-tie-keeps-lower {two codes equally near the target: the lower is kept} -body {
+    set run [trim_run tie trim_standin_rise {"1*v(trim0)" "0*v(trim0)" "VTGT vtgt 0 0.8035" "VTGT vtgt 0 0.798"}]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [trim_nearest $m] [trim_sar $m]
+} -result {{} 76 77}
+
+test trim-search-bits1 {one trim bit (the least allowed): keeps the nearer of codes 0 and 1} -body {
+    set run [trim_run bits1 trim_standin_bits1]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
+} -result {{} 1}
+
+test trim-search-bits10 {ten trim bits (the most allowed): keeps the nearest of 1024 codes} -body {
+    set run [trim_run bits10 trim_standin_bits10]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
+} -result {{} 1}
+
+# ---------------------------------------------------------------------------------------------
+# A target outside the range of the end codes: the nearer end, with its line. The rising
+# stand-in reads 0.5 V at code 0 and 0.99609375 V at code 127; each end is tried 0.1 mV past it
+# and 0.1 mV inside it. Each test gives what is wrong and the number of `outside` lines.
+
+foreach {trim_tag trim_target trim_end trim_lines} {
+    above      0.9962 127 1
+    top_inside 0.9960 127 0
+    below      0.4999 0   1
+    low_inside 0.5001 0   0
+} {
+    test trim-search-range-$trim_tag "rising Vref, target $trim_target V: keeps code $trim_end, $trim_lines outside line" -body {
+        set run [trim_run range_$trim_tag trim_standin_rise [list "VTGT vtgt 0 0.8035" "VTGT vtgt 0 $trim_target"]]
+        list [trim_kept_wrong $run $trim_end] [llength [trim_outside_lines $run $trim_end]]
+    } -result [list {} $trim_lines]
+}
+
+test trim-search-fall-above-range {falling Vref, target above code 0's 0.9 V: keeps code 0} -body {
+    set run [trim_run fall_above trim_standin_fall {"VTGT vtgt 0 0.7480" "VTGT vtgt 0 0.95"}]
+    list [trim_kept_wrong $run 0] [llength [trim_outside_lines $run 0]]
+} -result {{} 1}
+
+# ---------------------------------------------------------------------------------------------
+# The node check after every op: a node of bmr_nets past -50 mV or V(vdd) + 50 mV (1.85 V) voids
+# the run, one just inside passes.
+
+foreach {trim_tag trim_volts} {below_far -0.1 below -0.06 above 1.86} {
+    test trim-search-node-$trim_tag "a node of bmr_nets at $trim_volts V voids the run with a node_check line" -body {
+        trim_voided [trim_run node_$trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Vprobe probe 0 $trim_volts"]] \
+            "node_check: probe at *"
+    } -result {1 1 0}
+}
+
+foreach {trim_tag trim_volts} {below_inside -0.04 above_inside 1.84} {
+    test trim-search-node-$trim_tag "a node of bmr_nets at $trim_volts V passes" -body {
+        set run [trim_run node_$trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Vprobe probe 0 $trim_volts"]]
+        trim_kept_wrong $run [trim_nearest [trim_model [lindex $run 2]]]
+    } -result {}
+}
+
+test trim-search-node-window-op {a node bad only at code 39, run by the window alone, voids the run there} -body {
+    trim_voided [trim_run node_late trim_standin_probe_late] "node_check: probe at -0.1 V, * at code 39"
+} -result {1 1 0}
+
+test trim-search-node-missing {a name of bmr_nets that is no node voids the run} -body {
+    trim_voided [trim_run net_missing trim_standin_rise \
+        {"set bmr_nets = ( vdd vref )" "set bmr_nets = ( vdd vref nosuch )"}] "node_check: nosuch not found*"
+} -result {1 1 0}
+
+test trim-search-nets-empty {an empty bmr_nets voids the run} -body {
+    trim_voided [trim_run nets_empty trim_standin_rise \
+        {"set bmr_nets = ( vdd vref )" "set bmr_nets = ( )"}] "trim_search: bmr_nets is empty"
+} -result {1 1 0}
+
+test trim-search-nets-unset {bmr_nets not set voids the run} -body {
+    trim_voided [trim_run nets_unset trim_standin_rise \
+        {"set bmr_nets = ( vdd vref )" "* no bmr_nets"}] "trim_search: bmr_nets is not set*"
+} -result {1 1 0}
+
+# ---------------------------------------------------------------------------------------------
+# Missing or garbled input voids the run: trim_bits, the sources, the target, a flat Vref.
+
+test trim-search-bits-unset {trim_bits not set voids the run} -body {
+    trim_voided [trim_run bits_unset trim_standin_rise {"set trim_bits = 7" "* no trim_bits"}] \
+        "trim_search: trim_bits is not set*"
+} -result {1 1 0}
+
+foreach {trim_tag trim_value} {0 0 11 11 half 7.5 word seven list {( 7 8 )}} {
+    test trim-search-bits-$trim_tag "trim_bits = $trim_value voids the run" -body {
+        trim_voided [trim_run bits_$trim_tag trim_standin_rise [list "set trim_bits = 7" "set trim_bits = $trim_value"]] \
+            "trim_search: trim_bits is * but must be a whole number from 1 to 10"
+    } -result {1 1 0}
+}
+
+test trim-search-bits-source-missing {trim_bits = 8 with seven sources: no etrim7 voids the run} -body {
+    trim_voided [trim_run bits_8 trim_standin_rise {"set trim_bits = 7" "set trim_bits = 8"}] \
+        "trim_search: no source etrim7 *"
+} -result {1 1 0}
+
+# signoff voids a run on any ngspice error line, so a good run must print none.
+test trim-search-no-error-line {a good run of the search prints no ngspice error} -body {
+    lassign [trim_run clean trim_standin_rise] status out
+    list $status [regexp -nocase -line {^\s*error} $out]
+} -result {0 0}
+
+test trim-search-no-target {a deck without VTGT voids the run} -body {
+    trim_voided [trim_run no_vtgt trim_standin_rise {"VTGT vtgt 0 0.8035" "* no VTGT"}] \
+        "trim_search: no node vtgt *"
+} -result {1 1 0}
+
+test trim-search-flat {Vref equal at both end codes voids the run} -body {
+    trim_voided [trim_run flat trim_standin_rise {"0.5 + 0.00390625*(" "0.5 + 0*("}] \
+        "trim_search: vref is * at code 0 and at code 127*"
+} -result {1 1 0}
