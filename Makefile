@@ -18,7 +18,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 SWEEP     := design/prims/sweep.tcl
 LIB       := $(wildcard lib/*.tcl)
-CONFIGS   := signoff/prims.toml
+CONFIGS   := signoff/prims.toml signoff/bmr.toml
 # The cell list needs tclsh; without it only `deps` (which installs it) and `clean` can run.
 ifneq ($(shell command -v tclsh),)
 CELLS     := $(shell tclsh design/prims/names.tcl $(SWEEP))

@@ -111,13 +111,13 @@ test analysis-body-effect-is-larger-r {with eta, the R that a target needs is th
 test analysis-hand-calc-tt27 {the script's tt_27 figures against the worked example of docs/analysis.md} -body {
     set r [dict get [an_table] tt_27]
     set bad {}
-    foreach {key hand} {i_mid 1.217e-6 vref_mid 0.6974 r_trim 38315 r_trim_paper 47005
-                        vref 0.74915 err_mv -0.85 i 2.175e-6 itotal 7.61e-6 lsb_mv 2.18
-                        step_mv 4.69} {
+    foreach {key hand} {i_mid 1.526e-6 vref_mid 0.7158 r_trim 38315 r_trim_paper 47005
+                        vref 0.74805 err_mv -1.95 i 2.151e-6 itotal 6.45e-6 lsb_mv 4.34
+                        step_mv 13.96} {
         if {![near [dict get $r $key] $hand 0.01]} { lappend bad "$key [dict get $r $key] not $hand" }
     }
     list [dict get $r code] [dict get $r step_code] $bad
-} -result {96 126 {}}
+} -result {41 62 {}}
 
 # ---------------------------------------------------------------------------------------------
 # The kit's figures.
@@ -193,7 +193,7 @@ test analysis-current-budget {every corner's trimmed total current lies in the s
 test analysis-sizes-design {the design's sizes read, whole numbers as integers} -body {
     set s [an_sizes]
     list [dict get $s K] [dict get $s m1_fingers] [dict get $s trim_bits]
-} -result {4.0 2 7}
+} -result {4.0 2 6}
 
 test analysis-sizes-missing {a missing sizes file fails} -body {
     analysis::read_sizes [file join $::cases no_such_sizes.tcl]

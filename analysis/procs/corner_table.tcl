@@ -12,7 +12,8 @@
 #   r_trim_paper                            the same by the paper's (5), without body effect
 #   code vref err_mv lsb_mv step_mv step_code in_range r i   the trim (trim_plan)
 #   itotal                                  (3 + casc_bias_ratio) x i: M1, M2, the IBIAS copy
-#                                           and the cascode bias; the start-up draws nothing
+#                                           and a cascode bias branch if the sizes set one
+#                                           (none now); the start-up draws nothing
 # A corner of the lock missing from KIT, or a group without three temperatures, is an error.
 proc analysis::corner_table {sizes kit corners} {
     set K [dict get $sizes K]

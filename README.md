@@ -99,6 +99,16 @@ holds the tables, the reasoning and a worked example; they are predictions to co
 schematic's benches, never pass marks. Table 1 of the paper is tests/fixtures/liu_baker_table1.csv,
 extracted by tools/extract_table1.tcl (run while developing, with the paper's path).
 
+## The reference's schematic
+
+design/bmr/bmr.spice is the beta-multiplier reference at device level (core, self-biased
+cascoded PMOS mirror, 6-bit R-trim ladder, start-up, IBIAS copy, 2 pF MiM output filter), its
+sizes those of design/bmr/sizes.tcl. signoff/bmr.toml holds it to every row of the locked
+specification at the fifteen corners with the benches of benches/bmr/ (op and trim so far, each
+trimmed by the shared search benches/bmr/trim_search.inc); `make check` runs it after the
+primitives. Until the layout is drawn, its rows stand on signoff/pending as `bmr:spec:ROW` and
+the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and what was tried.
+
 ## Layout of the repository
 
     lib/            the library (package bricks): rules.tcl, geometry helpers, netlist writer,
@@ -106,20 +116,23 @@ extracted by tools/extract_table1.tcl (run while developing, with the paper's pa
                     reader and cell builder; one proc a file
     checks/         ringcheck.tcl (the guard-ring check) and its procs in ringcheck/, one a file
     design/prims/   sweep.tcl (every instance), build.tcl (one cell in Magic), names.tcl
-    design/bmr/     sizes.tcl: the reference's sizes, one place for each
+    design/bmr/     sizes.tcl (the reference's sizes, one place for each), bmr.spice (its
+                    schematic)
     analysis/       the hand analysis (package-less Tcl, procs in procs/, one a file):
                     kit_params.tcl, kit_params.txt (generated), bmr.tcl
     tools/          extract_table1.tcl (the paper's Table 1 into tests/fixtures/)
+    benches/bmr/    op.sp, trim.sp, trim_search.inc (the shared search), node_check.inc
+    benches/review/ runs that records in the docs name (switch_ron.sp, bmr_startup.tcl)
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share
                     (sweep_params.tcl, overdrive_search.tcl)
-    signoff/        prims.toml, the locked *.limits.toml copies, pending
+    signoff/        prims.toml, bmr.toml, the locked *.limits.toml copies, pending
     tests/          all.tcl (tcltest; it also runs every tests/*.test file), cases/ (inputs
                     written here), fixtures/ (files taken from elsewhere), faults/ (planted
                     patches, each a deliberate test bug)
     docs/           review.md (design review table), budget.md (times), prims.md (figures),
-                    analysis.md (the reference's hand analysis)
+                    analysis.md (the reference's hand analysis), bmr.md (its schematic)
 
 signoff/*.limits.toml are equal copies of the workplace's locked specification, refreshed while
 developing with the rsync command that `signoff help project` gives; CI never refreshes them,
