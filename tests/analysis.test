@@ -111,13 +111,13 @@ test analysis-body-effect-is-larger-r {with eta, the R that a target needs is th
 test analysis-hand-calc-tt27 {the script's tt_27 figures against the worked example of docs/analysis.md} -body {
     set r [dict get [an_table] tt_27]
     set bad {}
-    foreach {key hand} {i_mid 1.526e-6 vref_mid 0.7158 r_trim 38315 r_trim_paper 47005
+    foreach {key hand} {i_mid 1.377e-6 vref_mid 0.7072 r_trim 38315 r_trim_paper 47005
                         vref 0.74805 err_mv -1.95 i 2.151e-6 itotal 6.45e-6 lsb_mv 4.34
-                        step_mv 13.96} {
+                        step_mv 11.27} {
         if {![near [dict get $r $key] $hand 0.01]} { lappend bad "$key [dict get $r $key] not $hand" }
     }
     list [dict get $r code] [dict get $r step_code] $bad
-} -result {41 62 {}}
+} -result {44 62 {}}
 
 # ---------------------------------------------------------------------------------------------
 # The kit's figures.

@@ -415,6 +415,10 @@ proc bmr_plant {src name edits} {
 set bmr_spice [file join $::root design bmr bmr.spice]
 set bmr_sizes [file join $::root design bmr sizes.tcl]
 set bmr_op [file join $::root benches bmr op.sp]
+# op.sp with its includes written out: the planted copies below edit the lines that dut.inc
+# gives every deck, as they stand in a deck.
+set bmr_op_flat [file join $::scratch bmr op_flat.sp]
+bricks::write_text $bmr_op_flat [bmr_deck_text $bmr_op]
 
 # ---------------------------------------------------------------------------------------------
 # 1. The schematic against the sizes.
@@ -480,7 +484,7 @@ test bmr-decks-trim-driven-from-vdd {each deck's TRIM<k> is ETRIM<k> from vdd} -
 
 # op.sp with one edit; returns its TRIM faults as lines.
 proc bmr_trim_planted {name old new} {
-    join [bmr_trim_faults [bmr_plant $::bmr_op $name [list $old $new]]] \n
+    join [bmr_trim_faults [bmr_plant $::bmr_op_flat $name [list $old $new]]] \n
 }
 
 test bmr-trim-v-source-fails {a trim node driven by a V source (Vt0 trim0 0 1.8) fails} -body {
@@ -504,7 +508,7 @@ test bmr-trim-half-gain-fails {an ETRIM of gain 0.5, neither low nor high, fails
 } -match glob -result {trim5: driven by "etrim5 trim5 0 vdd 0 0.5"*}
 
 test bmr-trim-no-dut-fails {a deck with no instance of bmr fails} -body {
-    bmr_trim_planted trim_no_dut.sp [bmr_line $::bmr_op {^Xdut\s.*$}] ""
+    bmr_trim_planted trim_no_dut.sp [bmr_line $::bmr_op_flat {^Xdut\s.*$}] ""
 } -result {0 instances of bmr, not one}
 
 test bmr-trim-alterparam-fails {alterparam in a deck's .control fails} -body {
@@ -529,24 +533,24 @@ test bmr-decks-nodesets-and-nets {each deck: nodesets on ports or bmr_nets, set 
 
 # op.sp with EDITS; returns its nodeset faults as lines.
 proc bmr_nodeset_planted {name edits} {
-    join [bmr_nodeset_faults [bmr_plant $::bmr_op $name $edits]] \n
+    join [bmr_nodeset_faults [bmr_plant $::bmr_op_flat $name $edits]] \n
 }
 
-test bmr-nodeset-internal-net-fails {v(xdut.b1)=0.3, b1 not in bmr_nets, fails} -body {
-    bmr_nodeset_planted nodeset_b1.sp \
-        {".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(xdut.b1)=0.3"}
-} -result {.nodeset names xdut.b1, neither a node of the deck nor xdut.NET of bmr_nets}
+test bmr-nodeset-internal-net-fails {v(xdut.p3)=1.5, p3 not in bmr_nets, fails} -body {
+    bmr_nodeset_planted nodeset_p3.sp \
+        {".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(xdut.p3)=1.5"}
+} -result {.nodeset names xdut.p3, neither a node of the deck nor xdut.NET of bmr_nets}
 
-test bmr-nodeset-continuation-internal-net-fails {v(xdut.b1)=0.3 on a + line fails} -body {
-    set line [bmr_line $::bmr_op {^\+.*$}]
-    bmr_nodeset_planted nodeset_b1_plus.sp [list $line "$line\n+ v(xdut.b1)=0.3"]
-} -result {.nodeset names xdut.b1, neither a node of the deck nor xdut.NET of bmr_nets}
+test bmr-nodeset-continuation-internal-net-fails {v(xdut.p3)=1.5 on a + line fails} -body {
+    set line [bmr_line $::bmr_op_flat {^\+.*$}]
+    bmr_nodeset_planted nodeset_p3_plus.sp [list $line "$line\n+ v(xdut.p3)=1.5"]
+} -result {.nodeset names xdut.p3, neither a node of the deck nor xdut.NET of bmr_nets}
 
-test bmr-nodeset-listed-net-passes {xdut.b1 listed in bmr_nets, and vtgt, pass} -body {
-    set line [bmr_line $::bmr_op {^set bmr_nets\s.*$}]
-    set list [string map {" )" " xdut.b1 )"} $line]
-    bmr_nodeset_planted nodeset_b1_listed.sp [list $line $list \
-        ".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(xdut.b1)=0.3 v(vtgt)=0.7"]
+test bmr-nodeset-listed-net-passes {xdut.p3 listed in bmr_nets, and vtgt, pass} -body {
+    set line [bmr_line $::bmr_op_flat {^set bmr_nets\s.*$}]
+    set list [string map {" )" " xdut.p3 )"} $line]
+    bmr_nodeset_planted nodeset_p3_listed.sp [list $line $list \
+        ".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(xdut.p3)=1.5 v(vtgt)=0.7"]
 } -result {}
 
 test bmr-nodeset-unknown-port-fails {v(vx), a node of no line of the deck, fails} -body {
@@ -559,10 +563,10 @@ test bmr-nodeset-garbled-fails {a .nodeset term that is not v(NAME)=VALUE fails}
 } -match glob -result {.nodeset garbled: *}
 
 test bmr-nets-missing-fails {a deck that runs an op without setting bmr_nets fails} -body {
-    bmr_nodeset_planted nets_missing.sp [list "[bmr_line $::bmr_op {^set bmr_nets\s.*$}]\n" ""]
+    bmr_nodeset_planted nets_missing.sp [list "[bmr_line $::bmr_op_flat {^set bmr_nets\s.*$}]\n" ""]
 } -match glob -result {runs an op with no bmr_nets set before it*}
 
 test bmr-nets-unknown-net-fails {bmr_nets naming xdut.nosuch, no net of bmr, fails} -body {
-    set line [bmr_line $::bmr_op {^set bmr_nets\s.*$}]
+    set line [bmr_line $::bmr_op_flat {^set bmr_nets\s.*$}]
     bmr_nodeset_planted nets_nosuch.sp [list $line [string map {" )" " xdut.nosuch )"} $line]]
 } -result {bmr_nets names xdut.nosuch, a node of neither the deck nor bmr}

@@ -1,25 +1,13 @@
 * trim: Vref at every code of the trim ladder, at the corner
 *
-* bmr fed from {vdd}, IBIAS loaded as in op.sp, each TRIM bit a VCVS from the VDD node (high) or
-* on VSS (low), stepped with `alter` through all 64 codes (design review R3, R10). Prints:
+* bmr fed from {vdd} and driven as benches/bmr/dut.inc says, its TRIM bits stepped with `alter`
+* through all 64 codes (design review R3, R10). Prints:
 *   vref_err_mv  = Vref - vtarget at the code nearest vtarget, in mV (the trimmed error)
 *   step_mv      = the largest |Vref change| between adjacent codes, over every code, in mV
 * A node of bmr_nets outside -50 mV .. VDD + 50 mV after any op voids the run (R17).
 Vdd vdd 0 {vdd}
-Xdut vdd 0 vref ibias trim0 trim1 trim2 trim3 trim4 trim5 bmr
-XLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
-ETRIM0 trim0 0 vdd 0 0
-ETRIM1 trim1 0 vdd 0 0
-ETRIM2 trim2 0 vdd 0 0
-ETRIM3 trim3 0 vdd 0 0
-ETRIM4 trim4 0 vdd 0 0
-ETRIM5 trim5 0 vdd 0 0
-VTGT vtgt 0 {vtarget}
-.nodeset v(vref)=0.75 v(xdut.vg)=0.75 v(xdut.pg)=0.65 v(xdut.pc)=0.37 v(xdut.ns)=0.09
-+ v(xdut.r5)=0.07 v(xdut.r4)=0.04 v(xdut.r3)=0.02
+.include $ROOT/benches/bmr/dut.inc
 .control
-set num_threads=1
-set bmr_nets = ( vdd vref ibias xdut.vg xdut.pg xdut.pc xdut.ns xdut.r5 xdut.r4 xdut.r3 )
 * Vectors in the const plot, seen from the plot of every op.
 setplot const
 let codes = 64
@@ -44,6 +32,20 @@ while c < codes
     let k = k - 1
   end
   op
+  * Outside the band: once more with gmin stepping first (benches/bmr/dut.inc says why).
+  let bad = 0
+  foreach net $bmr_nets
+    let x = 1e30
+    let x = v($net)
+    if x > v(vdd) + 0.05 or x < -0.05
+      let bad = 1
+    end
+  end
+  if bad > 0
+    option noopiter
+    op
+    option noopiter=0
+  end
   let nodes = vector(nn) * 0
   let i = 0
   foreach net $bmr_nets

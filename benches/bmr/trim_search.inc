@@ -126,6 +126,20 @@ repeat 21
     let ts_k = ts_k - 1
   end
   op
+  * Outside the band: once more with gmin stepping first (benches/bmr/dut.inc says why).
+  let ts_bad = 0
+  foreach ts_net $bmr_nets
+    let ts_vv = 1e30
+    let ts_vv = v($ts_net)
+    if ts_vv > v(vdd) + 0.05 or ts_vv < -0.05
+      let ts_bad = 1
+    end
+  end
+  if ts_bad > 0
+    option noopiter
+    op
+    option noopiter=0
+  end
 
   * Node check, after every op. A name not read keeps the value 1e30 and fails.
   let ts_vdd = 1e30

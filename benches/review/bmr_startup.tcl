@@ -1,5 +1,5 @@
 # A first start-up record of the reference's schematic, before its start-up bench exists:
-#   tclsh benches/review/bmr_startup.tcl [CORNER CODE ...]   (default tt_27 40 ss_rh_m40 32)
+#   tclsh benches/review/bmr_startup.tcl [CORNER CODE ...]   (default tt_27 42 ss_rh_m40 35)
 # For each corner of signoff/bmr.limits.toml named, at the given trim code (the code that the
 # trim bench keeps there): a transient from the zero-current state (every node at 0 V, `uic`,
 # run first: an op before it would leave its solution as the transient's start) with VDD ramped
@@ -9,7 +9,7 @@
 # corner, one thread, in build/review/startup/CORNER/. Not a sign-off bench.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root analysis analysis.tcl]
-set pairs [expr {$argc ? $argv : {tt_27 40 ss_rh_m40 32}}]
+set pairs [expr {$argc ? $argv : {tt_27 42 ss_rh_m40 35}}]
 set corners [analysis::read_corners [file join $root signoff bmr.limits.toml]]
 foreach {name code} $pairs {
     set c [lsearch -inline -index 1 [lmap x $corners {list x [dict get $x name] $x}] $name]

@@ -10,8 +10,9 @@
 *   M4C's drain (pg, the main gates) through RB to pc (the cascode gates, M2's drain), so the
 *   cascode gates sit I RB below the main gates whatever the current, and no bias branch is
 *   needed; a bias branch was tried first and held the cascodes off at -40 C (docs/bmr.md).
+*   RB is one unit: with two, M2's drain had too little room at 1.6 V (the line study).
 *   M6/M6C: the cascoded PMOS copy to IBIAS.
-*   R: 26 fixed units and a 6-bit ladder of segments of 2^k units, each shorted by an nfet
+*   R: 29 fixed units and a 6-bit ladder of segments of 2^k units, each shorted by an nfet
 *   while its TRIMk is high (Vref rises with the code); the ladder's LSB end on VSS.
 *   Start-up: MSI, an nfet from VDD into vg with its gate on pc. While the core is off, pg and
 *   pc sit near VDD and vg near VSS, so MSI feeds M1 until M2 pulls pc down; once the core is
@@ -43,12 +44,16 @@ X1 a m sub bmr_rseg16
 X2 m b sub bmr_rseg16
 .ends bmr_rseg32
 
-* The ladder's shorting switch: nfet_01v8 W 5 um, L 0.15 um, four fingers.
+* The ladder's shorting switch: nfet_01v8 W 5 um, L 0.15 um, eight fingers.
 .subckt bmr_switch a g b sub
 XS1 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
 XS2 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
 XS3 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
 XS4 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
+XS5 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
+XS6 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
+XS7 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
+XS8 a g b sub sky130_fd_pr__nfet_01v8 W=5 L=0.15 m=1
 .ends bmr_switch
 
 * One long unit of res_xhigh_po, W 0.69 um, L 20.16 um: the output filter's R and RB.
@@ -69,30 +74,30 @@ XM2_6 pc vg ns VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XM2_7 pc vg ns VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XM2_8 pc vg ns VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 
-* PMOS mirror, pfet_01v8 W 2 um, L 2 um, 2 fingers each; cascodes W 4 um, L 1 um, 2 fingers.
-XM3_1 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
-XM3_2 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
+* PMOS mirror, pfet_01v8 W 4 um, L 2 um, 2 fingers each; cascodes W 4 um, L 1 um, 2 fingers.
+XM3_1 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=1
+XM3_2 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=1
 XM3C_1 vg pc p3 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
 XM3C_2 vg pc p3 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
-XM4_1 p4 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
-XM4_2 p4 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
+XM4_1 p4 pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=1
+XM4_2 p4 pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=1
 XM4C_1 pg pc p4 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
 XM4C_2 pg pc p4 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
 
 * The cascoded copy to IBIAS, as M4 and M4C.
-XM6_1 p6 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
-XM6_2 p6 pg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
+XM6_1 p6 pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=1
+XM6_2 p6 pg VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=1
 XM6C_1 IBIAS pc p6 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
 XM6C_2 IBIAS pc p6 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=1
 
-* The cascodes' own bias: RB, two units of res_xhigh_po W 0.69 um, L 20.16 um.
-XRB1 pg b1 VSS bmr_long_runit
-XRB2 b1 pc VSS bmr_long_runit
+* The cascodes' own bias: RB, one unit of res_xhigh_po W 0.69 um, L 20.16 um.
+XRB1 pg pc VSS bmr_long_runit
 
 * R: the fixed units from M2's source, then the ladder from its MSB down to VSS.
 XRF1 ns f1 VSS bmr_rseg16
 XRF2 f1 f2 VSS bmr_rseg8
-XRF3 f2 r5 VSS bmr_rseg2
+XRF3 f2 f3 VSS bmr_rseg4
+XRF4 f3 r5 VSS bmr_runit
 XR5 r5 r4 VSS bmr_rseg32
 XS5 r5 TRIM5 r4 VSS bmr_switch
 XR4 r4 r3 VSS bmr_rseg16

@@ -18,26 +18,27 @@ set m1_fingers   2
 set ibranch_ua   2.5
 
 # R: units of res_xhigh_po in series, each r_w wide and r_l long as the kit's model takes l
-# (Magic extracts the drawn body plus 0.16 um): 809 Ohm at tt_27. r_fixed_units always in the
+# (Magic extracts the drawn body plus 0.16 um): 806 Ohm at tt_27. r_fixed_units always in the
 # path; the trim ladder adds trim_bits binary segments of trim_lsb_units x 2^k units each, every
 # segment shorted by an NMOS switch while its TRIMk is high, so that Vref rises with the code.
-# The hand analysis asked for 7 bits of a 405 Ohm unit; the schematic's Vref moves with R about
-# half as fast as equation (5) says, so the unit is doubled and 6 bits span the corners, the
-# trimmed codes 12 to 54 of 0 to 63 (docs/bmr.md).
+# The hand analysis first asked for 7 bits of a 405 Ohm unit; the schematic's Vref moves with R
+# more slowly than equation (5) says, so a unit of twice that and 6 bits span the corners with
+# every step under 10 mV (docs/bmr.md).
 set r_w          2.85
 set r_l          1.06
-set r_fixed_units 26
+set r_fixed_units 29
 set trim_bits    6
 set trim_lsb_units 1
 
 # The ladder's shorting switch, the same for every segment (nfet_01v8, sw_fingers fingers of
-# sw_w x sw_l): about 30 Ohm closed, small beside the 810 Ohm unit (design review R10).
+# sw_w x sw_l): about 15 Ohm closed at 27 C, small beside the 806 Ohm unit (design review R10);
+# with four fingers the carry 47 to 48 (four switches open, one closes) stepped 10.3 mV.
 set sw_w         5.0
 set sw_l         0.15
-set sw_fingers   4
+set sw_fingers   8
 
 # PMOS mirror M3/M4 and the IBIAS copy M6 (pfet_01v8), one line a finger, and their cascodes.
-set mp_w         2.0
+set mp_w         4.0
 set mp_l         2.0
 set mp_fingers   2
 set mpc_w        4.0
@@ -46,7 +47,7 @@ set mpc_fingers  2
 
 # The cascodes' own bias: M2's current through rb_units long units of res_xhigh_po (below)
 # from the main PMOS gates down to the cascode gates; no bias branch.
-set rb_units     2
+set rb_units     1
 
 # Start-up: MSI, an nfet from VDD into M1's gate, gated by the cascode bias.
 set su_w         0.42
