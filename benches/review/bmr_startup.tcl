@@ -1,12 +1,13 @@
 # A first start-up record of the reference's schematic, before its start-up bench exists:
 #   tclsh benches/review/bmr_startup.tcl [CORNER CODE ...]   (default tt_27 42 ss_rh_m40 35)
 # For each corner of signoff/bmr.limits.toml named, at the given trim code (the code that the
-# trim bench keeps there): a transient from the zero-current state (every node at 0 V, `uic`,
-# run first: an op before it would leave its solution as the transient's start) with VDD ramped
-# 0 to 1.8 V in 1 us, 60 us long; then an op for the operating-point Vref.
-# Prints t_settle_us as the specification defines it (the last time Vref lies outside 1 % of
-# the op's Vref, minus the ramp) and i_end_ua, the supply current at the end. One ngspice run a
-# corner, one thread, in build/review/startup/CORNER/. Not a sign-off bench.
+# op bench's search keeps there): a transient from the zero-current state (every node at 0 V,
+# `uic`, no nodeset) with VDD ramped 0 to 1.8 V in 1 us, 60 us long; then an op for the
+# operating-point Vref. Prints t_settle_us as the specification defines it (the last time Vref
+# lies outside 1 % of the op's Vref, minus the ramp), the same by ngspice's meas (the last time
+# |Vref - Vop| crosses 1 % of Vop) as a check on the first, and i_end_ua, the supply current at
+# the end. One ngspice run a corner, one thread, in build/review/startup/CORNER/. Not a
+# sign-off bench.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root analysis analysis.tcl]
 set pairs [expr {$argc ? $argv : {tt_27 42 ss_rh_m40 35}}]
@@ -49,12 +50,21 @@ end
 let iv = -i(vdd)
 let i_end_ua = iv[n - 1] * 1e6
 let vref_op = vop_c
-print vref_op t_settle_us i_end_ua
+* The same figure by ngspice's own measure: the last time |Vref - Vop| crosses 1 % of Vop.
+let dev = abs(v(vref) - vop_c)
+let edge = 0.01 * vop_c
+meas tran t_edge when dev=edge cross=last
+let t_meas_us = (t_edge - 1u) * 1e6
+print vref_op
+print t_settle_us
+print t_meas_us
+print i_end_ua
 echo ANALYSIS_DONE
 .endc
 .end
 }
     set v [analysis::run_ngspice [file join $root build review startup $name] $deck]
-    puts [format "%-10s code %2d  vref_op %.4f V  t_settle_us %.2f  i_end_ua %.3f" $name $code \
-        [dict get $v vref_op] [dict get $v t_settle_us] [dict get $v i_end_ua]]
+    puts [format "%-10s code %2d  vref_op %.4f V  t_settle_us %.2f (by meas %.2f)  i_end_ua %.3f" \
+        $name $code [dict get $v vref_op] [dict get $v t_settle_us] [dict get $v t_meas_us] \
+        [dict get $v i_end_ua]]
 }

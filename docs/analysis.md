@@ -115,7 +115,20 @@ tests/analysis.test holds the script's figures at tt_27 to these within 1 %.
 tests/fixtures/liu_baker_table1.csv is Table 1 (section V) as extracted by
 tools/extract_table1.tcl. Its rows fall by about 40 mV per kOhm; the last row (22.015 kOhm,
 1.7503 V) breaks monotonicity, and tests/table1.test asserts that exactly that row is flagged.
-The comparison with the design's simulated Vref(R) comes with the schematic.
+benches/review/bmr_table1_compare.tcl reads the schematic's own Vref(R) at tt_27 (every code
+stepped at 1.8 V, R as the ladder's units times the unit of kit_params.txt) with the same procs:
+
+| table | rows | R (kOhm) | Vref (V) | breaks | slope over the monotone rows (mV/kOhm) |
+|---|---|---|---|---|---|
+| Table 1 | 11 | 20.532 to 22.015 | 1.8503 to 1.7503 | the last row | -40.54 |
+| schematic, tt_27, every code | 64 | 74.137 to 23.369 | 0.6741 to 0.8630 | none | -3.37 |
+| schematic, tt_27, codes 34 to 50 | 17 | 46.739 to 33.845 | 0.7263 to 0.7804 | none | -4.14 |
+
+By equation (5) at K = 4, dVref/dR = -(Vref - VTHN) / R (with M2's body effect too): the
+paper's 1.8 V reference on a 0.8 V threshold over about 21 kOhm gives about -48 mV/kOhm, near
+its table; this design's 0.21 V of overdrive over 38.3 kOhm at tt_27 gives -5.4 mV/kOhm, where
+the schematic reads -4.1 about the trimmed code: the equations overstate the slope, as they do
+the steps. The schematic's Vref rises with every code: no row breaks monotonicity.
 
 ## Tables
 

@@ -106,7 +106,9 @@ ff_rh_125:
 | casc_vg | an nfet cascode on M2, its gate on vg | 6.78 | 63: 12.68 |
 | casc_bias | the same cascode on a bias branch of its own | 302.85 | 60: 310.47 |
 
-M2's drain sets the line sensitivity: held still, the figure falls from 11.64 to 0.50 mV/V. The
+The study's base variant reads 11.64 mV/V at code 53 where line.sp reads 11.86 at the same
+code: the two decks differ by 2 %, a difference not traced. M2's drain sets the
+line sensitivity: held still, the figure falls from 11.64 to 0.50 mV/V. The
 start-up does not leak (no change), and the switches' Ron gives 0.3 mV/V. M2's drain is the
 PMOS diode node, which follows VDD one for one; at 1.6 V, with RB's drop and the PMOS gate
 drive above it, M2 had too little room and left saturation as the current rose.
@@ -206,8 +208,8 @@ it), VDD ramped 0 to 1.8 V in 1 us, at the code the op bench keeps:
 
 | corner | code | t_settle past the ramp (us) | supply current at 60 us (uA) |
 |---|---|---|---|
-| tt_27 | 42 | 12.12 | 6.476 |
-| ss_rh_m40 | 35 | 31.34 | 3.598 |
+| tt_27 | 42 | 12.12 (by ngspice's meas: 12.13) | 6.476 |
+| ss_rh_m40 | 35 | 31.34 (by ngspice's meas: 31.35) | 3.598 |
 
 Both are over the specification's 10 us. The core starts at every corner, but slowly: once the
 ramp ends, MSI's gate (pc) falls as M2 starts to conduct, so its injection fades while the
@@ -217,7 +219,7 @@ at -40 C where the PMOS thresholds near 1 V. The start-up bench's issue takes th
 
 ## Time of one run
 
-Measured alone under `taskset -c 2`, at tt_27 with signoff's header: op 1.7 s (about 13 ops:
-the search and the middle code), trim 15 s (64 ops), line and psrr about 2 s each. At -40 C
-the ops that need gmin stepping make a trim run up to 40 s. The whole `signoff run
-signoff/bmr.toml` is in docs/budget.md.
+Each the whole `signoff sim signoff/bmr.toml BENCH --corner CORNER --schematic` under `taskset -c
+7`: op 1.9 s at tt_27 (about 13 ops: the search and the middle code), trim 8.6 s at tt_27 and
+19 s at ss_rh_m40 (64 ops, more of them retried with gmin stepping at -40 C), line 2.0 s and
+psrr 2.0 s at tt_27. The whole `signoff run signoff/bmr.toml` is in docs/budget.md.
