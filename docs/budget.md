@@ -11,9 +11,9 @@ under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one th
 | `make test` (191 tcltest cases) | | 79 s |
 | `signoff run signoff/prims.toml`, by check: drc / lvs / pex / spec / faults (35 cells; 15 corners of mirror, pair, res and mim; 30 samples each of mirror_mc and pair_mc; the faults poly_diff and ring_tap_gone) | | 36 / 44 / 46 / 118 / 37 s |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, before the reference (deps, build, ringcheck, test, prims sign-off, pending) | | 245 s |
-| `make test` (309 tcltest cases) | 67 s (4 cores) | 127.8 s (the CI run of 8bc3be1) |
-| `signoff run signoff/bmr.toml`, by check: spec / faults (the schematic; op, trim, line, psrr at 15 corners; 40 samples of op for vref_sigma; the two k_one entries) | 3m52s in all (6 cores) | 209 / 196 s |
-| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with the reference (prims and bmr sign-off) | | 12m23s |
+| `make test` (309 tcltest cases) | 67 s (4 cores) | 83 s |
+| `signoff run signoff/bmr.toml`, by check: spec / faults (the schematic; op, trim, line, psrr at 15 corners; 40 samples of op for vref_sigma; the two k_one entries) | 3m52s in all (6 cores) | 202 / 176 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with the reference (prims and bmr sign-off) | | 10m44s |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: op / trim / line / psrr at tt_27; trim at ss_rh_m40 | 1.9 / 8.6 / 2.0 / 2.0 s; 19 s | |
 | `tclsh benches/review/bmr_line_study.tcl ff_rh_125 53` (9 variants, each all codes and two supplies) | about 4 min (1 core) | |
 | `make kit_params` (15 ngspice runs, two at a time) | | 1.9 s |
@@ -28,7 +28,9 @@ under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one th
 
 The test count of 191, the prims sign-off's checks and the first whole-CI row: the CI run of
 commit bba3e23 (issue 8) on a fresh clone under `taskset -c 0,1`; the bmr sign-off's checks and
-the second whole-CI row: the CI run of commit 8bc3be1 (the line study) the same way; `make build`, `make ringcheck`, `make kit_params` and
+the second whole-CI row and the count of 309 tests: the CI run of commit 0950a36 the same way, with
+nothing else running on the machine (a CI run of 8bc3be1 with other jobs on the other cores took
+128 s for the tests and 12m23s in all); `make build`, `make ringcheck`, `make kit_params` and
 `make analysis` on a clone of that commit and of the hand analysis's tree, each command alone
 under `taskset -c 0,1`; the ring check of the largest cell from checks/ringcheck.tcl's procs in
 tclsh on its built .mag. The mirror and pair rows: measured on the CI runs of commit 1c835e7 (issue 3). The pair bench at 125 C is slow because signoff runs ngspice with `ngbehavior=hsa`, under which the
