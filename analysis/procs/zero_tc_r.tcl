@@ -1,4 +1,5 @@
-# The R (Ohm) of zero TC: equation (6) of Liu and Baker, section II, set to zero as in equations
+# The R (Ohm) of zero TC: equation (6) of "Process and Temperature Performance of a CMOS Beta-Multiplier Voltage Reference"
+# (Liu and Baker), section II, set to zero as in equations
 # (8) and (9), with the kit's slopes in place of the paper's 2-micron figures:
 #   dVTHN/dT = Vov (1/R dR/dT + 1/beta1 dbeta1/dT), Vov = 2 (1 - 1/sqrt(K)) / (R beta1),
 # so Vov0 = dVTHN/dT / (alpha_R + alpha_beta) and R0 = 2 (1 - 1/sqrt(K)) / (beta1 Vov0).

@@ -1,4 +1,5 @@
-# Table 1 of Liu and Baker (section V) beside the schematic's own Vref(R) (docs/analysis.md):
+# Table 1 (section V) of "Process and Temperature Performance of a CMOS Beta-Multiplier Voltage Reference"
+# (Liu and Baker) beside the schematic's own Vref(R) (docs/analysis.md):
 #   tclsh benches/review/bmr_table1_compare.tcl [CORNER]     (default tt_27)
 # Steps every trim code of design/bmr/bmr.spice at 1.8 V at the corner (TRIM bits from the VDD
 # node, as the benches drive them), takes R at each code as the ladder's units times the unit's

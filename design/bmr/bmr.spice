@@ -1,6 +1,7 @@
-* bmr: beta-multiplier voltage reference (Liu and Baker, section II, Figure 1, with cascoded
-* mirrors), written at device level from the sizes of design/bmr/sizes.tcl; tests/bmr.test holds
-* every size here to that file. Devices one line a finger (m = 1), so that the kit's mismatch
+* bmr: beta-multiplier voltage reference (Figure 1, section II, of "Process and Temperature
+* Performance of a CMOS Beta-Multiplier Voltage Reference", Liu and Baker, with cascoded mirrors),
+* written at device level from the sizes of design/bmr/sizes.tcl; tests/bmr.test holds every
+* size here to that file. Devices one line a finger (m = 1), so that the kit's mismatch
 * model draws each finger on its own.
 *
 * Ports: VDD VSS VREF IBIAS TRIM0 .. TRIM5.
