@@ -123,7 +123,8 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
     tools/          extract_table1.tcl (the paper's Table 1 into tests/fixtures/)
     benches/bmr/    op.sp, trim.sp, trim_search.inc (the shared search), node_check.inc
     benches/review/ runs that records in the docs name (switch_ron.sp, bmr_startup.tcl,
-                    bmr_line_study.tcl, bmr_line_psrr_check.tcl, bmr_table1_compare.tcl)
+                    bmr_line_study.tcl, bmr_line_psrr_check.tcl, bmr_table1_compare.tcl,
+                    bmr_loop_gain.tcl)
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share

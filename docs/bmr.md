@@ -172,6 +172,22 @@ ripple on the supply gives 58.25 dB against psrr.sp's .ac figure of 57.27 dB (wi
   psrr_1mhz_db, psrr_100khz_db, psrr_10khz_db at VREF behind the filter; the ac's operating point
   is held to the search's Vref within 0.1 mV.
 
+## Loop gain (design review R8)
+
+benches/review/bmr_loop_gain.tcl, two ways at the op bench's code, beside equation (11) (0.667 at
+K = 4); schematic-level comparisons, not pass marks:
+
+| corner, code | equation (10) with the op's gm | the same with M2's gmb | M2's gate split (10 Hz) | equation (11) |
+|---|---|---|---|---|
+| tt_27, 42 | 0.691 | 0.611 | 0.604 | 0.667 |
+| ss_rh_m40, 35 | 0.651 | 0.574 | 0.569 | 0.667 |
+| ff_rh_125, 53 | 0.722 | 0.639 | 0.630 | 0.667 |
+
+Equation (10) neglects M2's body effect, which the split deck keeps: M2's source sits I R above
+its body. Taken in (M2's current gm2 / (1 + (gm2 + gmb2) R) for a unit change at its gate), the
+equation agrees with the split deck within 0.01. Every figure is under 1, as equation (11) says
+a K = 4 core's must be.
+
 ## The K = 1 copy (design review R14)
 
 The fault k_one (tests/faults/k_one.patch: K = 1 in sizes.tcl, M2 with two fingers) is caught on

@@ -15,7 +15,7 @@ docs/prims.md.
 | R5 | two fault entries startup_open (spec:startup) and startup_open_current (spec:startup_current) | not built yet | open: brief:fault_startup_open, brief:fault_startup_open_current |
 | R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | tests/faults/poly_diff.patch moves the inner edge of every contact head that mosrow draws (lone fingers and end dummies) 0.08 um nearer the diffusion, so NMOS heads wider than their finger come 0.03 um from it; the [[fault]] poly_diff in signoff/prims.toml has build = "make build" and fails = "drc"; CI run: the faults check passes, the copy caught by drc with eight Magic poly.4 errors on mirror_n_1to4_w0p42_l0p15_f2 | met |
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); tests/faults/k_one.patch sets K = 1 in sizes.tcl and bmr.spice, and the entries k_one_itotal and k_one_vref_err, build = "make build", are caught in every `signoff run signoff/bmr.toml`; the K = 1 copy draws 0.09 to 0.66 uA (docs/bmr.md) | met on the schematic; the entries move to the extracted rows with the layout (brief:fault_k_one) |
-| R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | in part: the hand analysis gives equation (11), 0.667 at K = 4 and 1 at K = 1 (tests/analysis.test, analysis-loop-gain-k4 and analysis-k1-no-current); the gm form of equation (10) from the schematic's operating point and the deck with M2's gate split are not written yet | open: brief:loop_gain |
+| R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | the hand analysis gives equation (11), 0.667 at K = 4 and 1 at K = 1 (tests/analysis.test, analysis-loop-gain-k4 and analysis-k1-no-current); benches/review/bmr_loop_gain.tcl measures the schematic two ways outside sign-off: equation (10) with the op's gm, 0.651 to 0.722 (0.574 to 0.639 with M2's body effect), and a copy of bmr.spice that it writes with M2's gate split, 0.569 to 0.630, at tt_27, ss_rh_m40 and ff_rh_125 (docs/bmr.md); both are schematic-level comparisons, not pass marks | met on the schematic |
 | R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | `signoff run signoff/bmr.toml`: the schematic draws 3.59 uA (ss_rl_m40) to 10.19 uA (ff_rh_125) trimmed, three branches (M1, M2, the IBIAS copy; the cascodes bias themselves, the start-up has no static branch); the hand analysis predicted 3.57 to 10.13 uA (docs/analysis.md, docs/bmr.md) | met on the schematic; bmr:spec:itotal waits for the layout |
 | R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | the schematic's ladder: 29 fixed units and 6 binary bits of an 806 Ohm unit, each switch eight fingers of 5 um by 0.15 um (about 15 Ohm at 27 C; with four fingers the carry 47 to 48 stepped 10.3 mV at ss_rl_125); the trim bench steps all 64 codes at every corner: the largest step is 9.88 mV (ff_rh_125), the trimmed codes 15 to 55 (docs/bmr.md). The resistor arrays' rc extraction with their switches is not built yet | met on the schematic; open: brief:res_taps_rc |
 | R11 | an LSB of about 5 to 6 mV at the steepest corner | the trim bench's largest step over every code is 9.88 mV, and the trimmed error lies within -1.72 and +1.69 mV at every corner (docs/bmr.md); an LSB near 5 to 6 mV at the steepest corner is what the 10 mV step row leaves room for; the 3-sigma row needs the trim_mc bench | open: bmr:spec:vref_err_mc |
