@@ -8,7 +8,7 @@ foreach f {
     number read_text read_sizes read_corners kit_header run_ngspice fit_square_law
     read_kit_params square_law_vgs beta_current beta_vref trim_r loop_gain temp_slope
     zero_tc_r ladder ladder_r trim_plan extreme corner_table analysis_md
-    read_table1 monotone_breaks fit_slope
+    read_table1 monotone_breaks fit_slope bmr_deck
 } {
     source [file join $analysis::dir procs $f.tcl]
 }

@@ -23,18 +23,6 @@ proc from_log {bench name} {
     return [list [analysis::number $value "$name in $log"] $code]
 }
 
-# A deck at the corner with the supply line SUPPLY, the TRIM bits at CODE, and CONTROL.
-proc deck {c supply code control} {
-    set d "second simulation of bmr\n[analysis::kit_header $c]"
-    append d ".include [file join $::root design bmr bmr.spice]\n$supply\n"
-    append d "Xdut vdd 0 vref ibias trim0 trim1 trim2 trim3 trim4 trim5 bmr\n"
-    append d "XLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=1\n"
-    for {set k 0} {$k < 6} {incr k} { append d "ETRIM$k trim$k 0 vdd 0 [expr {($code >> $k) & 1}]\n" }
-    append d ".nodeset v(vref)=0.75 v(xdut.vg)=0.75 v(xdut.pg)=0.65 v(xdut.pc)=0.55 v(xdut.ns)=0.08\n"
-    append d ".control\nset num_threads=1\n$control\necho ANALYSIS_DONE\n.endc\n.end\n"
-    return $d
-}
-
 if {[catch {
     set corners [analysis::read_corners [file join $root signoff bmr.limits.toml]]
     set c [lsearch -inline -index 1 [lmap x $corners {list x [dict get $x name] $x}] $name]
@@ -44,15 +32,17 @@ if {[catch {
     lassign [from_log psrr psrr_1mhz_db] psrr_bench psrr_code
     set dir [file join $root build review line_psrr_check $name]
 
-    set dc [analysis::run_ngspice [file join $dir dc] [deck $c "Vdd vdd 0 1.8" $line_code {
+    set spice [file join $root design bmr bmr.spice]
+    set dc [analysis::run_ngspice [file join $dir dc] [analysis::bmr_deck "second simulation of bmr" \
+        $c $spice "Vdd vdd 0 1.8" $line_code {
 dc vdd 1.6 2.0 0.01
 let n = length(v(vref))
 let vr = v(vref)
 let line_dc = abs(vr[n - 1] - vr[0]) / 0.4 * 1000
 print line_dc
 }]]
-    set tr [analysis::run_ngspice [file join $dir tran] [deck $c \
-        "Vdd vdd 0 dc 1.8 sin(1.8 0.01 1meg)" $psrr_code {
+    set tr [analysis::run_ngspice [file join $dir tran] [analysis::bmr_deck "second simulation of bmr" \
+        $c $spice "Vdd vdd 0 dc 1.8 sin(1.8 0.01 1meg)" $psrr_code {
 tran 2n 20u 10u 2n
 let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))

@@ -37,16 +37,6 @@ set f [open [file join $dir bmr_split.spice] w]
 puts -nonewline $f $net
 close $f
 
-# The deck around a cell; EXTRA is the split's port and loop break.
-proc deck {c netlist ports extra control code} {
-    set d "loop gain of bmr\n[analysis::kit_header $c].include $netlist\nVdd vdd 0 1.8\n"
-    append d "Xdut vdd 0 vref ibias trim0 trim1 trim2 trim3 trim4 trim5 $ports bmr\n"
-    append d "XLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=1\n$extra"
-    for {set k 0} {$k < 6} {incr k} { append d "ETRIM$k trim$k 0 vdd 0 [expr {($code >> $k) & 1}]\n" }
-    append d ".nodeset v(vref)=0.75 v(xdut.vg)=0.75 v(xdut.pg)=0.65 v(xdut.pc)=0.55 v(xdut.ns)=0.08\n"
-    append d ".control\nset num_threads=1\n$control\necho ANALYSIS_DONE\n.endc\n.end\n"
-    return $d
-}
 set gm {}
 foreach {dev fingers} [list xm1 [dict get $sizes m1_fingers] \
                            xm2 [expr {[dict get $sizes K] * [dict get $sizes m1_fingers]}] \
@@ -65,7 +55,8 @@ set ids {}
 for {set i 1} {$i <= [dict get $sizes K] * [dict get $sizes m1_fingers]} {incr i} {
     lappend ids "@m.xdut.xm2_$i.msky130_fd_pr__nfet_01v8\[id\]"
 }
-set op [analysis::run_ngspice [file join $dir eq10] [deck $c [file join $root design bmr bmr.spice] "" "" "
+set op [analysis::run_ngspice [file join $dir eq10] [analysis::bmr_deck "loop gain of bmr" $c \
+    [file join $root design bmr bmr.spice] "Vdd vdd 0 1.8" $code "
 op
 $gm
 let r = v(xdut.ns) / ([join $ids { + }])
@@ -74,13 +65,13 @@ let eq10_gmb = gm_xm3 / (gm_xm4 * gm_xm1) * gm_xm2 / (1 + (gm_xm2 + gmb_xm2) * r
 print eq10
 print eq10_gmb
 print r
-" $code]]
-set split [analysis::run_ngspice [file join $dir split] [deck $c [file join $dir bmr_split.spice] "g2 vgo" \
-    "LBREAK g2 vgo 1e9\nCINJ g2 inj 1\nVINJ inj 0 dc 0 ac 1\n" "
+"]]
+set split [analysis::run_ngspice [file join $dir split] [analysis::bmr_deck "loop gain of bmr" $c \
+    [file join $dir bmr_split.spice] "Vdd vdd 0 1.8" $code "
 ac dec 1 10 10
 let split = real(v(vgo) / v(g2))
 print split
-" $code]]
+" "g2 vgo" "LBREAK g2 vgo 1e9\nCINJ g2 inj 1\nVINJ inj 0 dc 0 ac 1\n"]]
 puts [format "%s code %d: loop gain by equation (10) %.3f (%.3f with M2's gmb), with M2's gate\
     split %.3f, equation (11) %.3f (R = %.1f kOhm)" $name $code [dict get $op eq10] \
     [dict get $op eq10_gmb] [dict get $split split] [analysis::loop_gain [dict get $sizes K]] \
