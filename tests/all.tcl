@@ -659,7 +659,10 @@ test bias-current-gives-the-overdrive {the written current gives a 0.2 V overdri
     append deck "echo ov $&ovn $&ovp\n.endc\n.end\n"
     set sp [file join $::scratch bias_check.sp]
     bricks::write_text $sp $deck
-    set log [exec ngspice -b $sp 2>@1]
+    # In the scratch folder: ngspice writes its model check (bsim4v5.out) where it runs.
+    set here [pwd]
+    cd $::scratch
+    try { set log [exec ngspice -b $sp 2>@1] } finally { cd $here }
     if {![regexp -line {^ov (\S+) (\S+)$} $log -> ovn ovp]} { error "no overdrive in:\n$log" }
     list [expr {abs($ovn - 0.2) < 0.005}] [expr {abs($ovp - 0.2) < 0.005}]
 } -result {1 1}

@@ -17,6 +17,11 @@ let nn = 0
 foreach net $bmr_nets
   let nn = nn + 1
 end
+* The loop's own vectors too: a retried op makes a new plot between their lets.
+let tries = 0
+let i = 0
+let x = 0
+let nodes = vector(nn) * 0
 let c = 0
 while c < codes
   * TRIMk high (gain 1, on VDD) where bit k of c is set.
@@ -32,27 +37,27 @@ while c < codes
     let k = k - 1
   end
   op
-  * Outside the band: once more with gmin stepping first (benches/bmr/dut.inc says why).
-  let bad = 0
-  foreach net $bmr_nets
-    let x = 1e30
-    let x = v($net)
-    if x > v(vdd) + 0.05 or x < -0.05
-      let bad = 1
+  * The nodes of bmr_nets; outside the band, once more with gmin stepping first (dut.inc says
+  * why) and read again.
+  let tries = 0
+  while tries < 2
+    let nodes = nodes * 0
+    let i = 0
+    foreach net $bmr_nets
+      let x = 1e30
+      let x = v($net)
+      let nodes[i] = x
+      let i = i + 1
     end
-  end
-  if bad > 0
-    option noopiter
-    op
-    option noopiter=0
-  end
-  let nodes = vector(nn) * 0
-  let i = 0
-  foreach net $bmr_nets
-    let x = 1e30
-    let x = v($net)
-    let nodes[i] = x
-    let i = i + 1
+    if vecmax(nodes) <= v(vdd) + 0.05 and vecmin(nodes) >= -0.05
+      break
+    end
+    if tries eq 0
+      option noopiter
+      op
+      option noopiter=0
+    end
+    let tries = tries + 1
   end
   if vecmax(nodes) > v(vdd) + 0.05 or vecmin(nodes) < -0.05
     echo "node_check: a node of bmr_nets outside -0.05 .. V(vdd) + 0.05 (or not found) at code $&c"

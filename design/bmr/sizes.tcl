@@ -31,7 +31,8 @@ set trim_bits    6
 set trim_lsb_units 1
 
 # The ladder's shorting switch, the same for every segment (nfet_01v8, sw_fingers fingers of
-# sw_w x sw_l): about 15 Ohm closed at 27 C, small beside the 806 Ohm unit (design review R10);
+# sw_w x sw_l): 19.6 Ohm closed at tt_27 (benches/review/ladder_switch_ron.sp), small beside
+# the 806 Ohm unit (design review R10);
 # with four fingers the carry 47 to 48 (four switches open, one closes) stepped 10.3 mV.
 set sw_w         5.0
 set sw_l         0.15

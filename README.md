@@ -122,7 +122,8 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
                     kit_params.tcl, kit_params.txt (generated), bmr.tcl
     tools/          extract_table1.tcl (the paper's Table 1 into tests/fixtures/)
     benches/bmr/    op.sp, trim.sp, trim_search.inc (the shared search), node_check.inc
-    benches/review/ runs that records in the docs name (switch_ron.sp, bmr_startup.tcl,
+    benches/review/ runs that records in the docs name (switch_ron.sp, ladder_switch_ron.sp,
+                    bmr_startup.tcl,
                     bmr_line_study.tcl, bmr_line_psrr_check.tcl, bmr_table1_compare.tcl,
                     bmr_loop_gain.tcl)
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;

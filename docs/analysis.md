@@ -78,7 +78,7 @@ about twice at the least R, where the square law, fitted at 1.5 and 3.5 uA, over
 current at a large overdrive; the schematic's figures are the ones signed off.
 
 Left out here, and measured by the schematic's benches: each closed switch's Ron (every switch
-is eight fingers of 5 um by 0.15 um, about 15 Ohm at 27 C against the 806 Ohm unit, design
+is eight fingers of 5 um by 0.15 um, 19.6 Ohm at tt_27 against the 806 Ohm unit, design
 review R10),
 the PMOS mirror's and M2's output conductance, and the square law's error away from its two fit
 points.

@@ -17,7 +17,7 @@ row stands on signoff/pending until it is met after extraction.
   cascode gates, M2's drain), so the cascode gates sit I RB below the main gates at any current.
 - **R and the trim ladder**: 29 fixed units and six segments of 1, 2, ..., 32 units of
   res_xhigh_po (W 2.85 um, L 1.06 um, 806 Ohm at tt_27), each segment shorted by an nfet switch
-  (eight fingers of 5 um by 0.15 um, about 15 Ohm at 27 C) while its TRIMk is high. The ladder's
+  (eight fingers of 5 um by 0.15 um, 19.6 Ohm at tt_27, benches/review/ladder_switch_ron.sp) while its TRIMk is high. The ladder's
   LSB end sits on VSS, where the switches have their full gate drive. Vref rises with the code.
 - **Start-up**: MSI, an nfet (W 0.42 um, L 1 um) from VDD into vg with its gate on pc: while the
   core is off, pc sits near VDD and vg near VSS, so MSI feeds M1 until M2 pulls pc down; once

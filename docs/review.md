@@ -17,7 +17,7 @@ docs/prims.md.
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); tests/faults/k_one.patch sets K = 1 in sizes.tcl and bmr.spice, and the entries k_one_itotal and k_one_vref_err, build = "make build", are caught in every `signoff run signoff/bmr.toml`; the K = 1 copy draws 0.09 to 0.66 uA (docs/bmr.md) | met on the schematic; the entries move to the extracted rows with the layout (brief:fault_k_one) |
 | R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | the hand analysis gives equation (11), 0.667 at K = 4 and 1 at K = 1 (tests/analysis.test, analysis-loop-gain-k4 and analysis-k1-no-current); benches/review/bmr_loop_gain.tcl measures the schematic two ways outside sign-off: equation (10) with the op's gm, 0.651 to 0.722 (0.574 to 0.639 with M2's body effect), and a copy of bmr.spice that it writes with M2's gate split, 0.569 to 0.630, at tt_27, ss_rh_m40 and ff_rh_125 (docs/bmr.md); both are schematic-level comparisons, not pass marks | met on the schematic |
 | R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | `signoff run signoff/bmr.toml`: the schematic draws 3.59 uA (ss_rl_m40) to 10.19 uA (ff_rh_125) trimmed, three branches (M1, M2, the IBIAS copy; the cascodes bias themselves, the start-up has no static branch); the hand analysis predicted 3.57 to 10.13 uA (docs/analysis.md, docs/bmr.md) | met on the schematic; bmr:spec:itotal waits for the layout |
-| R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | the schematic's ladder: 29 fixed units and 6 binary bits of an 806 Ohm unit, each switch eight fingers of 5 um by 0.15 um (about 15 Ohm at 27 C; with four fingers the carry 47 to 48 stepped 10.3 mV at ss_rl_125); the trim bench steps all 64 codes at every corner: the largest step is 9.88 mV (ff_rh_125), the trimmed codes 15 to 55 (docs/bmr.md). The resistor arrays' rc extraction with their switches is not built yet | met on the schematic; open: brief:res_taps_rc |
+| R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | the schematic's ladder: 29 fixed units and 6 binary bits of an 806 Ohm unit, each switch eight fingers of 5 um by 0.15 um (19.6 Ohm at tt_27, benches/review/ladder_switch_ron.sp; with four fingers the carry 47 to 48 stepped 10.3 mV at ss_rl_125); the trim bench steps all 64 codes at every corner: the largest step is 9.88 mV (ff_rh_125), the trimmed codes 15 to 55 (docs/bmr.md). The resistor arrays' rc extraction with their switches is not built yet | met on the schematic; open: brief:res_taps_rc |
 | R11 | an LSB of about 5 to 6 mV at the steepest corner | the trim bench's largest step over every code is 9.88 mV, and the trimmed error lies within -1.72 and +1.69 mV at every corner (docs/bmr.md); an LSB near 5 to 6 mV at the steepest corner is what the 10 mV step row leaves room for; the 3-sigma row needs the trim_mc bench | open: bmr:spec:vref_err_mc |
 | R12 | the schematic, layout and next-release work split into issues of a day or so | issues 3 and 4 each take one step of the plan's order of work | not built yet for the reference's issues |
 | R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | the case did not arise: Magic's resistance extraction runs on every resistor and MiM array of the sweep (seven and eight cells, 3 to 4 s for all in `signoff run --only pex`, 2026-12-25), so signoff/prims.toml gives all thirty-five cells "rc", as the specification's heading asks ("after extraction with wire resistance"), and pex passes on each; res_taps and mim_ratio are met with it. With "c" on the arrays (an earlier run of the same tree) the figures moved by under 0.03% (docs/prims.md). "c" stays the fallback for an array on which rc fails, with a 'tool:' row. No [[rebuilt]] view exists yet | met for the primitives |
