@@ -660,9 +660,10 @@ test bias-current-gives-the-overdrive {the written current gives a 0.2 V overdri
     set sp [file join $::scratch bias_check.sp]
     bricks::write_text $sp $deck
     # In the scratch folder: ngspice writes its model check (bsim4v5.out) where it runs.
-    set here [pwd]
+    # (The body runs at global scope: `here` there is the tests' folder, so a name of its own.)
+    set bias_cwd [pwd]
     cd $::scratch
-    try { set log [exec ngspice -b $sp 2>@1] } finally { cd $here }
+    try { set log [exec ngspice -b $sp 2>@1] } finally { cd $bias_cwd }
     if {![regexp -line {^ov (\S+) (\S+)$} $log -> ovn ovp]} { error "no overdrive in:\n$log" }
     list [expr {abs($ovn - 0.2) < 0.005}] [expr {abs($ovp - 0.2) < 0.005}]
 } -result {1 1}
@@ -671,7 +672,11 @@ test bias-current-gives-the-overdrive {the written current gives a 0.2 V overdri
 # The other parts, one tcltest file each (tests/*.test), with the helpers above in scope. A file
 # that cannot be read or stops with an error counts as a failed test.
 
-foreach part [lsort [glob -nocomplain -directory $here *.test]] {
+set parts [lsort [glob -nocomplain -directory $here *.test]]
+test parts-found {the tests/*.test files are found (none found would skip them all silently)} -body {
+    expr {[llength $parts] > 0}
+} -result 1
+foreach part $parts {
     if {[catch {source $part} err]} {
         test part-[file rootname [file tail $part]]-loads "[file tail $part] runs to its end" \
             -body [list error $err] -result {}
