@@ -190,6 +190,43 @@ proc spice_lines {path} {
     return $out
 }
 
+# The text of the stand-in deck tests/cases/NAME.sp with each pair of EDITS (a text of the deck,
+# what replaces it) applied; a text that the deck does not hold fails, so that no edit goes unseen.
+proc standin_text {name {edits {}}} {
+    set text [read_file [file join $::cases $name.sp]]
+    foreach {old new} $edits {
+        if {[string first $old $text] < 0} { error "$name.sp holds no \"$old\"" }
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+# Runs the stand-in NAME with EDITS by `ngspice -b run.sp` in build/tests/GROUP/TAG, each key of
+# the dict INCS (a placeholder of the deck, such as TRIM_SEARCH) replaced with the path of the
+# project's file that it names. Returns {exit-status output deck-text}.
+proc standin_run {group tag name incs {edits {}}} {
+    set text [standin_text $name $edits]
+    set map {}
+    dict for {key path} $incs { lappend map $key [file join $::root $path] }
+    set dir [file join $::scratch $group $tag]
+    file delete -force $dir
+    bricks::write_text [file join $dir run.sp] [string map $map $text]
+    set here [pwd]
+    cd $dir
+    try {
+        set rc [catch {exec ngspice -b run.sp 2>@1} out opts]
+    } finally {
+        cd $here
+    }
+    set status 0
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error "ngspice did not run in $dir: $out" }
+        set status [lindex $code 2]
+    }
+    return [list $status $out $text]
+}
+
 # The sweep of the project: a dict NAME -> {kind KIND args {...}} in file order.
 proc sweep_cells {} {
     return [bricks::read_sweep [file join $::root design prims sweep.tcl]]

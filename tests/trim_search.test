@@ -4,39 +4,10 @@
 # second). The code a run must keep is worked out here from the stand-in's weights and target.
 # Sourced by tests/all.tcl inside Magic, with its helper read_file and root, scratch and cases.
 
-# The text of the stand-in tests/cases/NAME.sp with each pair of EDITS (a text of the deck, what
-# replaces it) applied; a text that the deck does not hold fails, so that no edit goes unseen.
-proc trim_text {name {edits {}}} {
-    set text [read_file [file join $::cases $name.sp]]
-    foreach {old new} $edits {
-        if {[string first $old $text] < 0} { error "$name.sp holds no \"$old\"" }
-        set text [string map [list $old $new] $text]
-    }
-    return $text
-}
-
-# Runs the stand-in NAME with EDITS in build/tests/trim_search/TAG, TRIM_SEARCH replaced with the
-# path of the search. Returns {exit-status output deck-text}.
+# Runs the stand-in NAME with EDITS (standin_run, tests/all.tcl) in build/tests/trim_search/TAG,
+# TRIM_SEARCH replaced with the path of the search. Returns {exit-status output deck-text}.
 proc trim_run {tag name {edits {}}} {
-    set text [trim_text $name $edits]
-    set inc [file join $::root benches bmr trim_search.inc]
-    set dir [file join $::scratch trim_search $tag]
-    file delete -force $dir
-    bricks::write_text [file join $dir run.sp] [string map [list TRIM_SEARCH $inc] $text]
-    set here [pwd]
-    cd $dir
-    try {
-        set rc [catch {exec ngspice -b run.sp 2>@1} out opts]
-    } finally {
-        cd $here
-    }
-    set status 0
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { error "ngspice did not run in $dir: $out" }
-        set status [lindex $code 2]
-    }
-    return [list $status $out $text]
+    standin_run trim_search $tag $name {TRIM_SEARCH benches/bmr/trim_search.inc} $edits
 }
 
 # The stand-in's model from its deck text: a dict of base, lsb, weights (bit 0 first) and target,

@@ -41,7 +41,8 @@ diffpair pair_p_w4_l0p5_f8      -type pmos -w 4    -l 0.5  -fingers 8
 # in units up from LO; -dummy names the net of the two end dummies; -ring 1 puts it inside a
 # P-tap guard ring, else a P-tap strip below ties the body.
 resarray res_w0p35_l2_u4_taps3         -w 0.35 -l 2  -units 4  -taps {1 2 3}
-# The reference's trim ladder: 64 narrow units, a tap every eighth.
+# The sweep's longest chain: 64 narrow units, a tap every eighth. (The reference's ladder is
+# of 2.85 um units: design/bmr/sizes.tcl.)
 resarray res_w0p35_l5_u64_taps7_ring   -w 0.35 -l 5  -units 64 -taps {8 16 24 32 40 48 56} -ring 1
 resarray res_w0p69_l5_u8_tap1_ring     -w 0.69 -l 5  -units 8  -taps {4} -ring 1 -dummy LO
 resarray res_w1p41_l10_u16_ring        -w 1.41 -l 10 -units 16 -ring 1

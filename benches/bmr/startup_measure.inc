@@ -1,0 +1,77 @@
+* startup_measure.inc: the figures of the startup bench (benches/bmr/startup.sp) from its
+* transient, the current plot: su_vop (the band's centre) and su_tramp in the const plot.
+*   t_settle_us = max(0, tl - tramp) x 1e6, tl the time of the first sample back inside the
+*                 band (|Vref - Vop| at most 1 % of Vop) after the last sample outside it: late
+*                 by at most one step, never early; the run's end if the last sample is outside
+*                 (a run that never enters the band prints its length past the ramp, 60 us)
+*   i_end_ua    = -i(vdd) at the last sample, in uA
+* Voids the run (a line `startup: ...`, then quit 1) when su_vop or su_tramp is missing or
+* not above 0, when vref, vdd or the supply's current cannot be read, or when a node of
+* bmr_nets at the last sample lies outside -50 mV .. V(vdd) + 50 mV (design review R17).
+.control
+let su_x = 0
+let su_x = su_vop
+if su_x le 0
+  echo "startup: no band centre (su_vop) above 0 V"
+  quit 1
+end
+let su_x = 0
+let su_x = su_tramp
+if su_x le 0
+  echo "startup: no ramp time (su_tramp) above 0 s"
+  quit 1
+end
+let su_v = 1e30
+let su_v = v(vref)
+if vecmax(su_v) > 1e29
+  echo "startup: vref not found after the transient"
+  quit 1
+end
+let su_s = 1e30
+let su_s = v(vdd)
+if vecmax(su_s) > 1e29
+  echo "startup: vdd not found after the transient"
+  quit 1
+end
+let su_i = 1e30
+let su_i = -i(vdd)
+if vecmax(su_i) > 1e29
+  echo "startup: the supply's current i(vdd) not found after the transient"
+  quit 1
+end
+let su_n = length(su_v)
+let su_end = su_n - 1
+let su_vdd = su_s[su_end]
+foreach su_net $bmr_nets
+  let su_x = 1e30
+  let su_x = v($su_net)
+  let su_x = su_x[length(su_x) - 1]
+  if su_x > 1e29
+    echo "startup: $su_net not found after the transient"
+    quit 1
+  end
+  if su_x < -0.05 or su_x > su_vdd + 0.05
+    echo "startup: $su_net at $&su_x V at the end, outside -0.05 .. V(vdd) + 0.05 with V(vdd) $&su_vdd V"
+    quit 1
+  end
+end
+* su_out[i] is 1 for a sample outside the band; su_back[i] is 1 for a sample whose
+* predecessor lies outside (the first, and a run of one sample, have none).
+let su_out = abs(su_v - su_vop) gt 0.01 * su_vop
+let su_last = su_out[su_end] * time[su_end]
+if su_n > 1
+  let su_prev = su_out[0, su_end - 1]
+  let su_next = time[1, su_end]
+  if vecmax(su_next * su_prev) > su_last
+    let su_last = vecmax(su_next * su_prev)
+  end
+end
+let t_settle_us = (su_last - su_tramp) * 1e6
+if t_settle_us < 0
+  let t_settle_us = 0
+end
+let i_end_ua = su_i[su_end] * 1e6
+echo "startup: Vop $&su_vop V, back inside the band at $&su_last s, ramp $&su_tramp s"
+print t_settle_us
+print i_end_ua
+.endc
