@@ -148,6 +148,7 @@ proc bmr_part {inst} {
     foreach {exp part} {
         {^xm1_\d+$} m1  {^xm2_\d+$} m2  {^xm3_\d+$} m3  {^xm4_\d+$} m4  {^xm6_\d+$} m6
         {^xm3c_\d+$} m3c  {^xm4c_\d+$} m4c  {^xm6c_\d+$} m6c  {^xmsi$} msi
+        {^xmss$} mss  {^xcs$} cs
         {^xrb\d+$} rb  {^xrf\d+$} rf  {^xrq\d+$} rq  {^xc\d+$} c
         {^xr(\d+)$} r  {^xs(\d+)$} s
     } {
@@ -162,7 +163,7 @@ proc bmr_size_diffs {spice sizes} {
     set s [analysis::read_sizes $sizes]
     foreach name {K m1_w m1_l m1_fingers mp_w mp_l mp_fingers mpc_w mpc_l mpc_fingers r_w r_l
                   r_fixed_units trim_bits trim_lsb_units sw_w sw_l sw_fingers rb_units su_w su_l
-                  long_r_w long_r_l filt_r_units filt_c_w filt_c_l filt_c_units} {
+                  su_sense_w su_sense_l su_c_w su_c_l long_r_w long_r_l filt_r_units filt_c_w filt_c_l filt_c_units} {
         if {![dict exists $s $name]} { error "sizes file '$sizes' does not set $name" }
         set $name [dict get $s $name]
     }
@@ -187,6 +188,8 @@ proc bmr_size_diffs {spice sizes} {
         m4c [list M4C $mpc_fingers pfet_01v8 $mpc_w $mpc_l] \
         m6c [list M6C $mpc_fingers pfet_01v8 $mpc_w $mpc_l] \
         msi [list MSI 1 nfet_01v8 $su_w $su_l] \
+        mss [list MSS 1 nfet_01v8 $su_sense_w $su_sense_l] \
+        cs  [list CS 1 cap_mim_m3_1 $su_c_w $su_c_l] \
         rb  [list RB $rb_units res_xhigh_po $long_r_w $long_r_l] \
         rf  [list "R fixed" $r_fixed_units res_xhigh_po $r_w $r_l] \
         rq  [list "filter R" $filt_r_units res_xhigh_po $long_r_w $long_r_l] \

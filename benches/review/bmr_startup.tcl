@@ -1,4 +1,5 @@
-# A first start-up record of the reference's schematic, before its start-up bench exists:
+# A second simulation of the start-up figure beside the startup bench (benches/bmr/startup.sp),
+# from a deck of its own that shares none of the bench's includes:
 #   tclsh benches/review/bmr_startup.tcl [CORNER CODE ...]   (default tt_27 42 ss_rh_m40 35)
 # For each corner of signoff/bmr.limits.toml named, at the given trim code (the code that the
 # op bench's search keeps there): a transient from the zero-current state (every node at 0 V,
@@ -7,7 +8,7 @@
 # lies outside 1 % of the op's Vref, minus the ramp), the same by ngspice's meas (the last time
 # |Vref - Vop| crosses 1 % of Vop) as a check on the first, and i_end_ua, the supply current at
 # the end. One ngspice run a corner, one thread, in build/review/startup/CORNER/. Not a
-# sign-off bench.
+# sign-off bench; docs/bmr.md gives its figures beside the bench's.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root analysis analysis.tcl]
 set pairs [expr {$argc ? $argv : {tt_27 42 ss_rh_m40 35}}]

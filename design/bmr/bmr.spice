@@ -15,9 +15,13 @@
 *   M6/M6C: the cascoded PMOS copy to IBIAS.
 *   R: 29 fixed units and a 6-bit ladder of segments of 2^k units, each shorted by an nfet
 *   while its TRIMk is high (Vref rises with the code); the ladder's LSB end on VSS.
-*   Start-up: MSI, an nfet from VDD into vg with its gate on pc. While the core is off, pg and
-*   pc sit near VDD and vg near VSS, so MSI feeds M1 until M2 pulls pc down; once the core is
-*   on, pc lies below Vref (vg) and MSI is off. No static branch of its own.
+*   Start-up: MSI, an nfet from VDD into vg, gated by x; x hangs on VDD through CS, one MiM
+*   unit, and MSS, an nfet of M1's finger with its gate on vg, pulls it down. As VDD rises
+*   from the zero-current state, CS carries x up with it and MSI feeds M1 until the core's
+*   own current, copied by MSS, has drained x: in the core's slow early phase (tens of nA,
+*   the PMOS cascodes starved) the injection lasts, where a gate on pc had let it fade once
+*   M2 began to pull pc down. Once the core is on, x sits at VSS and MSI is off. No static
+*   branch: in dc nothing lifts x above VSS, so an op has no start-up at all.
 
 * One unit of R: res_xhigh_po W 2.85 um, L 1.06 um as the model takes it (body plus 0.16 um).
 .subckt bmr_runit a b sub
@@ -112,8 +116,10 @@ XS1 r1 TRIM1 r0 VSS bmr_switch
 XR0 r0 VSS VSS bmr_runit
 XS0 r0 TRIM0 VSS VSS bmr_switch
 
-* Start-up.
-XMSI VDD pc vg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 m=1
+* Start-up: MSI, its sense MSS (M1's finger) and its coupling capacitor CS (one 10 x 10 um unit).
+XMSI VDD x vg VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 m=1
+XMSS x vg VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
+XCS x VDD sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
 
 * Output filter: five units in series from vg to VREF, and a 2 pF MiM of ten 10 x 10 um units.
 XRQ1 vg q1 VSS bmr_long_runit

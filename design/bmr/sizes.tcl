@@ -50,9 +50,15 @@ set mpc_fingers  2
 # from the main PMOS gates down to the cascode gates; no bias branch.
 set rb_units     1
 
-# Start-up: MSI, an nfet from VDD into M1's gate, gated by the cascode bias.
+# Start-up: MSI, an nfet from VDD into M1's gate, gated by a node x that a MiM unit (su_c_w x
+# su_c_l) carries up with VDD and MSS, an nfet as one finger of M1 with its gate on M1's,
+# pulls down once the core conducts (docs/bmr.md, start-up).
 set su_w         0.42
 set su_l         1.0
+set su_sense_w   1.0
+set su_sense_l   4.0
+set su_c_w       10.0
+set su_c_l       10.0
 
 # Output filter: long units of res_xhigh_po and the 2 pF MiM array of the primitive sweep,
 # mim_w10_l10_r2c5_2pf (ten 10 x 10 um cap_mim_m3_1 units).

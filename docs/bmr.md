@@ -19,9 +19,12 @@ row stands on signoff/pending until it is met after extraction.
   res_xhigh_po (W 2.85 um, L 1.06 um, 806 Ohm at tt_27), each segment shorted by an nfet switch
   (eight fingers of 5 um by 0.15 um, 19.6 Ohm at tt_27, benches/review/ladder_switch_ron.sp) while its TRIMk is high. The ladder's
   LSB end sits on VSS, where the switches have their full gate drive. Vref rises with the code.
-- **Start-up**: MSI, an nfet (W 0.42 um, L 1 um) from VDD into vg with its gate on pc: while the
-  core is off, pc sits near VDD and vg near VSS, so MSI feeds M1 until M2 pulls pc down; once
-  on, pc lies below vg and MSI is off. No static branch.
+- **Start-up**: MSI, an nfet (W 0.42 um, L 1 um) from VDD into vg, gated by a node x that
+  CS, one 10 x 10 um cap_mim_m3_1 unit, carries up with VDD, and that MSS, an nfet of M1's
+  finger (W 1 um, L 4 um) with its gate on vg, drains once the core conducts. MSI feeds M1
+  from the ramp until the core's own current has pulled x down; once the core is on, x sits at
+  VSS and MSI is off. No static branch, and in dc nothing lifts x, so an op has no start-up at
+  all (the start-up section below says why it took this form).
 - **IBIAS**: M6 and M6C, a cascoded copy of M4. **Output**: VREF = V(vg) behind five long units
   of res_xhigh_po (about 292 kOhm) and ten 10 x 10 um cap_mim_m3_1 units (2 pF), a pole near
   270 kHz.
@@ -46,27 +49,28 @@ The self-biased cascodes (RB) removed the bias branch and the deadlock of 1.
 
 ## Figures on the schematic
 
-`signoff run signoff/bmr.toml` on the tree that closes the line study (schematic; the trimmed
-code from the trim bench's log, Vref at code 32 from op's vref_mid_mv, the hand analysis's from
-docs/analysis.md):
+`signoff run signoff/bmr.toml -v` on the tree that closes the start-up study (schematic; the
+trimmed code from the op bench's search, Vref at code 32 from op's vref_mid_mv, the hand
+analysis's from docs/analysis.md; tc at the 27 C corners only, as its row says; start-up past
+a 1 us and a 1 ms ramp, and the supply current at the end of the 1 us run):
 
-| corner | itotal (uA) | trimmed code | vref_err (mV) | largest step (mV) | line (mV/V) | PSRR at 1 MHz (dB) | Vref at code 32, schematic / hand analysis (mV) |
-|---|---|---|---|---|---|---|---|
-| tt_m40 | 4.94 | 40 | +1.02 | 6.47 | 6.69 | 56.9 | 734.9 / 719.9 |
-| tt_27 | 6.48 | 42 | -1.46 | 7.92 | 7.24 | 57.3 | 721.6 / 707.2 |
-| tt_125 | 8.50 | 41 | +1.45 | 9.86 | 8.19 | 56.5 | 718.7 / 704.7 |
-| ss_rh_m40 | 3.61 | 35 | +0.60 | 6.31 | 6.00 | 61.7 | 745.5 / 727.9 |
-| ss_rh_27 | 5.08 | 40 | -0.78 | 7.62 | 6.38 | 58.9 | 730.2 / 712.3 |
-| ss_rh_125 | 6.82 | 40 | -0.90 | 9.38 | 6.97 | 58.5 | 723.3 / 705.1 |
-| ss_rl_m40 | 3.59 | 15 | +0.24 | 6.16 | 6.07 | 52.6 | 779.4 / 767.6 |
-| ss_rl_27 | 5.08 | 22 | -0.78 | 7.20 | 6.43 | 56.4 | 773.5 / 764.2 |
-| ss_rl_125 | 6.83 | 22 | -0.69 | 9.29 | 7.03 | 55.9 | 783.4 / 777.1 |
-| ff_rh_m40 | 6.53 | 55 | +1.02 | 5.83 | 8.90 | 60.6 | 697.3 / 680.3 |
-| ff_rh_27 | 8.14 | 55 | -1.72 | 7.81 | 10.06 | 60.0 | 679.3 / 661.0 |
-| ff_rh_125 | 10.19 | 53 | +0.37 | 9.88 | 11.86 | 57.6 | 668.1 / 647.5 |
-| ff_rl_m40 | 6.51 | 42 | +0.78 | 6.56 | 7.70 | 54.9 | 727.7 / 716.3 |
-| ff_rl_27 | 8.39 | 43 | +1.69 | 7.77 | 8.68 | 55.1 | 717.8 / 707.7 |
-| ff_rl_125 | 10.06 | 39 | -1.39 | 9.14 | 9.28 | 54.9 | 720.8 / 712.0 |
+| corner | itotal (uA) | trimmed code | vref_err (mV) | largest step (mV) | line (mV/V) | PSRR at 1 MHz (dB) | tc (ppm/C) | t_settle, 1 us / 1 ms ramp (us) | i_end (uA) | Vref at code 32, schematic / hand analysis (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_m40 | 4.94 | 40 | +1.02 | 6.47 | 6.65 | 57.1 | - | 4.96 / 0.00 | 4.96 | 734.9 / 719.9 |
+| tt_27 | 6.48 | 42 | -1.46 | 7.92 | 7.24 | 57.6 | 63.3 | 4.81 / 0.00 | 6.47 | 721.6 / 707.2 |
+| tt_125 | 8.50 | 41 | +1.45 | 9.86 | 8.19 | 57.0 | - | 4.39 / 0.00 | 8.50 | 718.7 / 704.7 |
+| ss_rh_m40 | 3.61 | 35 | +0.60 | 6.31 | 6.00 | 62.4 | - | 6.66 / 0.00 | 3.62 | 745.5 / 727.9 |
+| ss_rh_27 | 5.08 | 40 | -0.78 | 7.62 | 6.38 | 59.1 | 113.7 | 6.43 / 0.00 | 5.07 | 730.2 / 712.3 |
+| ss_rh_125 | 6.82 | 40 | -0.90 | 9.38 | 6.97 | 58.9 | - | 6.10 / 0.00 | 6.82 | 723.3 / 705.1 |
+| ss_rl_m40 | 3.59 | 15 | +0.24 | 6.16 | 6.07 | 53.7 | - | 3.91 / 0.00 | 3.59 | 779.4 / 767.6 |
+| ss_rl_27 | 5.08 | 22 | -0.78 | 7.20 | 6.43 | 58.5 | 113.3 | 3.73 / 0.00 | 5.10 | 773.5 / 764.2 |
+| ss_rl_125 | 6.83 | 22 | -0.69 | 9.29 | 7.03 | 58.0 | - | 3.48 / 0.00 | 6.83 | 783.4 / 777.1 |
+| ff_rh_m40 | 6.53 | 55 | +1.02 | 5.83 | 8.90 | 61.7 | - | 6.24 / 0.00 | 6.47 | 697.3 / 680.3 |
+| ff_rh_27 | 8.14 | 55 | -1.72 | 7.81 | 10.06 | 61.2 | 127.2 | 6.17 / 0.00 | 8.14 | 679.3 / 661.0 |
+| ff_rh_125 | 10.19 | 53 | +0.37 | 9.88 | 11.86 | 58.3 | - | 5.37 / 0.00 | 10.19 | 668.1 / 647.5 |
+| ff_rl_m40 | 6.51 | 42 | +0.78 | 6.56 | 7.70 | 55.1 | - | 3.53 / 0.00 | 6.53 | 727.7 / 716.3 |
+| ff_rl_27 | 8.39 | 43 | +1.69 | 7.77 | 8.68 | 55.6 | 145.3 | 3.32 / 0.00 | 8.39 | 717.8 / 707.7 |
+| ff_rl_125 | 10.06 | 39 | -1.39 | 9.14 | 9.28 | 55.6 | - | 3.11 / 0.00 | 10.07 | 720.8 / 712.0 |
 
 - itotal 3.59 uA (ss_rl_m40) to 10.19 uA (ff_rh_125), inside 1 to 20 uA; the hand analysis
   predicted 3.57 to 10.13 uA.
@@ -77,9 +81,16 @@ docs/analysis.md):
   63: 8 codes of margin at the top, 15 at the bottom.
 - line: 6.00 mV/V (ss_rh_m40) to 11.86 mV/V (ff_rh_125), over the 10 mV/V limit at ff_rh_27
   (10.06) and ff_rh_125: see the line study below.
-- psrr at 1 MHz 52.6 dB (ss_rl_m40) to 61.7 dB, against 30 dB; at 10 kHz 40.6 to 44.8 dB and at
-  100 kHz 42.3 to 46.7 dB (printed by the bench, judged by no row).
-- vref_sigma (stretch): 7.03 mV, the untrimmed Vref at code 32 over 40 mismatch samples at tt_27.
+- psrr at 1 MHz 53.7 dB (ss_rl_m40) to 62.4 dB, against 30 dB; at 10 kHz 40.6 to 44.8 dB and at
+  100 kHz 42.3 to 46.7 dB (printed by the bench, judged by no row). With MSI gated by pc the
+  1 MHz figures read 52.6 to 61.7 dB; every other figure of the table but line at tt_m40 (6.69
+  then, 6.65 now) is as it was.
+- tc 63.3 ppm/C (tt_27) to 145.3 ppm/C (ff_rl_27), against 1000 ppm/C.
+- startup: at most 6.66 us past the ramp (ss_rh_m40, 1 us ramp), against 10 us; every 1 ms run
+  is inside the band when its ramp ends. The supply current at the end of the run, 3.59 uA
+  (ss_rl_m40) to 10.19 uA, equals the op's itotal within 0.06 uA.
+- vref_sigma (stretch): 7.00 mV, the untrimmed Vref at code 32 over 40 mismatch samples at tt_27
+  (7.03 mV with MSI gated by pc).
 - The hand analysis's Vref at code 32 lies 6 to 21 mV below the schematic's.
 
 ## The line study
@@ -191,51 +202,94 @@ a K = 4 core's must be.
 ## The K = 1 copy (design review R14)
 
 The fault k_one (tests/faults/k_one.patch: K = 1 in sizes.tcl, M2 with two fingers) is caught on
-the schematic by both entries in every sign-off. The copy, held only by the start-up's trickle
-(`signoff sim signoff/bmr.toml op --schematic` and `... trim --schematic` on a patched copy of
-this tree):
+the schematic by both entries in every sign-off. The copy, with the start-up of this schematic
+(`signoff sim signoff/bmr.toml op --schematic`, `... trim` and `... startup` on a patched copy
+of the tree that closes the start-up study; the current at the end of the start-up runs past a
+1 us and a 1 ms ramp):
 
-| corner | itotal (uA) | trimmed Vref error (mV) |
-|---|---|---|
-| tt_m40 | 0.106 | -184.5 |
-| tt_27 | 0.178 | -220.3 |
-| tt_125 | 0.553 | -228.7 |
-| ss_rh_m40 | 0.087 | -171.3 |
-| ss_rh_27 | 0.149 | -207.0 |
-| ss_rh_125 | 0.425 | -222.6 |
-| ss_rl_m40 | 0.105 | -164.3 |
-| ss_rl_27 | 0.183 | -197.6 |
-| ss_rl_125 | 0.472 | -216.7 |
-| ff_rh_m40 | 0.107 | -204.6 |
-| ff_rh_27 | 0.179 | -241.1 |
-| ff_rh_125 | 0.665 | -238.2 |
-| ff_rl_m40 | 0.132 | -197.2 |
-| ff_rl_27 | 0.217 | -232.5 |
-| ff_rl_125 | 0.729 | -233.3 |
-
-It draws 0.09 to 0.73 uA in all, under 1 uA at every corner, and no code brings Vref within
-164 mV of the target.
-
-## Start-up, a first record
-
-The start-up bench comes later. benches/review/bmr_startup.tcl runs one transient from the
-zero-current state (every node at 0 V, no nodeset: ngspice would start a `uic` transient from
-it), VDD ramped 0 to 1.8 V in 1 us, at the code the op bench keeps:
-
-| corner | code | t_settle past the ramp (us) | supply current at 60 us (uA) |
+| corner | itotal (uA) | trimmed Vref error (mV) | start-up's i_end, 1 us / 1 ms ramp (uA) |
 |---|---|---|---|
-| tt_27 | 42 | 12.12 (by ngspice's meas: 12.13) | 6.476 |
-| ss_rh_m40 | 35 | 31.34 (by ngspice's meas: 31.35) | 3.598 |
+| tt_m40 | 0.106 | -184.5 | 0.097 / 0.005 |
+| tt_27 | 0.176 | -220.8 | 0.161 / 0.006 |
+| tt_125 | 0.285 | -270.3 | 0.268 / 0.008 |
+| ss_rh_m40 | 0.087 | -171.3 | 0.078 / 0.005 |
+| ss_rh_27 | 0.148 | -207.2 | 0.125 / 0.007 |
+| ss_rh_125 | 0.244 | -257.1 | 0.212 / 0.009 |
+| ss_rl_m40 | 0.105 | -164.3 | 0.092 / 0.004 |
+| ss_rl_27 | 0.183 | -197.7 | 0.175 / 0.005 |
+| ss_rl_125 | 0.304 | -244.2 | 0.288 / 0.007 |
+| ff_rh_m40 | 0.107 | -204.6 | 0.090 / 0.006 |
+| ff_rh_27 | 0.170 | -243.3 | 0.152 / 0.007 |
+| ff_rh_125 | 0.269 | -295.7 | 0.237 / 0.010 |
+| ff_rl_m40 | 0.132 | -197.2 | 0.124 / 0.005 |
+| ff_rl_27 | 0.211 | -233.6 | 0.199 / 0.005 |
+| ff_rl_125 | 0.337 | -282.5 | 0.334 / 0.008 |
 
-Both are over the specification's 10 us. The core starts at every corner, but slowly: once the
-ramp ends, MSI's gate (pc) falls as M2 starts to conduct, so its injection fades while the
-currents are still tens of nA, and the core's own regeneration at such currents is slow, most
-at -40 C where the PMOS thresholds near 1 V. The start-up bench's issue takes this up
-(signoff/pending, bmr:spec:startup).
+It draws 0.09 to 0.34 uA in an op and at most 0.33 uA at the end of a start-up run, under 1 uA
+at every corner, and no code brings Vref within 164 mV of the target. In dc the start-up has no
+part in this (x has no source): the ops' current is the state that Newton reaches from the
+nodeset. With MSI gated by pc the same copy drew 0.09 to 0.73 uA in an op.
+
+## Start-up
+
+benches/bmr/startup.sp trims first (the shared search, in ops at 1.8 V), then runs a transient
+from the zero-current state (`uic`, every node at 0 V: an .ic overrides dut.inc's nodeset,
+which a `uic` run would otherwise start from) with VDD ramped from 0 to 1.8 V in tramp, 1 us
+and 1 ms, as the rows say; startup_measure.inc reads t_settle_us (the first sample back inside
+1 % of the trimmed Vref after the last one outside, less tramp: late by at most one step, never
+early) and i_end_ua. Steps are at most tramp / 2000 and never over 50 ns. tests/startup_bench.test
+holds the measure to waveforms worked out in the test (a late entry, an entry before the ramp
+ends, none at all, an exit through the upper edge, two excursions in either order of size) and
+voids a run with a node out of its band, a missing node or a missing input.
+
+**Why the first start-up was slow.** With MSI gated by pc (the schematic until this study),
+the 1 us runs took up to 31.41 us at ss_rh_m40, 10 of the 30 runs over the 10 us limit
+(`signoff sim signoff/bmr.toml startup --schematic` at commit bb6a3bd), and the 1 ms run at
+ss_rh_m40 11.6 us past its ramp. A transient of that deck at ss_rh_m40 with the nodes printed:
+MSI lifts vg to about 0.49 V within the ramp, then pc falls to about 1.1 V as M2 starts to
+conduct, and MSI's gate drive (pc - vg) stays under its threshold from then on. The core
+then drifts at 10 to 70 nA for over 20 us while pg falls from 1.25 to 0.79 V: at such currents
+RB drops nothing, the cascode gates sit at pg, and each PMOS of the stack needs its own
+threshold (about 1 V at ss, -40 C), so M2's few nA discharge the PMOS gates alone. Once pg
+has fallen far enough, the core regenerates in about 2 us.
+
+**Attempts**, each judged at ss_rh_m40 with a 1 us ramp first:
+
+1. MSI as nfet_01v8_lvt, still gated by pc: 27.36 us (a scratch run of the bench's deck at
+   ss_rh_m40, not kept); its gate drive still ends within the ramp.
+2. A study, not a design: an ideal current source of 20, 50, 100 and 200 nA from VDD into vg,
+   held on throughout, beside MSI gated by pc: 13.96, 10.11, 8.01 and 6.41 us (scratch runs at
+   ss_rh_m40). About 100 nA kept up through the slow phase is enough; a static source would
+   also hold a K = 1 copy and draw for ever, so the injection must last until the core conducts
+   and then stop.
+3. MSI gated by x, a node that a MiM unit couples to VDD and that MSS, a copy of M1's finger
+   with its gate on vg, drains: with a 5 x 5 um unit, 10.81 us at worst (ss_rh_m40; every
+   other 1 us run under 10 us, all 30 runs by `signoff sim ... startup --schematic` on a scratch
+   tree); x fell under MSI's threshold after about 6 us.
+4. The same with a 10 x 10 um unit, the filter's MiM unit: 6.66 us at ss_rh_m40, 6.43 at
+   ss_rh_27, 6.24 at ff_rh_m40. With MSI 1 um wide in place of 0.42 um: 10.61 us (5 x 5 um unit)
+   and 6.66 us (10 x 10 um): the injection's length counts, not its size.
+
+Kept: 4 with MSI 0.42 um wide. The figures table above gives every run: at most 6.66 us past a
+1 us ramp (ss_rh_m40), 0 past every 1 ms ramp. In dc, x has no source, so ops and the ac runs
+see MSI off at any corner (its gate at VSS, 0.75 V under its source); it cost the PSRR nothing
+(53.7 dB at worst at 1 MHz, 52.6 before) and the trim figures nothing; line moved at tt_m40
+only (6.69 to 6.65 mV/V).
+
+A second simulation (benches/review/bmr_startup.tcl: a deck of its own, the trim code given,
+no .ic needed as it has no nodeset, ngspice run without signoff's start-up file) reads 4.79 us
+at tt_27 (4.80 by ngspice's meas) and 6.64 us at ss_rh_m40 (6.66 by meas), against the bench's
+4.81 and 6.66 us.
+
+The fault startup_open (tests/faults/startup_open.patch: MSI's drain opened) is caught on the
+schematic by both entries in every sign-off: no run enters the band (60 us at every corner and
+ramp), and the supply current at the end stays at 0.0004 uA at most.
 
 ## Time of one run
 
 Each the whole `signoff sim signoff/bmr.toml BENCH --corner CORNER --schematic` under `taskset -c
 7`: op 1.9 s at tt_27 (about 13 ops: the search and the middle code), trim 8.6 s at tt_27 and
 19 s at ss_rh_m40 (64 ops, more of them retried with gmin stepping at -40 C), line 2.0 s and
-psrr 2.0 s at tt_27. The whole `signoff run signoff/bmr.toml` is in docs/budget.md.
+psrr 2.0 s at tt_27; tc 4.1 s at tt_27 and 4.7 s at ss_rh_27 (the search and 34 ops); startup
+20.7 s at tt_27 and 22.4 s at ss_rh_m40 (the search and both ramps). The whole `signoff run
+signoff/bmr.toml` is in docs/budget.md.

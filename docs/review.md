@@ -10,8 +10,8 @@ docs/prims.md.
 |---|---|---|---|
 | R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | `signoff run signoff/prims.toml` on the tree that closes issue 4 ends SIGNOFF PASS with no prims row left on signoff/pending: res_taps and mim_ratio, met at all fifteen corners, lost their rows in that commit (the run with the rows still there failed: "nothing fails under the pending row ... remove the row"), and the arrays lost their brief rows; earlier, pair_offset went the same way in issue 3; CI prints the file | met |
 | R2 | one meaning for each make target: `build` draws and writes only; `all` = deps, build, sign-off; `check` (CI) = deps, build, test, sign-off of every configuration, print signoff/pending; faults build with `make build` | CI run: .ci/run calls `make check`, which runs those steps in that order and fails on SIGNOFF FAIL or ERROR | met for the prims configuration; the ring check joins `check` with its part |
-| R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | every deck of benches/bmr/ includes dut.inc, which drives each TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter`; tests/bmr.test fails a deck with a bit on a fixed source, from another node, undriven, or with alterparam or reset; op, line and psrr trim with the one search, benches/bmr/trim_search.inc, and trim steps every code; each timed (docs/bmr.md, docs/budget.md) | met for op, trim, line and psrr; tc, trim_mc and startup come with their issues |
-| R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | not built yet: a first record of the start-up from the zero-current state (benches/review/bmr_startup.tcl, docs/bmr.md) reads 12.1 us at tt_27 and 31.3 us at ss_rh_m40 past a 1 us ramp | open: bmr:spec:startup, bmr:spec:startup_current |
+| R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | every deck of benches/bmr/ includes dut.inc, which drives each TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter`; tests/bmr.test fails a deck with a bit on a fixed source, from another node, undriven, or with alterparam or reset; op, line, psrr, tc and startup trim with the one search, benches/bmr/trim_search.inc, and trim steps every code; each timed (docs/bmr.md, docs/budget.md) | met for op, trim, line, psrr, tc and startup; open: trim_mc (bmr:spec:vref_err_mc) |
+| R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | benches/bmr/startup.sp at both ramps of the rows (1 us and 1 ms) from the zero-current state; its measure (startup_measure.inc) is held by tests/startup_bench.test to waveforms worked out in the test, a run that never enters the band among them (it prints its length past the ramp, 60 us). A stuck core: the fault startup_open (MSI's drain opened) reads 60 us and at most 0.0004 uA at the end at every corner and ramp, caught by both entries; the K = 1 copy ends its start-up runs under 0.34 uA. On the schematic: at most 6.66 us (ss_rh_m40, 1 us ramp), i_end 3.59 uA at least; a second simulation (benches/review/bmr_startup.tcl) agrees within 0.02 us at tt_27 and ss_rh_m40 (docs/bmr.md) | met on the schematic; open: bmr:spec:startup, bmr:spec:startup_current (no layout) |
 | R5 | two fault entries startup_open (spec:startup) and startup_open_current (spec:startup_current) | not built yet | open: brief:fault_startup_open, brief:fault_startup_open_current |
 | R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | tests/faults/poly_diff.patch moves the inner edge of every contact head that mosrow draws (lone fingers and end dummies) 0.08 um nearer the diffusion, so NMOS heads wider than their finger come 0.03 um from it; the [[fault]] poly_diff in signoff/prims.toml has build = "make build" and fails = "drc"; CI run: the faults check passes, the copy caught by drc with eight Magic poly.4 errors on mirror_n_1to4_w0p42_l0p15_f2 | met |
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); tests/faults/k_one.patch sets K = 1 in sizes.tcl and bmr.spice, and the entries k_one_itotal and k_one_vref_err, build = "make build", are caught in every `signoff run signoff/bmr.toml`; the K = 1 copy draws 0.09 to 0.66 uA (docs/bmr.md) | met on the schematic; the entries move to the extracted rows with the layout (brief:fault_k_one) |
@@ -26,10 +26,10 @@ docs/prims.md.
 
 | # | What it asks of the project | Test or run that shows it | State |
 |---|---|---|---|
-| R14 | a start-up that injects only a trickle while the core is off and nothing once on, sized so that a K = 1 copy draws under 1 uA at every corner; the K = 1 copy recorded at all fifteen corners before any layout | the start-up nfet MSI is off once the core is on (no static branch; removing it leaves line unchanged, benches/review/bmr_line_study.tcl); the K = 1 copy (tests/faults/k_one.patch) draws 0.09 to 0.73 uA at the fifteen corners and no code brings Vref within 164 mV of the target (docs/bmr.md, `signoff sim` on a patched copy); the 10 us start-up is not met yet: 12.1 us at tt_27, 31.3 us at ss_rh_m40 | met for the K = 1 copy; open: bmr:spec:startup |
+| R14 | a start-up that injects only a trickle while the core is off and nothing once on, sized so that a K = 1 copy draws under 1 uA at every corner; the K = 1 copy recorded at all fifteen corners before any layout | the aim is met by another means than a trickle: MSI is gated by x, a node that a MiM unit carries up with VDD and a copy of M1's finger drains once the core conducts, so the injection lasts through the core's slow phase and then ends (a trickle gated by pc faded within the ramp and took 31.4 us at ss_rh_m40; docs/bmr.md, start-up, four attempts). Once on, x sits at VSS and MSI is off; in dc nothing lifts x. The K = 1 copy (tests/faults/k_one.patch) draws 0.09 to 0.34 uA in an op and at most 0.33 uA at the end of a start-up run at the fifteen corners, and no code brings Vref within 164 mV of the target (docs/bmr.md, `signoff sim` on a patched copy). The 10 us start-up is met on the schematic: at most 6.66 us | met on the schematic |
 | R15 | the ring check walks the hierarchy first and lists the sky130_fd_sc_hd uses with their boxes (a use whose .mag is not found fails), flattens the rest without them, takes every tap region as a ring by its geometry (it must enclose a hole), then judges devices and overlaps | checks/ringcheck.tcl with its procs in checks/ringcheck/ does so, on a grid of the shapes' own edges; tests/ringcheck.test passes every case the plan lists: a buffer and its tap cell beside a guarded nfet (pass), the buffer inside the ring and over its edge by 5 nm (fail), just outside (pass), a ring labelled only in a sub-cell (pass), a missing sky130_fd_sc_hd .mag (fail), gaps at a side, a corner, 5 nm wide and bridged by li and metal1 (fail), an nfet outside, a pfet in a P-tap ring (fail), two rings with either one open (the open one named), no ring, a missing and a garbled .mag (fail). `make ringcheck` passes on the 23 guarded cells of the sweep. The fault ring_tap_gone: in a patched copy rebuilt with `make build` (2026-12-25), `make ringcheck` failed on every guarded cell ("fail: open ring"), while `signoff run --only drc,lvs,pex,spec` passed lvs, pex and spec on all 35 cells and failed drc on two only, pair_n_w8_l2_f16 (LU.2) and pair_p_w8_l2_f12 (LU.3), where the missing side leaves diffusion over 15 um from a tap; the [[fault]] entry in signoff/prims.toml runs it in every sign-off | met for the primitives; the tile and the reference join `make ringcheck` when they exist |
 | R16 | characterise one drawn R unit at all fifteen corners with the resistor corner files included; a test fails if R at ss_rh_27 equals R at tt_27; print the largest step over every code at every corner | analysis/kit_params.tcl loads each corner as signoff does, with the rescap files of its res corner: the 806 Ohm unit of tt_27 reads 924 Ohm at ss_rh_27 and 687 at ss_rl_27 (analysis/kit_params.txt; tests/analysis.test, analysis-r-corner-ss-rh, and analysis-kit-params-current, which reruns the generator); `make analysis` prints the largest step over every code at every corner, at the code of least R (codes 62 to 63): 19.3 mV at worst (ss_rl_125) by the equations, where the schematic's trim bench reads 9.88 mV at worst (ff_rh_125) | met; the steps are signed off on the schematic's figures |
-| R17 | nodesets only on ports or on nets that the layout labels in its top cell, listed in the deck; after each op a deck voids its run when a node lies below -50 mV or above VDD + 50 mV | every deck of benches/bmr/ lists bmr_nets (vg, pg, pc, ns, r5, r4, r3 beside the ports) in dut.inc and sets nodesets only on them; tests/bmr.test fails a nodeset on any other net; the node check (benches/bmr/node_check.inc, the search's own, trim.sp's loop) voided runs whose op reached pc at -0.47 V (ff_rl_m40) or pg at -30 kV (ff_rh_27); an op outside the band is now run once more with gmin stepping first, and the check still voids one that stays outside (docs/bmr.md); tests/trim_search.test plants nodes just inside and just past each limit | met for op, trim, line and psrr |
+| R17 | nodesets only on ports or on nets that the layout labels in its top cell, listed in the deck; after each op a deck voids its run when a node lies below -50 mV or above VDD + 50 mV | every deck of benches/bmr/ lists bmr_nets (vg, pg, pc, ns, r5, r4, r3 beside the ports) in dut.inc and sets nodesets only on them; tests/bmr.test fails a nodeset on any other net; the node check (benches/bmr/node_check.inc, the search's own, trim.sp's loop) voided runs whose op reached pc at -0.47 V (ff_rl_m40) or pg at -30 kV (ff_rh_27); an op outside the band is now run once more with gmin stepping first, and the check still voids one that stays outside (docs/bmr.md); tests/trim_search.test plants nodes just inside and just past each limit. tc checks each op of its temperature sweep the same way (benches/bmr/tc_sweep.inc), and startup the end point of its transient (benches/bmr/startup_measure.inc: inside the run nodes may pass the band for a moment, coupled through the devices' capacitance); tests/tc_bench.test and tests/startup_bench.test plant nodes just inside and just past each limit | met for op, trim, line, psrr, tc and startup |
 | R18 | the search keeps the code of least \|Vref - vtarget\| among the one found bit by bit and its neighbours, widened where the steps are not monotone; tested on stand-ins that rise and fall with the code | benches/bmr/trim_search.inc; tests/trim_search.test on stand-ins that rise and fall, a target nearer the upper of two codes, a backward carry that needs the widened window, targets just inside and just past each end, and bad input; op.sp uses it at every corner | met |
 
 ## Second review (cases found by reading the plan)
