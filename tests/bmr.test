@@ -403,6 +403,42 @@ proc bmr_line {path exp} {
 
 # A copy of the file SRC as NAME in $::scratch/bmr, each pair of EDITS (a text of the file, what
 # replaces it) applied; each text must occur exactly once. Returns the copy's path.
+# The faults of a deck that runs a `uic` transient: each node that its .nodeset names must stand
+# in its .ic at 0 V, since a `uic` run starts from the nodeset's values (docs/bmr.md, start-up),
+# and each .ic term must be v(NAME)=0. A deck with no `uic` transient has none.
+proc bmr_ic_faults {deck} {
+    lassign [bmr_deck_parts [bmr_lines [bmr_deck_text $deck]]] net ctl
+    set uic 0
+    foreach line $ctl {
+        if {[regexp {^tran\s.*\muic\M} $line]} { set uic 1 }
+    }
+    if {!$uic} { return {} }
+    set term {v\(\s*([^()\s,=]+)\s*\)\s*=\s*([^\s=()]+)}
+    set nodeset {}
+    set ic {}
+    set out {}
+    foreach line $net {
+        if {[regexp {^\.nodeset\s(.*)$} $line -> terms]} {
+            foreach {all name value} [regexp -all -inline $term $terms] { lappend nodeset $name }
+        }
+        if {[regexp {^\.ic\s(.*)$} $line -> terms]} {
+            if {[string trim [regsub -all $term $terms ""]] ne ""} {
+                lappend out ".ic garbled: \"$line\""
+            }
+            foreach {all name value} [regexp -all -inline $term $terms] {
+                if {![string is double -strict $value] || $value != 0} {
+                    lappend out ".ic holds $name at $value, not 0"
+                }
+                lappend ic $name
+            }
+        }
+    }
+    foreach name $nodeset {
+        if {$name ni $ic} { lappend out "$name has a nodeset and no .ic at 0 V" }
+    }
+    return $out
+}
+
 proc bmr_plant {src name edits} {
     set text [read_file $src]
     foreach {old new} $edits {
@@ -573,3 +609,29 @@ test bmr-nets-unknown-net-fails {bmr_nets naming xdut.nosuch, no net of bmr, fai
     set line [bmr_line $::bmr_op_flat {^set bmr_nets\s.*$}]
     bmr_nodeset_planted nets_nosuch.sp [list $line [string map {" )" " xdut.nosuch )"} $line]]
 } -result {bmr_nets names xdut.nosuch, a node of neither the deck nor bmr}
+
+# ---------------------------------------------------------------------------------------------
+# A start-up from the zero-current state: the .ic of a `uic` deck holds every nodeset node at 0 V.
+
+set bmr_startup_flat [file join $::scratch bmr startup_flat.sp]
+bricks::write_text $bmr_startup_flat [bmr_deck_text [file join $::root benches bmr startup.sp]]
+
+test bmr-decks-uic-start-at-zero {each deck with a uic transient holds every nodeset node at 0 V} -body {
+    set out {}
+    foreach deck [bmr_decks] {
+        foreach f [bmr_ic_faults $deck] { lappend out "[file tail $deck]: $f" }
+    }
+    join $out \n
+} -result {}
+
+test bmr-startup-ic-node-missing-fails {startup.sp with v(xdut.r3) dropped from its .ic fails} -body {
+    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_no_r3.sp {"+ v(xdut.r5)=0 v(xdut.r4)=0 v(xdut.r3)=0" "+ v(xdut.r5)=0 v(xdut.r4)=0"}]] \n
+} -result {xdut.r3 has a nodeset and no .ic at 0 V}
+
+test bmr-startup-ic-not-zero-fails {startup.sp with v(xdut.pg) at 0.1 V in its .ic fails} -body {
+    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_pg.sp {".ic v(vref)=0 v(xdut.vg)=0 v(xdut.pg)=0" ".ic v(vref)=0 v(xdut.vg)=0 v(xdut.pg)=0.1"}]] \n
+} -result {.ic holds xdut.pg at 0.1, not 0}
+
+test bmr-startup-ic-garbled-fails {startup.sp with a .ic term that is not v(NAME)=VALUE fails} -body {
+    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_garbled.sp {"+ v(xdut.r5)=0 v(xdut.r4)=0 v(xdut.r3)=0" "+ v(xdut.r5)=0 v(xdut.r4)=0 xdut.r3=0"}]] \n
+} -match glob -result {.ic garbled: *}

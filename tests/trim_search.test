@@ -246,3 +246,40 @@ test trim-search-flat {Vref equal at both end codes voids the run} -body {
     trim_voided [trim_run flat trim_standin_rise {"0.5 + 0.00390625*(" "0.5 + 0*("}] \
         "trim_search: vref is * at code 0 and at code 127*"
 } -result {1 1 0}
+
+# ---------------------------------------------------------------------------------------------
+# The trim_mc bench's own lines (benches/bmr/trim_mc.sp after its include of the search), run on
+# a stand-in in place of the stand-in's own tail: vref_err_mv is the kept code's Vref minus the
+# target, in mV, of either sign.
+
+proc trim_mc_tail {} {
+    set text [read_file [file join $::root benches bmr trim_mc.sp]]
+    set inc ".include \$ROOT/benches/bmr/trim_search.inc\n"
+    set at [string first $inc $text]
+    if {$at < 0} { error "trim_mc.sp does not include the search" }
+    string range $text [expr {$at + [string length $inc]}] end
+}
+
+proc trim_mc_error {tag name} {
+    set text [standin_text $name]
+    set at [string first ".include TRIM_SEARCH\n" $text]
+    if {$at < 0} { error "$name.sp does not include TRIM_SEARCH" }
+    set dir [file join $::scratch trim_search $tag]
+    file delete -force $dir
+    set text "[string range $text 0 [expr {$at + 20}]][trim_mc_tail]"
+    set inc [file join $::root benches bmr trim_search.inc]
+    bricks::write_text [file join $dir run.sp] [string map [list TRIM_SEARCH $inc] $text]
+    set here [pwd]
+    cd $dir
+    try { catch {exec ngspice -b run.sp 2>@1} out } finally { cd $here }
+    if {![regexp -line {^vref_err_mv = (\S+)$} $out -> e]} { error "no vref_err_mv in:\n$out" }
+    format %.4f $e
+}
+
+test trim-mc-error-above-target {rising stand-in, code 78 kept: Vref 0.8046875 V, 1.1875 mV above 0.8035 V} -body {
+    trim_mc_error mc_rise trim_standin_rise
+} -result 1.1875
+
+test trim-mc-error-below-target {falling stand-in, code 39 kept: Vref 0.74765625 V, 0.34375 mV under 0.748 V} -body {
+    trim_mc_error mc_fall trim_standin_fall
+} -result -0.3438

@@ -23,8 +23,10 @@
 * trim_vref and trim_err_mv ((Vref - target) x 1000). One line says the result:
 *   trim_search: code C, vref V, error E mV
 *
-* After every op, a node of bmr_nets below -50 mV or above V(vdd) + 50 mV voids the run (a
-* non-physical solution is never counted): a line `node_check: ...`, then quit 1. So does a name
+* After every op, a node of bmr_nets below -50 mV or above V(vdd) + 50 mV has the op run once
+* more with gmin stepping first, then once more by source stepping alone. Still outside, the
+* run is void (a non-physical solution is never counted): a line
+* `node_check: ...`, then quit 1. So does a name
 * that ngspice cannot read there, and bad input (trim_bits unset or not 1 to 10, a missing or an
 * ETRIM source, no vtgt, equal Vref at both end codes), with a line `trim_search: ...`.
 * The search's own vectors start with ts_. A run prints no ngspice error unless it is void:
@@ -139,6 +141,21 @@ repeat 21
     option noopiter
     op
     option noopiter=0
+  end
+  * Still outside: once more by source stepping alone (a trim_mc run at tt_125 kept pg at
+  * -35 kV after both the direct step and gmin stepping; source stepping found the core on).
+  let ts_bad = 0
+  foreach ts_net $bmr_nets
+    let ts_vv = 1e30
+    let ts_vv = v($ts_net)
+    if ts_vv > v(vdd) + 0.05 or ts_vv < -0.05
+      let ts_bad = 1
+    end
+  end
+  if ts_bad > 0
+    option noopiter gminsteps=0
+    op
+    option noopiter=0 gminsteps=1
   end
 
   * Node check, after every op. A name not read keeps the value 1e30 and fails.
