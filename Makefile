@@ -5,6 +5,8 @@
 #           signoff/pending (CI)
 #   ringcheck  the guard-ring check (checks/ringcheck.tcl) on every cell that draws a ring
 #   test    the tcltest suite (tests/all.tcl)
+#   views   the committed views written again into build/views/ (the reference's xschem symbol),
+#           for signoff's rebuilt check to compare
 #   analysis   the hand analysis of the reference (analysis/bmr.tcl): prints its tables and
 #              writes them into docs/analysis.md
 #   kit_params the kit's figures that it reads (analysis/kit_params.tcl: 15 ngspice runs)
@@ -33,13 +35,15 @@ MAGS      := $(foreach c,$(CELLS),build/$(c)/$(c).mag)
 # Commands that the project runs, and the Debian package that gives each.
 APT_TOOLS := tclsh:tcl8.6 rsync:rsync patch:patch
 
-.PHONY: all build check ringcheck test deps signoff pending clean analysis kit_params
+.PHONY: all build views check ringcheck test deps signoff pending clean analysis kit_params
 all: deps
 	$(MAKE) build
+	$(MAKE) views
 	$(MAKE) signoff
 
 check: deps
 	$(MAKE) build
+	$(MAKE) views
 	$(MAKE) ringcheck
 	$(MAKE) test
 	$(MAKE) signoff
@@ -69,8 +73,15 @@ test:
 	$(MAGIC) tests/all.tcl 2>&1 | tee build/test.log | grep -v RLIMIT | sed -n '/^==== /p;/passed, .* failed/p'
 	@tail -n 5 build/test.log | grep -q '^[0-9]* passed, 0 failed$$'
 
+# The reference's xschem symbol, from the ports of its schematic (tools/write_symbol.tcl);
+# views/bmr.sym is the committed copy.
+views: build/views/bmr.sym
+build/views/bmr.sym: tools/write_symbol.tcl design/bmr/bmr.spice
+	@mkdir -p build/views
+	tclsh tools/write_symbol.tcl design/bmr/bmr.spice bmr $@
+
 # Every configuration, whole; SIGNOFF FAIL or ERROR (exit 1 or 2) fails the target.
-signoff: build
+signoff: build views
 	@for c in $(CONFIGS); do \
 	  echo "signoff run $$c"; \
 	  signoff run $$c | tee build/$$(basename $$c .toml).signoff.txt | tail -n 40; \
