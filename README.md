@@ -104,8 +104,8 @@ extracted by tools/extract_table1.tcl (run while developing, with the paper's pa
 design/bmr/bmr.spice is the beta-multiplier reference at device level (core, self-biased
 cascoded PMOS mirror, 6-bit R-trim ladder, start-up, IBIAS copy, 2 pF MiM output filter), its
 sizes those of design/bmr/sizes.tcl. signoff/bmr.toml holds it to every row of the locked
-specification at the fifteen corners with the benches of benches/bmr/ (op, trim, line, psrr, tc
-and startup; trim_mc is not written yet), each but trim trimmed by the shared search
+specification at the fifteen corners with the benches of benches/bmr/ (op, trim, trim_mc, line,
+psrr, tc and startup), each but trim trimmed by the shared search
 benches/bmr/trim_search.inc; `make check` runs it after the
 primitives. Until the layout is drawn, its rows stand on signoff/pending as `bmr:spec:ROW` and
 the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and what was tried.
@@ -121,10 +121,13 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
                     schematic)
     analysis/       the hand analysis (package-less Tcl, procs in procs/, one a file):
                     kit_params.tcl, kit_params.txt (generated), bmr.tcl
-    tools/          extract_table1.tcl (the paper's Table 1 into tests/fixtures/)
-    benches/bmr/    op.sp, trim.sp, line.sp, psrr.sp, tc.sp, startup.sp; dut.inc (the reference
-                    as every bench drives it), trim_search.inc (the shared search),
-                    node_check.inc, tc_sweep.inc, startup_measure.inc
+    tools/          extract_table1.tcl (the paper's Table 1 into tests/fixtures/),
+                    write_symbol.tcl (an xschem symbol from a .subckt's ports)
+    views/          bmr.sym, the reference's xschem symbol, written by `make views` and
+                    held equal to it by signoff's rebuilt check
+    benches/bmr/    op.sp, trim.sp, trim_mc.sp, line.sp, psrr.sp, tc.sp, startup.sp; dut.inc
+                    (the reference as every bench drives it), trim_search.inc (the shared
+                    search), node_check.inc, tc_sweep.inc, startup_measure.inc
     benches/review/ runs that records in the docs name (switch_ron.sp, ladder_switch_ron.sp,
                     bmr_startup.tcl,
                     bmr_line_study.tcl, bmr_line_psrr_check.tcl, bmr_table1_compare.tcl,

@@ -93,6 +93,60 @@ a 1 us and a 1 ms ramp, and the supply current at the end of the 1 us run):
   (7.03 mV with MSI gated by pc).
 - The hand analysis's Vref at code 32 lies 6 to 21 mV below the schematic's.
 
+## Trim under mismatch (trim_mc)
+
+benches/bmr/trim_mc.sp runs the shared search on one mismatch sample a run and prints the kept
+code's Vref minus vtarget; signoff draws 30 samples at each of the fifteen corners (450 runs)
+and judges mean - 3 sigma and mean + 3 sigma. tests/trim_search.test runs the bench's own lines
+on two stand-ins, one kept code above the target and one below (+1.1875 and -0.3438 mV, worked
+out in the test). `signoff sim signoff/bmr.toml trim_mc --schematic` on the tree that adds the
+bench, each corner's sample errors (least..greatest) and sigma as signoff prints them:
+
+| corner | samples kept | errors (mV) | sigma (mV) |
+|---|---|---|---|
+| tt_m40 | 29 | void: 1 run (below) | |
+| tt_27 | 30 | -1.66 to +1.54 | 0.95 |
+| tt_125 | 30 | -2.18 to +2.35 | 1.34 |
+| ss_rh_m40 | 30 | -0.98 to +0.87 | 0.50 |
+| ss_rh_27 | 30 | -1.15 to +1.35 | 0.77 |
+| ss_rh_125 | 30 | -2.00 to +2.04 | 1.16 |
+| ss_rl_m40 | 30 | -0.66 to +0.40 | 0.34 |
+| ss_rl_27 | 30 | -1.24 to +1.08 | 0.64 |
+| ss_rl_125 | 30 | -1.26 to +1.37 | 0.69 |
+| ff_rh_m40 | 26 | void: 4 runs (below) | |
+| ff_rh_27 | 30 | -2.80 to +2.37 | 1.65 |
+| ff_rh_125 | 30 | -3.13 to +2.90 | 1.84 |
+| ff_rl_m40 | 30 | -1.41 to +1.44 | 0.88 |
+| ff_rl_27 | 30 | -1.89 to +1.69 | 1.08 |
+| ff_rl_125 | 30 | -1.80 to +2.23 | 1.32 |
+
+The largest sigma is 1.84 mV (ff_rh_125, the corner of the steepest steps): 3 sigma is at most
+5.52 mV, and every kept sample lies within -3.13 and +2.90 mV, so at each corner with all its
+runs kept mean +/- 3 sigma lies within +/- 8.7 mV, inside the row's +/- 10 mV. The row is still
+not measured: 5 of the 450 runs are void, one at tt_m40 (sample 30) and four at ff_rh_m40
+(samples 13, 18, 27, 29). In each the search ends with a physical operating point and a code,
+but on the way a direct Newton step from the nodeset ran away (to 1e167 V and more) and the
+kit's res_xhigh_po expression printed an ngspice error ("out of range for ^"), which voids a run
+under signoff. The first run of the bench, before the third try below, had 6 void: the same
+five and one at tt_125 (sample 29), whose pg stayed at -35 kV after the retry.
+
+**Attempts**, each on all 450 runs (`signoff sim ... trim_mc --schematic` on scratch trees, 8
+cores):
+
+1. With 3, nodesets on more nets (p3, p4, p6, IBIAS and the start-up's x): 6 runs void, one
+   at tt_m40 and five at ff_rh_m40. Not kept.
+2. With 1 and 3, every op of the search solved by gmin stepping first, then by a direct step:
+   1 run void (ff_rl_m40, sample 2: the error came inside gmin stepping), but the bench took
+   39 CPU-minutes where 1 took 25, and the whole `signoff run signoff/bmr.toml` with it 84
+   CPU-minutes (12m31s on 8 cores): over 40 minutes on 2 cores, of CI's 60. Not kept.
+3. A third try by source stepping alone when the direct step and then gmin stepping both end
+   outside the band (kept, in trim_search.inc): the run at tt_125 is now measured; the five
+   voids above remain.
+
+The row stands on signoff/pending (`bmr:spec:vref_err_mc/schematic`) with these figures. What
+would close it is a solver setting that keeps the kit's resistor expression from overflowing,
+or a nodeset that no sample runs away from; neither is found here.
+
 ## The line study
 
 The trial outside the project read 10.5 to 11.4 mV/V at ff 125 C and sf 27 C (hints, item 10).
@@ -284,6 +338,16 @@ at tt_27 (4.80 by ngspice's meas) and 6.64 us at ss_rh_m40 (6.66 by meas), again
 The fault startup_open (tests/faults/startup_open.patch: MSI's drain opened) is caught on the
 schematic by both entries in every sign-off: no run enters the band (60 us at every corner and
 ramp), and the supply current at the end stays at 0.0004 uA at most.
+
+## Views
+
+views/bmr.sym is the reference's xschem symbol: `make views` writes it from the ports of .subckt
+bmr (tools/write_symbol.tcl) into build/views/, and signoff's rebuilt check holds the committed
+copy equal to it. VDD on top, VSS below, TRIM0 to TRIM5 on the left, VREF and IBIAS on the
+right; a primitive, so an instance netlists as `x1 VDD VSS VREF IBIAS TRIM0 ... TRIM5 bmr` and
+the user includes design/bmr/bmr.spice. tests/symbol.test has xschem netlist an instance with
+a pin on every pin of the symbol and holds the line to the .subckt's order; a copy with VREF
+and IBIAS swapped fails it. LEF, the Verilog-A model and the datasheet are not written yet.
 
 ## Time of one run
 

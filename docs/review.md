@@ -10,7 +10,7 @@ docs/prims.md.
 |---|---|---|---|
 | R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | `signoff run signoff/prims.toml` on the tree that closes issue 4 ends SIGNOFF PASS with no prims row left on signoff/pending: res_taps and mim_ratio, met at all fifteen corners, lost their rows in that commit (the run with the rows still there failed: "nothing fails under the pending row ... remove the row"), and the arrays lost their brief rows; earlier, pair_offset went the same way in issue 3; CI prints the file | met |
 | R2 | one meaning for each make target: `build` draws and writes only; `all` = deps, build, sign-off; `check` (CI) = deps, build, test, sign-off of every configuration, print signoff/pending; faults build with `make build` | CI run: .ci/run calls `make check`, which runs those steps in that order and fails on SIGNOFF FAIL or ERROR | met for the prims configuration; the ring check joins `check` with its part |
-| R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | every deck of benches/bmr/ includes dut.inc, which drives each TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter`; tests/bmr.test fails a deck with a bit on a fixed source, from another node, undriven, or with alterparam or reset; op, line, psrr, tc and startup trim with the one search, benches/bmr/trim_search.inc, and trim steps every code; each timed (docs/bmr.md, docs/budget.md) | met for op, trim, line, psrr, tc and startup; open: trim_mc (bmr:spec:vref_err_mc) |
+| R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | every deck of benches/bmr/ includes dut.inc, which drives each TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter`; tests/bmr.test fails a deck with a bit on a fixed source, from another node, undriven, or with alterparam or reset; op, line, psrr, tc, startup and trim_mc trim with the one search, benches/bmr/trim_search.inc, and trim steps every code; each timed (docs/bmr.md, docs/budget.md) | met for every bench of the reference, each timed (docs/budget.md) |
 | R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | benches/bmr/startup.sp at both ramps of the rows (1 us and 1 ms) from the zero-current state; its measure (startup_measure.inc) is held by tests/startup_bench.test to waveforms worked out in the test, a run that never enters the band among them (it prints its length past the ramp, 60 us). A stuck core: the fault startup_open (MSI's drain opened) reads 60 us and at most 0.0004 uA at the end at every corner and ramp, caught by both entries; the K = 1 copy ends its start-up runs under 0.34 uA. On the schematic: at most 6.66 us (ss_rh_m40, 1 us ramp), i_end 3.59 uA at least; a second simulation (benches/review/bmr_startup.tcl) agrees within 0.02 us at tt_27 and ss_rh_m40 (docs/bmr.md) | met on the schematic; open: bmr:spec:startup, bmr:spec:startup_current (no layout) |
 | R5 | two fault entries startup_open (spec:startup) and startup_open_current (spec:startup_current) | not built yet | open: brief:fault_startup_open, brief:fault_startup_open_current |
 | R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | tests/faults/poly_diff.patch moves the inner edge of every contact head that mosrow draws (lone fingers and end dummies) 0.08 um nearer the diffusion, so NMOS heads wider than their finger come 0.03 um from it; the [[fault]] poly_diff in signoff/prims.toml has build = "make build" and fails = "drc"; CI run: the faults check passes, the copy caught by drc with eight Magic poly.4 errors on mirror_n_1to4_w0p42_l0p15_f2 | met |
@@ -18,9 +18,9 @@ docs/prims.md.
 | R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | the hand analysis gives equation (11), 0.667 at K = 4 and 1 at K = 1 (tests/analysis.test, analysis-loop-gain-k4 and analysis-k1-no-current); benches/review/bmr_loop_gain.tcl measures the schematic two ways outside sign-off: equation (10) with the op's gm, 0.651 to 0.722 (0.574 to 0.639 with M2's body effect), and a copy of bmr.spice that it writes with M2's gate split, 0.569 to 0.630, at tt_27, ss_rh_m40 and ff_rh_125 (docs/bmr.md); both are schematic-level comparisons, not pass marks | met on the schematic |
 | R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | `signoff run signoff/bmr.toml`: the schematic draws 3.59 uA (ss_rl_m40) to 10.19 uA (ff_rh_125) trimmed, three branches (M1, M2, the IBIAS copy; the cascodes bias themselves, the start-up has no static branch); the hand analysis predicted 3.57 to 10.13 uA (docs/analysis.md, docs/bmr.md) | met on the schematic; bmr:spec:itotal waits for the layout |
 | R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | the schematic's ladder: 29 fixed units and 6 binary bits of an 806 Ohm unit, each switch eight fingers of 5 um by 0.15 um (19.6 Ohm at tt_27, benches/review/ladder_switch_ron.sp; with four fingers the carry 47 to 48 stepped 10.3 mV at ss_rl_125); the trim bench steps all 64 codes at every corner: the largest step is 9.88 mV (ff_rh_125), the trimmed codes 15 to 55 (docs/bmr.md). The resistor arrays' rc extraction with their switches is not built yet | met on the schematic; open: brief:res_taps_rc |
-| R11 | an LSB of about 5 to 6 mV at the steepest corner | the trim bench's largest step over every code is 9.88 mV, and the trimmed error lies within -1.72 and +1.69 mV at every corner (docs/bmr.md); an LSB near 5 to 6 mV at the steepest corner is what the 10 mV step row leaves room for; the 3-sigma row needs the trim_mc bench | open: bmr:spec:vref_err_mc |
+| R11 | an LSB of about 5 to 6 mV at the steepest corner | the trim bench's largest step over every code is 9.88 mV, and the trimmed error lies within -1.72 and +1.69 mV at every corner (docs/bmr.md); an LSB near 5 to 6 mV at the steepest corner is what the 10 mV step row leaves room for. Under mismatch (benches/bmr/trim_mc.sp, 30 samples a corner) the kept runs give sigma 1.84 mV at most (ff_rh_125) and errors within -3.13 and +2.90 mV, inside the 3-sigma row's +/- 10 mV; 5 of the 450 runs are void (docs/bmr.md, trim under mismatch) | open: bmr:spec:vref_err_mc/schematic (not measured) |
 | R12 | the schematic, layout and next-release work split into issues of a day or so | issues 3 and 4 each take one step of the plan's order of work | not built yet for the reference's issues |
-| R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | the case did not arise: Magic's resistance extraction runs on every resistor and MiM array of the sweep (seven and eight cells, 3 to 4 s for all in `signoff run --only pex`, 2026-12-25), so signoff/prims.toml gives all thirty-five cells "rc", as the specification's heading asks ("after extraction with wire resistance"), and pex passes on each; res_taps and mim_ratio are met with it. With "c" on the arrays (an earlier run of the same tree) the figures moved by under 0.03% (docs/prims.md). "c" stays the fallback for an array on which rc fails, with a 'tool:' row. No [[rebuilt]] view exists yet | met for the primitives |
+| R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | the case did not arise: Magic's resistance extraction runs on every resistor and MiM array of the sweep (seven and eight cells, 3 to 4 s for all in `signoff run --only pex`, 2026-12-25), so signoff/prims.toml gives all thirty-five cells "rc", as the specification's heading asks ("after extraction with wire resistance"), and pex passes on each; res_taps and mim_ratio are met with it. With "c" on the arrays (an earlier run of the same tree) the figures moved by under 0.03% (docs/prims.md). "c" stays the fallback for an array on which rc fails, with a 'tool:' row. [[rebuilt]] in signoff/bmr.toml holds the reference's xschem symbol (views/bmr.sym, written by `make views`); LEF comes with the layout, and the datasheet is not written yet | met for the primitives and the symbol; open: brief:lef, brief:datasheet |
 
 ## Second round (R14 to R18)
 
