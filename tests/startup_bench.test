@@ -109,16 +109,22 @@ test startup-current-sense {a 90 kOhm load reads 20 uA, drawn from VDD} -body {
     startup_wrong [startup_run load90k {{Rload vdd 0 180k} {Rload vdd 0 90k}}] 18.8 20.0
 } -result {}
 
-test startup-node-just-inside-top-passes {x at V(vdd) + 49.9 mV at the end: no void} -body {
-    startup_wrong [startup_run inside_top {{Vx x 0 0.5} {Vx x 0 1.8499}}] 18.8
+test startup-node-just-inside-top-passes {x at V(vdd) + 49.9 mV for a moment at 30.5 us: no void} -body {
+    startup_wrong [startup_run inside_top {{Vx x 0 pwl(0 0 1u 0.5)} {Vx x 0 pwl(0 0 1u 0.5 30u 0.5 30.5u 1.8499 31u 0.5)}}] 18.8
 } -result {}
 
-test startup-node-just-past-top-voids {x at V(vdd) + 50.1 mV at the end voids the run} -body {
-    startup_voided [startup_run past_top {{Vx x 0 0.5} {Vx x 0 1.8501}}] {startup: x at 1.8501* V at the end*}
+test startup-node-just-past-top-voids {x at V(vdd) + 50.1 mV for a moment at 30.5 us voids the run} -body {
+    startup_voided [startup_run past_top {{Vx x 0 pwl(0 0 1u 0.5)} {Vx x 0 pwl(0 0 1u 0.5 30u 0.5 30.5u 1.8501 31u 0.5)}}] \
+        {startup: x reaches * or V(vdd) + 0.0501* V, in the run, outside*}
 } -result {1 1 0}
 
-test startup-node-just-past-bottom-voids {x at -50.1 mV at the end voids the run} -body {
-    startup_voided [startup_run past_bottom {{Vx x 0 0.5} {Vx x 0 -0.0501}}] {startup: x at -0.0501* V at the end*}
+test startup-node-just-inside-bottom-passes {x at -49.9 mV for a moment at 30.5 us: no void} -body {
+    startup_wrong [startup_run inside_bottom {{Vx x 0 pwl(0 0 1u 0.5)} {Vx x 0 pwl(0 0 1u 0.5 30u 0.5 30.5u -0.0499 31u 0.5)}}] 18.8
+} -result {}
+
+test startup-node-just-past-bottom-voids {x at -50.1 mV for a moment at 30.5 us voids the run} -body {
+    startup_voided [startup_run past_bottom {{Vx x 0 pwl(0 0 1u 0.5)} {Vx x 0 pwl(0 0 1u 0.5 30u 0.5 30.5u -0.0501 31u 0.5)}}] \
+        {startup: x reaches -0.0501* V, or V(vdd) + * V, in the run, outside*}
 } -result {1 1 0}
 
 test startup-node-missing-voids {bmr_nets naming a node that the deck lacks voids the run} -body {

@@ -4,12 +4,11 @@
 * specification's 1 us and 1 ms). The shared search (trim_search.inc) trims first, in ops at
 * the supply's dc value {vdd}; its Vref is the centre of the band, Vop. Then a transient from
 * the zero-current state: every node at 0 V (`uic`, and an .ic at 0 V on each node that
-* dut.inc's .nodeset would otherwise start from), tramp + 60 us long, its steps at most
-* tramp / 2000 and never over 50 ns (a 1 ms ramp in steps of 50 ns took 6 minutes a run);
+* dut.inc's .nodeset would otherwise start from), tramp + 60 us long, its largest step tramp /
+* 2000 or 50 ns, whichever is longer (a 1 ms ramp in steps of 20 ns took about 6 minutes);
 * startup_measure.inc then prints t_settle_us and i_end_ua as the specification defines them.
-* The run's end point is held to the node check's band (-50 mV .. V(vdd) + 50 mV, design
-* review R17): a node of bmr_nets outside it, or one that cannot be read, voids the run. Inside
-* the run nodes may pass it for a moment, coupled through the devices' capacitance.
+* Every sample of the run is held to the node check's band (-50 mV .. V(vdd) + 50 mV, design
+* review R17): a node of bmr_nets outside it, or one that cannot be read, voids the run.
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * tramp as a node, read by the .control below.
 VTRAMP tramp 0 {tramp}

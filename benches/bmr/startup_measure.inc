@@ -7,7 +7,8 @@
 *   i_end_ua    = -i(vdd) at the last sample, in uA
 * Voids the run (a line `startup: ...`, then quit 1) when su_vop or su_tramp is missing or
 * not above 0, when vref, vdd or the supply's current cannot be read, or when a node of
-* bmr_nets at the last sample lies outside -50 mV .. V(vdd) + 50 mV (design review R17).
+* bmr_nets lies outside -50 mV .. V(vdd) + 50 mV at any sample, V(vdd) taken sample by sample
+* (design review R17).
 .control
 let su_x = 0
 let su_x = su_vop
@@ -41,17 +42,17 @@ if vecmax(su_i) > 1e29
 end
 let su_n = length(su_v)
 let su_end = su_n - 1
-let su_vdd = su_s[su_end]
 foreach su_net $bmr_nets
-  let su_x = 1e30
-  let su_x = v($su_net)
-  let su_x = su_x[length(su_x) - 1]
-  if su_x > 1e29
+  let su_w = 1e30
+  let su_w = v($su_net)
+  if vecmax(su_w) > 1e29
     echo "startup: $su_net not found after the transient"
     quit 1
   end
-  if su_x < -0.05 or su_x > su_vdd + 0.05
-    echo "startup: $su_net at $&su_x V at the end, outside -0.05 .. V(vdd) + 0.05 with V(vdd) $&su_vdd V"
+  let su_lo = vecmin(su_w)
+  let su_hi = vecmax(su_w - su_s)
+  if su_lo < -0.05 or su_hi > 0.05
+    echo "startup: $su_net reaches $&su_lo V, or V(vdd) + $&su_hi V, in the run, outside -0.05 .. V(vdd) + 0.05"
     quit 1
   end
 end
