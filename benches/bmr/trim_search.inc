@@ -25,10 +25,10 @@
 *
 * After every op, a node of bmr_nets below -50 mV or above V(vdd) + 50 mV has the op run once
 * more with gmin stepping first, then once more by source stepping alone. Still outside, the
-* run is void (a non-physical solution is never counted): a line
-* `node_check: ...`, then quit 1. So does a name
-* that ngspice cannot read there, and bad input (trim_bits unset or not 1 to 10, a missing or an
-* ETRIM source, no vtgt, equal Vref at both end codes), with a line `trim_search: ...`.
+* run is void (a non-physical solution is never counted): a line `node_check: ...`, then quit
+* 1. So does a name that ngspice cannot read there, and bad input (trim_bits unset or not 1 to
+* 10, a missing or an ETRIM source, no vtgt, equal Vref at both end codes), with a line
+* `trim_search: ...`.
 * The search's own vectors start with ts_. A run prints no ngspice error unless it is void:
 * signoff voids a run on any. So a name of bmr_nets that is also a vector of the const plot
 * (e, pi, yes, or a ts_ vector) is not refused: it would be read from there if its node were

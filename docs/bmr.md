@@ -291,7 +291,7 @@ from the zero-current state (`uic`, every node at 0 V: an .ic overrides dut.inc'
 which a `uic` run would otherwise start from) with VDD ramped from 0 to 1.8 V in tramp, 1 us
 and 1 ms, as the rows say; startup_measure.inc reads t_settle_us (the first sample back inside
 1 % of the trimmed Vref after the last one outside, less tramp: late by at most one step, never
-early) and i_end_ua. Steps are at most tramp / 2000 and never over 50 ns. tests/startup_bench.test
+early) and i_end_ua. The largest step is tramp / 2000 or 50 ns, whichever is longer. tests/startup_bench.test
 holds the measure to waveforms worked out in the test (a late entry, an entry before the ramp
 ends, none at all, an exit through the upper edge, two excursions in either order of size) and
 voids a run with a node out of its band, a missing node or a missing input.

@@ -14,6 +14,10 @@ under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one th
 | `make test` (309 tcltest cases) | 67 s (4 cores) | 83 s |
 | `signoff run signoff/bmr.toml`, by check: spec / faults (the schematic; op, trim, line, psrr at 15 corners; 40 samples of op for vref_sigma; the two k_one entries) | 3m52s in all (6 cores) | 202 / 176 s |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with the reference (prims and bmr sign-off) | | 10m44s |
+| `make test` (349 tcltest cases) | | 96 s |
+| `signoff run signoff/bmr.toml`, by check: spec / faults (the schematic; op, trim, line, psrr, startup at 15 corners, tc at the five 27 C corners, trim_mc 30 samples at 15 corners, 40 samples of op for vref_sigma; the k_one and startup_open entries, two each) | 7m58s in all (8 cores) | 732 / 439 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with every bench of the reference | | 23m36s |
+| one bench of the reference, the whole `signoff sim ... --corner C --schematic`: tc at tt_27 / ss_rh_27; startup (both ramps) at tt_27 / ss_rh_m40; trim_mc, 30 samples at tt_27 | 4.1 / 4.7 s; 20.7 / 22.4 s (1 core); 17 s (2 cores) | |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: op / trim / line / psrr at tt_27; trim at ss_rh_m40 | 1.9 / 8.6 / 2.0 / 2.0 s; 19 s | |
 | `tclsh benches/review/bmr_line_study.tcl ff_rh_125 53` (9 variants, each all codes and two supplies) | about 4 min (1 core) | |
 | `make kit_params` (15 ngspice runs, two at a time) | | 1.9 s |
@@ -37,7 +41,13 @@ tclsh on its built .mag. The mirror and pair rows: measured on the CI runs of co
 extracted pair_n_w8_l2_f16 needs gmin stepping at each point of the dc sweep (the same deck took
 103 s with 501 points; hence 0.5 mV steps, see benches/prims/pair.sp).
 
+The rows with every bench of the reference (349 tests, the bmr sign-off's checks, the whole CI
+of 23m36s): the CI run of commit bed6b4b on a fresh clone under `taskset -c 0,1`; the test time
+is read from that run's log; the 8-core bmr row is a `signoff run signoff/bmr.toml` on the
+benches of commit 489470f, alone on the machine.
+
 The plan's budget on 2 cores is 3 minutes for `make build`, 2 for the tests, 15 for the prims
 sign-off and 35 for the bmr sign-off with faults; all of CI under 60 minutes. Each is met at
-this stage; the tests, at about 80 s of 120 on 2 cores, are the nearest to their budget. The bmr
-sign-off will grow with tc, trim_mc (450 runs of the search) and startup.
+this stage: the bmr sign-off takes 19.5 minutes of its 35, the tests 96 s of 120. trim_mc
+(450 runs of the search) is the largest part of the bmr sign-off; solving its ops by gmin
+stepping first would have made it about half as long again (docs/bmr.md, trim under mismatch).
