@@ -7,10 +7,11 @@
 *   - a nodeset on ports and on the nets that the layout labels in its top cell, the same nets
 *     that bmr_nets lists for the node check (design review R17);
 *   - no solver option: an op that ends with a node of bmr_nets outside -50 mV .. VDD + 50 mV
-*     is run once more with gmin stepping first (`option noopiter`) before the node check voids
-*     the run. A direct Newton step from the nodeset ends on such solutions at some codes at
-*     -40 C (pc at -0.5 V), gmin stepping at some at 27 and 125 C (pg at -30 kV); each finds
-*     the other's (docs/bmr.md).
+*     is run once more with gmin stepping first (`option noopiter`), then once more by source
+*     stepping alone (`gminsteps=0`), before the node check voids the run. A direct Newton step
+*     from the nodeset ends on such solutions at some codes at -40 C (pc at -0.5 V), gmin
+*     stepping at some at 27 and 125 C (pg at -30 kV); each finds the other's, and source
+*     stepping found one that both had missed under mismatch (docs/bmr.md).
 Xdut vdd 0 vref ibias trim0 trim1 trim2 trim3 trim4 trim5 bmr
 XLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 ETRIM0 trim0 0 vdd 0 0

@@ -4,8 +4,8 @@
 *   tc_ppm = (max - min) / (Vref(27 C) x 165 C) x 1e6, in ppm/C
 * over those ops and the search's trimmed Vref at 27 C, read from trim_vref in the const plot.
 * Each op is checked as node_check.inc checks one (design review R17): with a node of bmr_nets
-* outside -50 mV .. V(vdd) + 50 mV the op is run once more with gmin stepping first; still
-* outside, or a node that cannot be read, voids the run (a line `tc: ...`, then quit 1). So
+* outside -50 mV .. V(vdd) + 50 mV the op is run once more with gmin stepping first, then by
+* source stepping alone; still outside, or a node that cannot be read, voids the run (a line `tc: ...`, then quit 1). So
 * does a missing trim_vref or vref.
 * An op a temperature, not a dc sweep of it: a sweep's step from -35 to -40 C, continued from
 * the last point, left the core on a non-physical solution at ss_rh_27 (pc at 2e8 V, where
@@ -39,6 +39,20 @@ repeat 34
     option noopiter
     op
     option noopiter=0
+  end
+  * Still outside: once more by source stepping alone, as the search does (trim_search.inc).
+  let tc_bad = 0
+  foreach tc_net $bmr_nets
+    let tc_x = 1e30
+    let tc_x = v($tc_net)
+    if tc_x > v(vdd) + 0.05 or tc_x < -0.05
+      let tc_bad = 1
+    end
+  end
+  if tc_bad > 0
+    option noopiter gminsteps=0
+    op
+    option noopiter=0 gminsteps=1
   end
   let tc_vdd = v(vdd)
   foreach tc_net $bmr_nets

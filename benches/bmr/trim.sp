@@ -38,9 +38,9 @@ while c < codes
   end
   op
   * The nodes of bmr_nets; outside the band, once more with gmin stepping first (dut.inc says
-  * why) and read again.
+  * why), then by source stepping alone, each read again.
   let tries = 0
-  while tries < 2
+  while tries < 3
     let nodes = nodes * 0
     let i = 0
     foreach net $bmr_nets
@@ -56,6 +56,11 @@ while c < codes
       option noopiter
       op
       option noopiter=0
+    end
+    if tries eq 1
+      option noopiter gminsteps=0
+      op
+      option noopiter=0 gminsteps=1
     end
     let tries = tries + 1
   end

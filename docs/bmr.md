@@ -140,8 +140,8 @@ cores):
    39 CPU-minutes where 1 took 25, and the whole `signoff run signoff/bmr.toml` with it 84
    CPU-minutes (12m31s on 8 cores): over 40 minutes on 2 cores, of CI's 60. Not kept.
 3. A third try by source stepping alone when the direct step and then gmin stepping both end
-   outside the band (kept, in trim_search.inc): the run at tt_125 is now measured; the five
-   voids above remain.
+   outside the band (kept, in trim_search.inc and then in every other check of an op): the run
+   at tt_125 is now measured; the five voids above remain.
 
 The row stands on signoff/pending (`bmr:spec:vref_err_mc/schematic`) with these figures. What
 would close it is a solver setting that keeps the kit's resistor expression from overflowing,
@@ -228,7 +228,9 @@ ripple on the supply gives 58.25 dB against psrr.sp's .ac figure of 57.27 dB (wi
   outside the band is run once more with gmin stepping first: a direct Newton step from the
   nodeset ended at some codes at -40 C with pc at -0.47 V (the trim bench at ff_rl_m40, code
   42), and gmin stepping at some codes at 27 and 125 C with pg at -30 kV (ff_rh_27, code 39);
-  each finds the other's operating point, and the node check then sees a physical one.
+  each finds the other's operating point, and the node check then sees a physical one. Still
+  outside, an op is run once more by source stepping alone (every check above and tc's sweep;
+  the trim_mc section below says why).
 - A measure that fails prints an ngspice error, which voids the run (tests/bench_void.test, on
   a stand-in measured just inside and just past its band).
 - op.sp: itotal_ua at the trimmed code; vref_mid_mv at code 32. trim.sp: every code; vref_err_mv

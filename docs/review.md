@@ -29,7 +29,7 @@ docs/prims.md.
 | R14 | a start-up that injects only a trickle while the core is off and nothing once on, sized so that a K = 1 copy draws under 1 uA at every corner; the K = 1 copy recorded at all fifteen corners before any layout | the aim is met by another means than a trickle: MSI is gated by x, a node that a MiM unit carries up with VDD and a copy of M1's finger drains once the core conducts, so the injection lasts through the core's slow phase and then ends (a trickle gated by pc faded within the ramp and took 31.4 us at ss_rh_m40; docs/bmr.md, start-up, four attempts). Once on, x sits at VSS and MSI is off; in dc nothing lifts x. The K = 1 copy (tests/faults/k_one.patch) draws 0.09 to 0.34 uA in an op and at most 0.33 uA at the end of a start-up run at the fifteen corners, and no code brings Vref within 164 mV of the target (docs/bmr.md, `signoff sim` on a patched copy). The 10 us start-up is met on the schematic: at most 6.66 us | met on the schematic |
 | R15 | the ring check walks the hierarchy first and lists the sky130_fd_sc_hd uses with their boxes (a use whose .mag is not found fails), flattens the rest without them, takes every tap region as a ring by its geometry (it must enclose a hole), then judges devices and overlaps | checks/ringcheck.tcl with its procs in checks/ringcheck/ does so, on a grid of the shapes' own edges; tests/ringcheck.test passes every case the plan lists: a buffer and its tap cell beside a guarded nfet (pass), the buffer inside the ring and over its edge by 5 nm (fail), just outside (pass), a ring labelled only in a sub-cell (pass), a missing sky130_fd_sc_hd .mag (fail), gaps at a side, a corner, 5 nm wide and bridged by li and metal1 (fail), an nfet outside, a pfet in a P-tap ring (fail), two rings with either one open (the open one named), no ring, a missing and a garbled .mag (fail). `make ringcheck` passes on the 23 guarded cells of the sweep. The fault ring_tap_gone: in a patched copy rebuilt with `make build` (2026-12-25), `make ringcheck` failed on every guarded cell ("fail: open ring"), while `signoff run --only drc,lvs,pex,spec` passed lvs, pex and spec on all 35 cells and failed drc on two only, pair_n_w8_l2_f16 (LU.2) and pair_p_w8_l2_f12 (LU.3), where the missing side leaves diffusion over 15 um from a tap; the [[fault]] entry in signoff/prims.toml runs it in every sign-off | met for the primitives; the tile and the reference join `make ringcheck` when they exist |
 | R16 | characterise one drawn R unit at all fifteen corners with the resistor corner files included; a test fails if R at ss_rh_27 equals R at tt_27; print the largest step over every code at every corner | analysis/kit_params.tcl loads each corner as signoff does, with the rescap files of its res corner: the 806 Ohm unit of tt_27 reads 924 Ohm at ss_rh_27 and 687 at ss_rl_27 (analysis/kit_params.txt; tests/analysis.test, analysis-r-corner-ss-rh, and analysis-kit-params-current, which reruns the generator); `make analysis` prints the largest step over every code at every corner, at the code of least R (codes 62 to 63): 19.3 mV at worst (ss_rl_125) by the equations, where the schematic's trim bench reads 9.88 mV at worst (ff_rh_125) | met; the steps are signed off on the schematic's figures |
-| R17 | nodesets only on ports or on nets that the layout labels in its top cell, listed in the deck; after each op a deck voids its run when a node lies below -50 mV or above VDD + 50 mV | every deck of benches/bmr/ lists bmr_nets (vg, pg, pc, ns, r5, r4, r3 beside the ports) in dut.inc and sets nodesets only on them; tests/bmr.test fails a nodeset on any other net; the node check (benches/bmr/node_check.inc, the search's own, trim.sp's loop) voided runs whose op reached pc at -0.47 V (ff_rl_m40) or pg at -30 kV (ff_rh_27); an op outside the band is now run once more with gmin stepping first, and the check still voids one that stays outside (docs/bmr.md); tests/trim_search.test plants nodes just inside and just past each limit. tc checks each op of its temperature sweep the same way (benches/bmr/tc_sweep.inc), and startup every sample of its transient, V(vdd) taken sample by sample (benches/bmr/startup_measure.inc; over the 30 runs of the schematic no node came within 49 mV of either edge); tests/tc_bench.test and tests/startup_bench.test plant nodes just inside and just past each limit | met for op, trim, line, psrr, tc and startup |
+| R17 | nodesets only on ports or on nets that the layout labels in its top cell, listed in the deck; after each op a deck voids its run when a node lies below -50 mV or above VDD + 50 mV | every deck of benches/bmr/ lists bmr_nets (vg, pg, pc, ns, r5, r4, r3 beside the ports) in dut.inc and sets nodesets only on them; tests/bmr.test fails a nodeset on any other net; the node check (benches/bmr/node_check.inc, the search's own, trim.sp's loop) voided runs whose op reached pc at -0.47 V (ff_rl_m40) or pg at -30 kV (ff_rh_27); an op outside the band is now run once more with gmin stepping first, then by source stepping alone, and the check still voids one that stays outside (docs/bmr.md); tests/trim_search.test plants nodes just inside and just past each limit. tc checks each op of its temperature sweep the same way (benches/bmr/tc_sweep.inc), and startup every sample of its transient, V(vdd) taken sample by sample (benches/bmr/startup_measure.inc; over the 30 runs of the schematic no node came within 49 mV of either edge); tests/tc_bench.test and tests/startup_bench.test plant nodes just inside and just past each limit | met for op, trim, line, psrr, tc and startup |
 | R18 | the search keeps the code of least \|Vref - vtarget\| among the one found bit by bit and its neighbours, widened where the steps are not monotone; tested on stand-ins that rise and fall with the code | benches/bmr/trim_search.inc; tests/trim_search.test on stand-ins that rise and fall, a target nearer the upper of two codes, a backward carry that needs the widened window, targets just inside and just past each end, and bad input; op.sp uses it at every corner | met |
 
 ## Second review (cases found by reading the plan)
