@@ -1,14 +1,4 @@
-# The kit's parameters for the hand analysis, at each of the fifteen locked corners:
-#   tclsh analysis/kit_params.tcl [OUT]     (`make kit_params`; default analysis/kit_params.txt)
-# M1 as drawn (W, L and fingers from design/bmr/sizes.tcl, one line a finger, source and body
-# on VSS) is run as a diode from a current source at 0.6 and 1.4 times the planned branch
-# current; VTHN and beta1 = KP W/L come from those two points by the square law (fit_square_law).
-# M2's body effect: eta = dVTH/dVSB, from VGS at the branch current with VSB = 0 and 0.1 V (M2's
-# source sits near I R above VSS, its body on VSS), so that M2's VTH rises by eta I R.
-# One res_xhigh_po unit (r_w, r_l as Magic extracts it, body and sub on VSS) carries the
-# branch current for its resistance. Each corner loads the kit as signoff does, with the
-# resistor corner's own files (design review R16). One ngspice run a corner, one thread, in
-# build/analysis/kit/CORNER/; the corners run side by side (KIT_JOBS at a time, default 2).
+# The kit's figures of M1 and one ladder unit at the fifteen locked corners (docs/analysis.md)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root analysis analysis.tcl]
 
@@ -17,11 +7,11 @@ set sizes [analysis::read_sizes [file join $root design bmr sizes.tcl]]
 set corners [analysis::read_corners [file join $root signoff bmr.limits.toml]]
 set jobs [expr {[info exists env(KIT_JOBS)] ? $env(KIT_JOBS) : 2}]
 
-# The deck of one corner: M1's diode at the two fit currents, then the resistor unit.
+# One corner's deck: M1's diode at the two fit currents, then the ladder unit
 proc kit_deck {corner sizes} {
     set i0 [expr {[dict get $sizes ibranch_ua] * 1e-6}]
     set w [dict get $sizes m1_w]; set l [dict get $sizes m1_l]
-    set deck "kit parameters of the reference's M1 and R unit\n"
+    set deck "kit parameters of the reference's M1 and ladder unit\n"
     append deck [analysis::kit_header $corner]
     append deck "I1 0 g [expr {0.6 * $i0}]\nVB b 0 0\n"
     for {set f 1} {$f <= [dict get $sizes m1_fingers]} {incr f} {
@@ -41,7 +31,7 @@ proc kit_deck {corner sizes} {
     return $deck
 }
 
-# Runs every corner, JOBS at a time: each in a child tclsh that calls run_ngspice.
+# Every corner, JOBS at a time, each in a child tclsh
 set results [dict create]
 set queue $corners
 set running [dict create]
@@ -75,7 +65,7 @@ lappend lines "# M1: nfet_01v8 W=[dict get $sizes m1_w] L=[dict get $sizes m1_l]
     [dict get $sizes m1_fingers] fingers, diode, fitted by the square law at\
     [format %g [expr {0.6 * [dict get $sizes ibranch_ua]}]] and\
     [format %g [expr {1.4 * [dict get $sizes ibranch_ua]}]] uA."
-lappend lines "# R unit: res_xhigh_po W=[dict get $sizes r_w] L=[dict get $sizes r_l] (model l), at\
+lappend lines "# Ladder unit: res_xhigh_po W=[dict get $sizes r_w] L=[dict get $sizes r_l] (model l), at\
     [dict get $sizes ibranch_ua] uA, body and sub at 0 V; eta from VGS of M1 at\
     [dict get $sizes ibranch_ua] uA with VSB = 0 and 0.1 V."
 lappend lines "corner process temp res vthn_v beta1_ua_per_v2 eta r_unit_ohm"

@@ -7,6 +7,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
 set scratch [file join $root build tests]
+# ngspice expands $ROOT in an .include, as signoff does for the benches
+set env(ROOT) $root
 set started [::tcl::clock::milliseconds]
 
 # Any error before the tests run must still end Magic (it would wait for commands) and fail.

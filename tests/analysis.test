@@ -1,16 +1,11 @@
-# The hand analysis of the reference (analysis/), as product code: its equations at the points
-# that the paper and a worked example give, the kit's fit held to a second simulation, its
-# generated files held to their generators, its readers refusing missing and garbled inputs,
-# and its picks of a worst corner in both orders. Sourced by tests/all.tcl (root, scratch,
-# cases in scope).
+# The hand analysis of the reference (analysis/, docs/analysis.md)
 source [file join $::root analysis analysis.tcl]
 
 proc an_sizes {} { analysis::read_sizes [file join $::root design bmr sizes.tcl] }
 proc an_kit {} { analysis::read_kit_params [file join $::root analysis kit_params.txt] }
 proc an_corners {} { analysis::read_corners [file join $::root signoff bmr.limits.toml] }
 proc an_table {} { analysis::corner_table [an_sizes] [an_kit] [an_corners] }
-# The design's sizes file with one line changed (the regexp EXP replaced by SUB, which must
-# match once), written to build/tests/analysis/NAME.tcl: each a bad input by one edit only.
+# The design's sizes file with one line changed, EXP replaced by SUB once: a bad input by one edit
 proc sizes_variant {name exp sub} {
     set text [read_file [file join $::root design bmr sizes.tcl]]
     if {[regsub -line $exp $text $sub text] != 1} { error "sizes_variant: '$exp' not found once" }
@@ -19,9 +14,9 @@ proc sizes_variant {name exp sub} {
     bricks::write_text $path $text
     return $path
 }
-# The ladder of 64 fixed units and 7 bits of 1 unit a LSB, whatever the design's sizes are.
-proc test_ladder {} { analysis::ladder {r_fixed_units 64 trim_bits 7 trim_lsb_units 1} }
-# 1 when A lies within REL (a fraction) of B.
+# The design's ladder from a dict, whatever sizes.tcl holds: 51.2 LSB fixed, 7 bits
+proc test_ladder {} { analysis::ladder {r_fixed_series 1 r_fixed_parallel 4 trim_bits 7} }
+# 1 when A lies within REL (a fraction) of B
 proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
 
 # ---------------------------------------------------------------------------------------------
@@ -71,39 +66,72 @@ test analysis-temp-slope {the slope of the parabola y = T^2 through three points
     list [format %.9f [analysis::temp_slope $pts 27]] [format %.9f [analysis::temp_slope $pts -40]]
 } -result {54.000000000 -80.000000000}
 
-test analysis-ladder-ends {code 0 leaves every segment in the path, the last code only the fixed units; one past the end is refused} -body {
+test analysis-ladder-describes {the dict of the design's ladder: branches of 64 down to 1 unit, 51.2 LSB fixed, 128 codes} -body {
     set l [test_ladder]
-    list [analysis::ladder_r $l 1.0 0] [analysis::ladder_r $l 1.0 127] [analysis::ladder_r $l 1.0 64] \
-        [catch {analysis::ladder_r $l 1.0 128}]
-} -result {191.0 64.0 127.0 1}
+    list [dict get $l branches] [dict get $l lsb_units] [dict get $l fixed_lsb] [dict get $l codes]
+} -result {{64 32 16 8 4 2 1} 64 51.2 128}
 
-test analysis-trim-range-edge {a target at the end code's Vref is in range; one 1 uV past it is not, and its code is the end code} -body {
+# By hand: the fixed part is 1 + 1/4 units, branch k adds 2^k / 64 of a unit's conductance.
+test analysis-ladder-hand {ladder_r against a hand calculation: code 0 is 64/51.2 units, code 1 adds the 64-unit branch, the top code is 64/178.2} -body {
     set l [test_ladder]
-    set top [analysis::beta_vref 4 [expr {64 * 400.0}] 100e-6 0.5]
-    set in [analysis::trim_plan 4 100e-6 0.5 400.0 $l $top]
-    set out [analysis::trim_plan 4 100e-6 0.5 400.0 $l [expr {$top + 1e-6}]]
-    list [dict get $in in_range] [dict get $in code] [dict get $out in_range] [dict get $out code]
-} -result {1 127 0 127}
+    set hand [list [expr {1.0 + 1.0 / 4}] [expr {1.0 / (1.0 / 1.25 + 1.0 / 64)}] \
+        [expr {1.0 / (1.0 / 1.25 + 1.0 / 64 + 1.0 / 32 + 1.0 / 16 + 1.0 / 8 + 1.0 / 4 + 1.0 / 2 + 1)}]]
+    set bad {}
+    foreach code {0 1 127} h $hand law [list [expr {64 / 51.2}] [expr {64 / 52.2}] [expr {64 / 178.2}]] {
+        set r [analysis::ladder_r $l 1.0 $code]
+        if {![near $r $h 1e-12] || ![near $r $law 1e-12]} { lappend bad "code $code: $r, by hand $h" }
+    }
+    list [format %.6f [analysis::ladder_r $l 1.0 0]] [format %.6f [analysis::ladder_r $l 1.0 127]] $bad
+} -result {1.250000 0.359147 {}}
 
-test analysis-trim-step-at-least-r {the largest step is between the last two codes (least R), and the LSB at the trimmed code is the larger of its two steps} -body {
+test analysis-ladder-ends {R falls as the code rises; codes just past each end are refused} -body {
     set l [test_ladder]
-    set p [analysis::trim_plan 4 100e-6 0.5 400.0 $l 0.75]
-    set c [dict get $p code]
-    set v [lmap k [list [expr {$c - 1}] $c [expr {$c + 1}]] {
-        analysis::beta_vref 4 [analysis::ladder_r $l 400.0 $k] 100e-6 0.5 }]
-    set lsb [expr {max([lindex $v 1] - [lindex $v 0], [lindex $v 2] - [lindex $v 1]) * 1e3}]
-    set top [expr {([analysis::beta_vref 4 [expr {64 * 400.0}] 100e-6 0.5]
-                    - [analysis::beta_vref 4 [expr {65 * 400.0}] 100e-6 0.5]) * 1e3}]
-    list [dict get $p step_code] [near [dict get $p lsb_mv] $lsb 1e-9] [near [dict get $p step_mv] $top 1e-9]
-} -result {126 1 1}
+    list [expr {[analysis::ladder_r $l 1.0 63] > [analysis::ladder_r $l 1.0 64]}] \
+        [catch {analysis::ladder_r $l 1.0 -1}] [catch {analysis::ladder_r $l 1.0 128}] \
+        [catch {analysis::ladder_r $l 1.0 0.5}]
+} -result {1 1 1 1}
 
-test analysis-body-effect-is-larger-r {with eta, the R that a target needs is the paper's over (1 + eta)} -body {
+test analysis-ladder-refuses {a ladder without bits or with no parallel unit is refused} -body {
+    list [catch {analysis::ladder {r_fixed_series 1 r_fixed_parallel 4 trim_bits 0}}] \
+        [catch {analysis::ladder {r_fixed_series 1 r_fixed_parallel 0 trim_bits 7}}]
+} -result {1 1}
+
+# A 50 kOhm unit and beta1 of 100 uA/V^2 at K = 4: Vref - VTHN = (51.2 + code) x 3.125 mV.
+test analysis-trim-range-edge {targets at the end codes' Vref are in range; 1 uV past either end is not, and its code is the end code} -body {
     set l [test_ladder]
-    set p0 [analysis::trim_plan 4 100e-6 0.5 400.0 $l 0.75 0]
-    set p1 [analysis::trim_plan 4 100e-6 0.5 400.0 $l 0.75 0.25]
-    # Unit 400 Ohm: the paper's R (40 kOhm, 100 units) against 32 kOhm (80 units) with eta.
-    list [expr {191 - [dict get $p0 code]}] [expr {191 - [dict get $p1 code]}]
-} -result {100 80}
+    set low [analysis::beta_vref 4 [analysis::ladder_r $l 50e3 0] 100e-6 0.5]
+    set top [analysis::beta_vref 4 [analysis::ladder_r $l 50e3 127] 100e-6 0.5]
+    set out {}
+    foreach target [list $low [expr {$low - 1e-6}] $top [expr {$top + 1e-6}]] {
+        set p [analysis::trim_plan 4 100e-6 0.5 50e3 $l $target]
+        lappend out [dict get $p in_range] [dict get $p code]
+    }
+    set out
+} -result {1 0 0 0 1 127 0 127}
+
+test analysis-trim-equal-steps {by equation (5) Vref is linear in the ladder's conductance: every step is 3.125 mV, the lowest code of equal steps is kept, and the trim is code 29 (exact 28.8)} -body {
+    set p [analysis::trim_plan 4 100e-6 0.5 50e3 [test_ladder] 0.75]
+    list [dict get $p code] [format %.4f [dict get $p err_mv]] [format %.6f [dict get $p step_mv]] \
+        [format %.6f [dict get $p step_least_mv]] [format %.6f [dict get $p lsb_mv]] [dict get $p step_code]
+} -result {29 0.6250 3.125000 3.125000 3.125000 0}
+
+test analysis-code-steps-orders {the largest and least steps are found whichever comes first, rising or falling} -body {
+    set out {}
+    foreach v {{0.700 0.705 0.708} {0.700 0.703 0.708} {0.708 0.703 0.700}} {
+        set s [analysis::code_steps $v]
+        lappend out [dict get $s code] [format %.1f [expr {[dict get $s largest] * 1e3}]] \
+            [format %.1f [expr {[dict get $s least] * 1e3}]]
+    }
+    lappend out [catch {analysis::code_steps {0.7}}]
+} -result {0 5.0 3.0 1 5.0 3.0 0 5.0 3.0 1}
+
+# With eta 0.25 the step is 3.125 / 1.25 = 2.5 mV, and 0.75 V needs 100 LSB: code 48.8.
+test analysis-body-effect-is-larger-r {with eta, the conductance that a target needs is (1 + eta) times the paper's} -body {
+    set l [test_ladder]
+    set p0 [analysis::trim_plan 4 100e-6 0.5 50e3 $l 0.75 0]
+    set p1 [analysis::trim_plan 4 100e-6 0.5 50e3 $l 0.75 0.25]
+    list [dict get $p0 code] [dict get $p1 code] [format %.4f [dict get $p1 step_mv]]
+} -result {29 49 2.5000}
 
 # ---------------------------------------------------------------------------------------------
 # The worked example of docs/analysis.md at tt_27, held to the script within 1 %.
@@ -111,13 +139,13 @@ test analysis-body-effect-is-larger-r {with eta, the R that a target needs is th
 test analysis-hand-calc-tt27 {the script's tt_27 figures against the worked example of docs/analysis.md} -body {
     set r [dict get [an_table] tt_27]
     set bad {}
-    foreach {key hand} {i_mid 1.377e-6 vref_mid 0.7072 r_trim 38315 r_trim_paper 47005
-                        vref 0.74805 err_mv -1.95 i 2.151e-6 itotal 6.45e-6 lsb_mv 4.34
-                        step_mv 11.27} {
+    foreach {key hand} {r_mid 40244 i_mid 1.9875e-6 vref_mid 0.74012 r_trim 38315
+                        r_trim_paper 47005 code_exact 69.80 vref 0.75034 err_mv 0.342
+                        i 2.200e-6 itotal 6.60e-6 lsb_mv 1.7036 step_mv 1.7036 step_least_mv 1.7036} {
         if {![near [dict get $r $key] $hand 0.01]} { lappend bad "$key [dict get $r $key] not $hand" }
     }
-    list [dict get $r code] [dict get $r step_code] $bad
-} -result {44 62 {}}
+    list [dict get $r code] $bad
+} -result {70 {}}
 
 # ---------------------------------------------------------------------------------------------
 # The kit's figures.
@@ -190,10 +218,11 @@ test analysis-current-budget {every corner's trimmed total current lies in the s
 # ---------------------------------------------------------------------------------------------
 # Inputs that must be refused.
 
-test analysis-sizes-design {the design's sizes read, whole numbers as integers} -body {
+test analysis-sizes-design {the design's sizes read, counts as integers} -body {
     set s [an_sizes]
-    list [dict get $s K] [dict get $s m1_fingers] [dict get $s trim_bits]
-} -result {4.0 2 6}
+    list [dict get $s K] [dict get $s m1_fingers] [dict get $s r_fixed_series] \
+        [dict get $s r_fixed_parallel] [dict get $s trim_bits]
+} -result {4.0 2 1 4 7}
 
 test analysis-sizes-missing {a missing sizes file fails} -body {
     analysis::read_sizes [file join $::cases no_such_sizes.tcl]
@@ -211,9 +240,32 @@ test analysis-sizes-no-k {a sizes file without K fails} -body {
     analysis::read_sizes [sizes_variant no_k {^set K .*$} {}]
 } -returnCodes error -match glob -result {*does not set K}
 
+test analysis-sizes-old-ladder {a sizes file with the series ladder's r_fixed_units in place of r_fixed_series fails} -body {
+    analysis::read_sizes [sizes_variant old_ladder {^set r_fixed_series .*$} {set r_fixed_units 29}]
+} -returnCodes error -match glob -result {*does not set r_fixed_series}
+
+test analysis-sizes-no-parallel {a sizes file without r_fixed_parallel fails} -body {
+    analysis::read_sizes [sizes_variant no_parallel {^set r_fixed_parallel .*$} {}]
+} -returnCodes error -match glob -result {*does not set r_fixed_parallel}
+
 test analysis-sizes-exec {a sizes file that runs a command fails} -body {
     analysis::read_sizes [sizes_variant exec {^set K .*$} {set K [exec echo 4]}]
 } -returnCodes error -match glob -result {*cannot be read*}
+
+test analysis-sizes-zero-series {no unit in series with the fixed part fails} -body {
+    analysis::read_sizes [sizes_variant zero_series {^set r_fixed_series .*$} {set r_fixed_series 0}]
+} -returnCodes error -match glob -result {*r_fixed_series*must be positive, got 0.0}
+
+test analysis-sizes-negative-parallel {a negative count of parallel units fails} -body {
+    analysis::read_sizes [sizes_variant negative_parallel {^set r_fixed_parallel .*$} {set r_fixed_parallel -4}]
+} -returnCodes error -match glob -result {*r_fixed_parallel*must be positive*}
+
+test analysis-sizes-whole-parallel {4.0 parallel units read as 4; 4.5 fails} -body {
+    set whole [analysis::read_sizes [sizes_variant whole_parallel {^set r_fixed_parallel .*$} {set r_fixed_parallel 4.0}]]
+    list [dict get $whole r_fixed_parallel] [catch {analysis::read_sizes \
+        [sizes_variant half_parallel {^set r_fixed_parallel .*$} {set r_fixed_parallel 4.5}]} err] \
+        [string match {*r_fixed_parallel*whole number, got 4.5} $err]
+} -result {4 1 1}
 
 test analysis-sizes-half-bit {a fraction of a bit fails} -body {
     analysis::read_sizes [sizes_variant half_bit {^set trim_bits .*$} {set trim_bits 6.5}]
@@ -271,10 +323,12 @@ test analysis-extreme-refuses {an empty table, a row without the figure and an u
         [catch {analysis::extreme {a {x 1}} x most}]
 } -result {1 1 1}
 
-test analysis-worst-step-corner {the largest step over every code is picked at the corner the table shows, and a doubled step elsewhere moves the pick} -body {
+test analysis-worst-step-corner {the largest and least of the corners' largest steps are picked where the table shows them, and a doubled or halved step elsewhere moves each pick} -body {
     set t [an_table]
     lassign [analysis::extreme $t step_mv greatest] worst v
-    set other [expr {$worst eq "tt_27" ? "ff_rh_m40" : "tt_27"}]
-    dict set t $other step_mv [expr {2 * $v}]
-    list $worst [lindex [analysis::extreme $t step_mv greatest] 0] [expr {$other ne $worst}]
-} -result {ss_rl_125 tt_27 1}
+    lassign [analysis::extreme $t step_mv least] least w
+    dict set t tt_27 step_mv [expr {2 * $v}]
+    dict set t tt_m40 step_mv [expr {$w / 2}]
+    list $worst $least [lindex [analysis::extreme $t step_mv greatest] 0] \
+        [lindex [analysis::extreme $t step_mv least] 0]
+} -result {ss_rl_125 ff_rh_m40 tt_27 tt_m40}

@@ -147,9 +147,10 @@ proc bmr_group_diffs {label devs count model w l} {
 proc bmr_part {inst} {
     foreach {exp part} {
         {^xm1_\d+$} m1  {^xm2_\d+$} m2  {^xm3_\d+$} m3  {^xm4_\d+$} m4  {^xm6_\d+$} m6
+        {^xm1c_\d+$} m1c  {^xm2c_\d+$} m2c
         {^xm3c_\d+$} m3c  {^xm4c_\d+$} m4c  {^xm6c_\d+$} m6c  {^xmsi$} msi
         {^xmss$} mss  {^xcs$} cs
-        {^xrb\d+$} rb  {^xrf\d+$} rf  {^xrq\d+$} rq  {^xc\d+$} c
+        {^xrbn\d+$} rbn  {^xrb\d+$} rb  {^xrf\d+$} rf  {^xrq\d+$} rq  {^xc\d+$} c
         {^xr(\d+)$} r  {^xs(\d+)$} s
     } {
         if {[regexp $exp $inst -> k]} { return $part$k }
@@ -161,9 +162,10 @@ proc bmr_part {inst} {
 # list when they agree. A missing or garbled file, or a size the file does not set, is an error.
 proc bmr_size_diffs {spice sizes} {
     set s [analysis::read_sizes $sizes]
-    foreach name {K m1_w m1_l m1_fingers mp_w mp_l mp_fingers mpc_w mpc_l mpc_fingers r_w r_l
-                  r_fixed_units trim_bits trim_lsb_units sw_w sw_l sw_fingers rb_units su_w su_l
-                  su_sense_w su_sense_l su_c_w su_c_l long_r_w long_r_l filt_r_units filt_c_w filt_c_l filt_c_units} {
+    foreach name {K m1_w m1_l m1_fingers mnc_w mnc_l mnc_fingers mp_w mp_l mp_fingers mpc_w mpc_l
+                  mpc_fingers bias_r_w bias_r_l rb_units rbn_units filt_r_units r_w r_l
+                  r_fixed_series r_fixed_parallel trim_bits sw_w sw_l sw_fingers su_w su_l
+                  su_sense_w su_sense_l su_c_w su_c_l filt_c_w filt_c_l filt_c_units} {
         if {![dict exists $s $name]} { error "sizes file '$sizes' does not set $name" }
         set $name [dict get $s $name]
     }
@@ -181,6 +183,8 @@ proc bmr_size_diffs {spice sizes} {
     set expect [dict create \
         m1  [list M1 $m1_fingers nfet_01v8 $m1_w $m1_l] \
         m2  [list M2 [expr {$K * $m1_fingers}] nfet_01v8 $m1_w $m1_l] \
+        m1c [list M1C $mnc_fingers nfet_01v8 $mnc_w $mnc_l] \
+        m2c [list M2C $mnc_fingers nfet_01v8 $mnc_w $mnc_l] \
         m3  [list M3 $mp_fingers pfet_01v8 $mp_w $mp_l] \
         m4  [list M4 $mp_fingers pfet_01v8 $mp_w $mp_l] \
         m6  [list M6 $mp_fingers pfet_01v8 $mp_w $mp_l] \
@@ -190,12 +194,13 @@ proc bmr_size_diffs {spice sizes} {
         msi [list MSI 1 nfet_01v8 $su_w $su_l] \
         mss [list MSS 1 nfet_01v8 $su_sense_w $su_sense_l] \
         cs  [list CS 1 cap_mim_m3_1 $su_c_w $su_c_l] \
-        rb  [list RB $rb_units res_xhigh_po $long_r_w $long_r_l] \
-        rf  [list "R fixed" $r_fixed_units res_xhigh_po $r_w $r_l] \
-        rq  [list "filter R" $filt_r_units res_xhigh_po $long_r_w $long_r_l] \
+        rb  [list RB $rb_units res_xhigh_po $bias_r_w $bias_r_l] \
+        rbn [list RBN $rbn_units res_xhigh_po $bias_r_w $bias_r_l] \
+        rf  [list "R fixed" [expr {$r_fixed_series + $r_fixed_parallel}] res_xhigh_po $r_w $r_l] \
+        rq  [list "filter R" $filt_r_units res_xhigh_po $bias_r_w $bias_r_l] \
         c   [list "filter C" $filt_c_units cap_mim_m3_1 $filt_c_w $filt_c_l]]
     for {set k 0} {$k < $trim_bits} {incr k} {
-        dict set expect r$k [list "R segment $k" [expr {$trim_lsb_units * 2 ** $k}] \
+        dict set expect r$k [list "R branch $k" [expr {2 ** ($trim_bits - 1 - $k)}] \
             res_xhigh_po $r_w $r_l]
         dict set expect s$k [list "switch $k" $sw_fingers nfet_01v8 $sw_w $sw_l]
     }
@@ -214,17 +219,18 @@ proc bmr_size_diffs {spice sizes} {
         lappend out {*}[bmr_group_diffs {*}[linsert $e 1 $devs]]
     }
 
-    # Each switch spans its segment, gated by its own TRIM bit.
+    # Each branch runs from ns to its switch, which takes it to VSS under its own TRIM bit.
     set nodes [dict create]
     foreach line [dict get $subs bmr lines] {
         dict set nodes [lindex [bmr_words $line] 0] [bmr_nodes $line]
     }
     for {set k 0} {$k < $trim_bits} {incr k} {
         if {![dict exists $nodes xs$k] || ![dict exists $nodes xr$k]} continue
-        set sw [dict get $nodes xs$k]
-        if {"trim$k" ni $sw} { lappend out "switch $k: xs$k {$sw} is not on trim$k" }
-        foreach n [dict get $nodes xr$k] {
-            if {$n ni $sw} { lappend out "switch $k: xs$k {$sw} does not span xr$k's node $n" }
+        lassign [dict get $nodes xs$k] drain gate source
+        lassign [dict get $nodes xr$k] top bottom
+        if {$gate ne "trim$k"} { lappend out "switch $k: xs$k has its gate on $gate, not trim$k" }
+        if {$top ne "ns" || $drain ne $bottom || $source ne "vss"} {
+            lappend out "branch $k: xr$k {$top $bottom} and xs$k {$drain $source} do not run from ns to vss"
         }
     }
     return $out
@@ -350,7 +356,24 @@ proc bmr_nodeset_faults {deck} {
         lappend list {*}[bmr_words $names]
     }
     if {$first_op ne "" && !$listed} { lappend out "runs an op with no bmr_nets set before it" }
+    set vss_listed 0
+    foreach line $ctl {
+        if {$line eq $first_op} break
+        if {![regexp {^set\s+bmr_vss_nets\M} $line]} continue
+        if {![regexp {^set\s+bmr_vss_nets\s*=\s*\(([^()]*)\)$} $line -> names]} {
+            lappend out "bmr_vss_nets garbled: \"$line\""
+            continue
+        }
+        set vss_listed 1
+        lappend vss {*}[bmr_words $names]
+    }
+    if {$first_op ne "" && !$vss_listed} { lappend out "runs an op with no bmr_vss_nets set before it" }
     set inside [bmr_nets_of_schematic]
+    foreach name [expr {[info exists vss] ? $vss : {}}] {
+        if {!([regexp {^xdut\.(.+)$} $name -> n] && $n in $inside)} {
+            lappend out "bmr_vss_nets names $name, no net of bmr"
+        }
+    }
     foreach name $list {
         if {[regexp {^xdut\.(.+)$} $name -> n] && $n in $inside} continue
         if {$name ni $top} {
@@ -472,21 +495,42 @@ test bmr-sizes-m2-line-removed-differs {one M2 line fewer differs in M2's count}
     join [bmr_size_diffs $spice $bmr_sizes] \n
 } -match glob -result {M2: * devices, the sizes say *}
 
-test bmr-sizes-unit-other-l-differs {bmr.spice with segment 0's unit of another L differs} -body {
+test bmr-sizes-unit-other-l-differs {bmr.spice with a fixed unit of another L differs} -body {
     set s [analysis::read_sizes $bmr_sizes]
-    set line [bmr_line $bmr_spice {^XR0\s.*$}]
+    set line [bmr_line $bmr_spice {^XRF2\s.*$}]
     set unit "sky130_fd_pr__res_xhigh_po W=[dict get $s r_w] L=[expr {1.5 * [dict get $s r_l]}] m=1"
-    if {![regsub {bmr_runit\s*$} $line $unit new]} { error "XR0 is no bmr_runit: $line" }
+    if {![regsub {bmr_unit\s*$} $line $unit new]} { error "XRF2 is no bmr_unit: $line" }
     set spice [bmr_plant $bmr_spice unit_long.spice [list $line $new]]
     join [bmr_size_diffs $spice $bmr_sizes] \n
-} -match glob -result {R segment 0: xr0 has L=*, the sizes say *}
+} -match glob -result {R fixed: xrf2 has L=*, the sizes say *}
+
+test bmr-sizes-branch-half-differs {branch 0 half as long differs in its count} -body {
+    set line [bmr_line $bmr_spice {^XR0\s.*$}]
+    if {![regsub {bmr_chain64\s*$} $line bmr_chain32 new]} { error "XR0 is no bmr_chain64: $line" }
+    set spice [bmr_plant $bmr_spice branch_short.spice [list $line $new]]
+    join [bmr_size_diffs $spice $bmr_sizes] \n
+} -match glob -result {R branch 0: 32 devices, the sizes say 64}
+
+test bmr-sizes-switch-on-other-bit-differs {switch 2 gated by TRIM3 differs} -body {
+    set line [bmr_line $bmr_spice {^XS2 b2\s.*$}]
+    set spice [bmr_plant $bmr_spice switch_bit.spice [list $line [string map {TRIM2 TRIM3} $line]]]
+    join [bmr_size_diffs $spice $bmr_sizes] \n
+} -result {switch 2: xs2 has its gate on trim3, not trim2}
+
+test bmr-sizes-switch-at-top-differs {switch 0 between ns and its branch differs} -body {
+    set r [bmr_line $bmr_spice {^XR0\s.*$}]
+    set sw [bmr_line $bmr_spice {^XS0 b0\s.*$}]
+    set spice [bmr_plant $bmr_spice switch_top.spice [list $r "XR0 t0 VSS VSS bmr_chain64" \
+        $sw "XS0 ns TRIM0 t0 VSS bmr_switch"]]
+    join [bmr_size_diffs $spice $bmr_sizes] \n
+} -match glob -result {branch 0: xr0 {t0 vss} and xs0 {ns t0} do not run from ns to vss}
 
 test bmr-sizes-seventh-trim-port-differs {bmr.spice with a TRIM port past trim_bits differs} -body {
     set bits [dict get [analysis::read_sizes $bmr_sizes] trim_bits]
     set line [bmr_line $bmr_spice {^\.subckt bmr\s.*$}]
     set spice [bmr_plant $bmr_spice trim_extra.spice [list $line "$line TRIM$bits"]]
     join [bmr_size_diffs $spice $bmr_sizes] \n
-} -match glob -result {ports: {* trim6}, the sizes say {* trim5}}
+} -match glob -result {ports: {* trim7}, the sizes say {* trim6}}
 
 test bmr-sizes-k-changed-differs {sizes.tcl with K one more differs in M2's count} -body {
     set k [dict get [analysis::read_sizes $bmr_sizes] K]
@@ -508,8 +552,8 @@ test bmr-schematic-missing-fails {a missing schematic makes the comparison fail}
 } -returnCodes error -match glob -result {*no_such_bmr.spice*}
 
 test bmr-schematic-unknown-subckt-fails {an instance of a missing subcircuit fails} -body {
-    set line [bmr_line $bmr_spice {^XR0\s.*$}]
-    if {![regsub {bmr_runit\s*$} $line bmr_nounit new]} { error "XR0 is no bmr_runit: $line" }
+    set line [bmr_line $bmr_spice {^XRF2\s.*$}]
+    if {![regsub {bmr_unit\s*$} $line bmr_nounit new]} { error "XRF2 is no bmr_unit: $line" }
     set spice [bmr_plant $bmr_spice unit_unknown.spice [list $line $new]]
     bmr_size_diffs $spice $bmr_sizes
 } -returnCodes error -match glob -result {*bmr_nounit*}
@@ -577,11 +621,11 @@ proc bmr_nodeset_planted {name edits} {
 
 test bmr-nodeset-internal-net-fails {v(xdut.p3)=1.5, p3 not in bmr_nets, fails} -body {
     bmr_nodeset_planted nodeset_p3.sp \
-        {".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(xdut.p3)=1.5"}
+        {".nodeset v(xdut.vg)=0.75" ".nodeset v(xdut.vg)=0.75 v(xdut.p3)=1.5"}
 } -result {.nodeset names xdut.p3, neither a node of the deck nor xdut.NET of bmr_nets}
 
 test bmr-nodeset-continuation-internal-net-fails {v(xdut.p3)=1.5 on a + line fails} -body {
-    set line [bmr_line $::bmr_op_flat {^\+.*$}]
+    set line [bmr_line $::bmr_op_flat {^\.nodeset\s.*$}]
     bmr_nodeset_planted nodeset_p3_plus.sp [list $line "$line\n+ v(xdut.p3)=1.5"]
 } -result {.nodeset names xdut.p3, neither a node of the deck nor xdut.NET of bmr_nets}
 
@@ -589,16 +633,16 @@ test bmr-nodeset-listed-net-passes {xdut.p3 listed in bmr_nets, and vtgt, pass} 
     set line [bmr_line $::bmr_op_flat {^set bmr_nets\s.*$}]
     set list [string map {" )" " xdut.p3 )"} $line]
     bmr_nodeset_planted nodeset_p3_listed.sp [list $line $list \
-        ".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(xdut.p3)=1.5 v(vtgt)=0.7"]
+        ".nodeset v(xdut.vg)=0.75" ".nodeset v(xdut.vg)=0.75 v(xdut.p3)=1.5 v(vtgt)=0.7"]
 } -result {}
 
 test bmr-nodeset-unknown-port-fails {v(vx), a node of no line of the deck, fails} -body {
-    bmr_nodeset_planted nodeset_vx.sp {".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(vx)=0.3"}
+    bmr_nodeset_planted nodeset_vx.sp {".nodeset v(xdut.vg)=0.75" ".nodeset v(xdut.vg)=0.75 v(vx)=0.3"}
 } -result {.nodeset names vx, neither a node of the deck nor xdut.NET of bmr_nets}
 
 test bmr-nodeset-garbled-fails {a .nodeset term that is not v(NAME)=VALUE fails} -body {
     bmr_nodeset_planted nodeset_garbled.sp \
-        {".nodeset v(vref)=0.75" ".nodeset v(vref)=0.75 v(xdut.vg"}
+        {".nodeset v(xdut.vg)=0.75" ".nodeset v(xdut.vg)=0.75 v(xdut.vg"}
 } -match glob -result {.nodeset garbled: *}
 
 test bmr-nets-missing-fails {a deck that runs an op without setting bmr_nets fails} -body {
@@ -609,6 +653,69 @@ test bmr-nets-unknown-net-fails {bmr_nets naming xdut.nosuch, no net of bmr, fai
     set line [bmr_line $::bmr_op_flat {^set bmr_nets\s.*$}]
     bmr_nodeset_planted nets_nosuch.sp [list $line [string map {" )" " xdut.nosuch )"} $line]]
 } -result {bmr_nets names xdut.nosuch, a node of neither the deck nor bmr}
+
+# The nets of bmr that a planted short of the ladder merges with VSS: every node of the fixed
+# part, the branches and their switches but VSS and the TRIM ports.
+proc bmr_ladder_nets {} {
+    set bmr [dict get [bmr_subckts [read_file [file join $::root design bmr bmr.spice]]] bmr]
+    set out {}
+    foreach line [dict get $bmr lines] {
+        if {![regexp {^x(rf|r|s)\d+\s} $line]} continue
+        foreach n [bmr_nodes $line] {
+            if {$n ne "vss" && ![string match trim* $n]} { lappend out $n }
+        }
+    }
+    if {[llength $out] == 0} { error "no ladder lines in .subckt bmr" }
+    return [lsort -unique $out]
+}
+
+# The names of xdut's ladder nets in a deck's bmr_nets, bmr_vss_nets and nodesets (design review
+# R21), one line each.
+proc bmr_ladder_faults {deck} {
+    lassign [bmr_deck_parts [bmr_lines [bmr_deck_text $deck]]] net ctl
+    set ladder [bmr_ladder_nets]
+    set out {}
+    foreach line [concat $net $ctl] {
+        if {![regexp {^(\.nodeset|set\s+bmr_nets|set\s+bmr_vss_nets)\M} $line -> what]} continue
+        foreach {all n} [regexp -all -inline {xdut\.([^\s()=,]+)} $line] {
+            if {$n in $ladder} { lappend out "[lindex $what end] names xdut.$n, a net of the ladder" }
+        }
+    }
+    return $out
+}
+
+test bmr-ladder-nets-found {the ladder's nets are ns, the fixed part's joint and the branches'} -body {
+    set nets [bmr_ladder_nets]
+    list [expr {"ns" in $nets}] [expr {"f" in $nets}] [expr {"b0" in $nets}] [expr {"vg" in $nets}]
+} -result {1 1 1 0}
+
+test bmr-decks-name-no-ladder-net {no deck probes or guides a net of the ladder (R21)} -body {
+    bmr_decks_faults bmr_ladder_faults
+} -result {}
+
+test bmr-ladder-net-in-nets-fails {xdut.ns in bmr_nets fails} -body {
+    set line [bmr_line $::bmr_op_flat {^set bmr_nets\s.*$}]
+    join [bmr_ladder_faults [bmr_plant $::bmr_op_flat nets_ns.sp [list $line [string map {" )" " xdut.ns )"} $line]]]] \n
+} -result {bmr_nets names xdut.ns, a net of the ladder}
+
+test bmr-ladder-net-in-nodeset-fails {a nodeset on xdut.b3 fails} -body {
+    set line [bmr_line $::bmr_op_flat {^\.nodeset\s.*$}]
+    join [bmr_ladder_faults [bmr_plant $::bmr_op_flat nodeset_b3.sp [list $line "$line v(xdut.b3)=0.05"]]] \n
+} -result {.nodeset names xdut.b3, a net of the ladder}
+
+test bmr-vss-nets-hold-x {dut.inc holds the start-up's x in bmr_vss_nets} -body {
+    set line [bmr_line [file join $::root benches bmr dut.inc] {^set bmr_vss_nets\s.*$}]
+    expr {"xdut.x" in [bmr_words $line]}
+} -result 1
+
+test bmr-vss-nets-unknown-fails {bmr_vss_nets naming xdut.nosuch fails} -body {
+    set line [bmr_line $::bmr_op_flat {^set bmr_vss_nets\s.*$}]
+    bmr_nodeset_planted vss_nosuch.sp [list $line [string map {" )" " xdut.nosuch )"} $line]]
+} -result {bmr_vss_nets names xdut.nosuch, no net of bmr}
+
+test bmr-vss-nets-missing-fails {a deck that runs an op without bmr_vss_nets fails} -body {
+    bmr_nodeset_planted vss_missing.sp [list "[bmr_line $::bmr_op_flat {^set bmr_vss_nets\s.*$}]\n" ""]
+} -match glob -result {runs an op with no bmr_vss_nets set before it*}
 
 # ---------------------------------------------------------------------------------------------
 # A start-up from the zero-current state: the .ic of a `uic` deck holds every nodeset node at 0 V.
@@ -624,14 +731,14 @@ test bmr-decks-uic-start-at-zero {each deck with a uic transient holds every nod
     join $out \n
 } -result {}
 
-test bmr-startup-ic-node-missing-fails {startup.sp with v(xdut.r3) dropped from its .ic fails} -body {
-    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_no_r3.sp {"+ v(xdut.r5)=0 v(xdut.r4)=0 v(xdut.r3)=0" "+ v(xdut.r5)=0 v(xdut.r4)=0"}]] \n
-} -result {xdut.r3 has a nodeset and no .ic at 0 V}
+test bmr-startup-ic-node-missing-fails {startup.sp with v(xdut.d2) dropped from its .ic fails} -body {
+    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_no_d2.sp {" v(xdut.d2)=0\n" "\n"}]] \n
+} -result {xdut.d2 has a nodeset and no .ic at 0 V}
 
-test bmr-startup-ic-not-zero-fails {startup.sp with v(xdut.pg) at 0.1 V in its .ic fails} -body {
-    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_pg.sp {".ic v(vref)=0 v(xdut.vg)=0 v(xdut.pg)=0" ".ic v(vref)=0 v(xdut.vg)=0 v(xdut.pg)=0.1"}]] \n
-} -result {.ic holds xdut.pg at 0.1, not 0}
+test bmr-startup-ic-not-zero-fails {startup.sp with v(xdut.nc) at 0.1 V in its .ic fails} -body {
+    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_pg.sp {".ic v(xdut.vg)=0 v(xdut.nc)=0" ".ic v(xdut.vg)=0 v(xdut.nc)=0.1"}]] \n
+} -result {.ic holds xdut.nc at 0.1, not 0}
 
 test bmr-startup-ic-garbled-fails {startup.sp with a .ic term that is not v(NAME)=VALUE fails} -body {
-    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_garbled.sp {"+ v(xdut.r5)=0 v(xdut.r4)=0 v(xdut.r3)=0" "+ v(xdut.r5)=0 v(xdut.r4)=0 xdut.r3=0"}]] \n
+    join [bmr_ic_faults [bmr_plant $::bmr_startup_flat ic_garbled.sp {" v(xdut.d2)=0\n" " xdut.d2=0\n"}]] \n
 } -match glob -result {.ic garbled: *}

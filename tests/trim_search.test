@@ -201,6 +201,58 @@ test trim-search-node-missing {a name of bmr_nets that is no node voids the run}
         {"set bmr_nets = ( vdd vref )" "set bmr_nets = ( vdd vref nosuch )"}] "node_check: nosuch not found*"
 } -result {1 1 0}
 
+# Ops that stay under 1 uA after their retries: three in a row, and the ops after them are no
+# longer tried again, so the run holds six analyses more than a loaded one (two retries each).
+test trim-search-current-stuck-three {with no load only the first three ops are tried again} -body {
+    set loaded [trim_run current_loaded trim_standin_rise]
+    set run [trim_run current_stuck trim_standin_rise {"Rload vdd 0 100k" "* no load"}]
+    list [trim_kept_wrong $run [trim_nearest [trim_model [lindex $run 2]]]] \
+        [regexp -all {Starting source stepping} [lindex $run 1]] \
+        [expr {[regexp -all {Doing analysis} [lindex $run 1]] - [regexp -all {Doing analysis} [lindex $loaded 1]]}]
+} -result {{} 3 6}
+
+# The start-up's x lies at VSS in every true operating point: a net of bmr_vss_nets more than
+# 50 mV from VSS after every retry voids the run, one just inside passes.
+
+foreach {trim_tag trim_volts} {vss_above 0.051 vss_below -0.051} {
+    test trim-search-$trim_tag "a net of bmr_vss_nets at $trim_volts V voids the run" -body {
+        trim_voided [trim_run $trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Vprobe probe 0 $trim_volts" \
+            "set bmr_vss_nets = ( )" "set bmr_vss_nets = ( probe )" \
+            "set bmr_nets = ( vdd vref probe )" "set bmr_nets = ( vdd vref )"]] \
+            "node_check: probe at $trim_volts V, more than 0.05 V from VSS, at code 0"
+    } -result {1 1 0}
+}
+
+foreach {trim_tag trim_volts} {vss_above_inside 0.049 vss_below_inside -0.049} {
+    test trim-search-$trim_tag "a net of bmr_vss_nets at $trim_volts V passes" -body {
+        set run [trim_run $trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Vprobe probe 0 $trim_volts" \
+            "set bmr_vss_nets = ( )" "set bmr_vss_nets = ( probe )" \
+            "set bmr_nets = ( vdd vref probe )" "set bmr_nets = ( vdd vref )"]]
+        trim_kept_wrong $run [trim_nearest [trim_model [lindex $run 2]]]
+    } -result {}
+}
+
+test trim-search-vss-nets-unset {bmr_vss_nets not set voids the run} -body {
+    trim_voided [trim_run vss_unset trim_standin_rise {"set bmr_vss_nets = ( )" "* no bmr_vss_nets"}] \
+        "node_check: bmr_vss_nets is not set*"
+} -result {1 1 0}
+
+test trim-search-vss-net-missing {a name of bmr_vss_nets that is no node voids the run} -body {
+    trim_voided [trim_run vss_missing trim_standin_rise \
+        {"set bmr_vss_nets = ( )" "set bmr_vss_nets = ( nosuch )"}] "node_check: nosuch not found*"
+} -result {1 1 0}
+
+# A supply current under 1 uA has the op tried again, down to source stepping; still so, it is the
+# circuit's own state and is kept. The load sets the current just past and just inside 1 uA.
+foreach {trim_tag trim_load trim_retried} {low_none "* no load" 1 low_past 1.81meg 1 low_inside 1.79meg 0} {
+    test trim-search-current-$trim_tag "supply load \"$trim_load\": the right code kept, retried $trim_retried" -body {
+        set edit [expr {[string match "\\**" $trim_load] ? $trim_load : "Rload vdd 0 $trim_load"}]
+        set run [trim_run current_$trim_tag trim_standin_rise [list "Rload vdd 0 100k" $edit]]
+        list [trim_kept_wrong $run [trim_nearest [trim_model [lindex $run 2]]]] \
+            [regexp {Starting source stepping} [lindex $run 1]]
+    } -result [list {} $trim_retried]
+}
+
 test trim-search-nets-empty {an empty bmr_nets voids the run} -body {
     trim_voided [trim_run nets_empty trim_standin_rise \
         {"set bmr_nets = ( vdd vref )" "set bmr_nets = ( )"}] "trim_search: bmr_nets is empty"

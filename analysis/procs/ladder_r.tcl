@@ -1,15 +1,15 @@
-# R (Ohm) of the ladder at CODE with units of R_UNIT Ohm: every segment whose bit is low is in
-# the path. Vref rises with the code, as R falls. The switches' Ron is not counted here (the
-# schematic's trim bench sees it). A code outside 0 .. 2^bits - 1 is an error.
+# R (Ohm) of the ladder at CODE, with units of R_UNIT Ohm and the switches' Ron not counted
 proc analysis::ladder_r {ladder r_unit code} {
     if {$code != int($code) || $code < 0 || $code >= [dict get $ladder codes]} {
         error "analysis: trim code $code outside 0 .. [expr {[dict get $ladder codes] - 1}]"
     }
-    set units [dict get $ladder fixed]
+
+    # Conductance in units' conductance: the fixed part, then each branch whose bit is high
+    set g [expr {1.0 / ([dict get $ladder series] + 1.0 / [dict get $ladder parallel])}]
     set k 0
-    foreach w [dict get $ladder weights] {
-        if {!(($code >> $k) & 1)} { incr units $w }
+    foreach units [dict get $ladder branches] {
+        if {($code >> $k) & 1} { set g [expr {$g + 1.0 / $units}] }
         incr k
     }
-    return [expr {$units * $r_unit}]
+    return [expr {$r_unit / $g}]
 }

@@ -1,6 +1,4 @@
-# Reads design/bmr/sizes.tcl: evaluates it in a safe interpreter (it may only `set`), and
-# returns a dict of every variable it sets, each a finite number. A missing or garbled file, a
-# value that is not a number, or a missing settled size (K, M1, R and its ladder) is an error.
+# Reads design/bmr/sizes.tcl into a dict of every variable it sets (docs/analysis.md)
 proc analysis::read_sizes {path} {
     set text [read_text $path "sizes file"]
     set child [interp create -safe]
@@ -18,8 +16,10 @@ proc analysis::read_sizes {path} {
     } finally {
         interp delete $child
     }
-    foreach name {K m1_w m1_l m1_fingers ibranch_ua r_w r_l r_fixed_units trim_bits
-                  trim_lsb_units} {
+
+    # Settled sizes
+    foreach name {K m1_w m1_l m1_fingers ibranch_ua r_w r_l r_fixed_series r_fixed_parallel
+                  trim_bits} {
         if {![dict exists $sizes $name]} {
             error "analysis: sizes file '$path' does not set $name"
         }
@@ -27,7 +27,9 @@ proc analysis::read_sizes {path} {
             error "analysis: size $name in '$path' must be positive, got [dict get $sizes $name]"
         }
     }
-    foreach name {m1_fingers r_fixed_units trim_bits trim_lsb_units} {
+
+    # Counts
+    foreach name {m1_fingers r_fixed_series r_fixed_parallel trim_bits} {
         set v [dict get $sizes $name]
         if {$v != round($v)} {
             error "analysis: size $name in '$path' must be a whole number, got $v"

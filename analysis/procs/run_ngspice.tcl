@@ -7,8 +7,11 @@ proc analysis::run_ngspice {dir deck} {
     set f [open [file join $dir run.sp] w]
     puts -nonewline $f $deck
     close $f
-    # An empty .spiceinit, so that no user's file changes the run.
-    close [open [file join $dir .spiceinit] w]
+    # signoff's compatibility mode, under which the kit's models read as in its runs; a .spiceinit
+    # here also keeps any user's own from changing the run.
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    close $f
     set log [file join $dir run.log]
     if {[catch {exec sh -c "cd '$dir' && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1"} err]} {
         error "analysis: ngspice failed in $dir: $err"

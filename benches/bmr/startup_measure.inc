@@ -1,14 +1,4 @@
-* startup_measure.inc: the figures of the startup bench (benches/bmr/startup.sp) from its
-* transient, the current plot: su_vop (the band's centre) and su_tramp in the const plot.
-*   t_settle_us = max(0, tl - tramp) x 1e6, tl the time of the first sample back inside the
-*                 band (|Vref - Vop| at most 1 % of Vop) after the last sample outside it: late
-*                 by at most one step, never early; the run's end if the last sample is outside
-*                 (a run that never enters the band prints its length past the ramp, 60 us)
-*   i_end_ua    = -i(vdd) at the last sample, in uA
-* Voids the run (a line `startup: ...`, then quit 1) when su_vop or su_tramp is missing or
-* not above 0, when vref, vdd or the supply's current cannot be read, or when a node of
-* bmr_nets lies outside -50 mV .. V(vdd) + 50 mV at any sample, V(vdd) taken sample by sample
-* (design review R17).
+* startup_measure.inc: t_settle_us and i_end_ua from the startup bench's transient
 .control
 let su_x = 0
 let su_x = su_vop

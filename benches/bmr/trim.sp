@@ -1,32 +1,25 @@
-* trim: Vref at every code of the trim ladder, at the corner
-*
-* bmr fed from {vdd} and driven as benches/bmr/dut.inc says, its TRIM bits stepped with `alter`
-* through all 64 codes (design review R3, R10). Prints:
-*   vref_err_mv  = Vref - vtarget at the code nearest vtarget, in mV (the trimmed error)
-*   step_mv      = the largest |Vref change| between adjacent codes, over every code, in mV
-* A node of bmr_nets outside -50 mV .. VDD + 50 mV after any op voids the run (R17).
+* trim: Vref at every code of the trim ladder
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/bmr/dut.inc
 .control
-* Vectors in the const plot, seen from the plot of every op.
+* Tight tolerances
+* At the defaults a code's Vref carries up to 0.4 mV of solver noise, as much as a tenth of a
+* step; reltol 1e-6 resolves each to a few uV (docs/bmr.md, trim).
+option reltol=1e-6
+
+* Vectors in the const plot, seen from the plot of every op
 setplot const
-let codes = 64
+let bits = $trim_bits
+let codes = 2^bits
 let vc = vector(codes) * 0
 let target = 0
-let nn = 0
-foreach net $bmr_nets
-  let nn = nn + 1
-end
-* The loop's own vectors too: a retried op makes a new plot between their lets.
-let tries = 0
-let i = 0
-let x = 0
-let nodes = vector(nn) * 0
+let rest = 0
+let k = 0
 let c = 0
+
 while c < codes
-  * TRIMk high (gain 1, on VDD) where bit k of c is set.
   let rest = c
-  let k = 5
+  let k = bits - 1
   while k >= 0
     if rest >= 2^k
       alter etrim$&k gain=1
@@ -37,42 +30,14 @@ while c < codes
     let k = k - 1
   end
   op
-  * The nodes of bmr_nets; outside the band, once more with gmin stepping first (dut.inc says
-  * why), then by source stepping alone, each read again.
-  let tries = 0
-  while tries < 3
-    let nodes = nodes * 0
-    let i = 0
-    foreach net $bmr_nets
-      let x = 1e30
-      let x = v($net)
-      let nodes[i] = x
-      let i = i + 1
-    end
-    if vecmax(nodes) <= v(vdd) + 0.05 and vecmin(nodes) >= -0.05
-      break
-    end
-    if tries eq 0
-      option noopiter
-      op
-      option noopiter=0
-    end
-    if tries eq 1
-      option noopiter gminsteps=0
-      op
-      option noopiter=0 gminsteps=1
-    end
-    let tries = tries + 1
-  end
-  if vecmax(nodes) > v(vdd) + 0.05 or vecmin(nodes) < -0.05
-    echo "node_check: a node of bmr_nets outside -0.05 .. V(vdd) + 0.05 (or not found) at code $&c"
-    print nodes
-    quit 1
-  end
+  set oc_where = "at code $&c"
+.include $ROOT/benches/bmr/op_check.inc
   let vc[c] = v(vref)
   let target = v(vtgt)
   let c = c + 1
 end
+
+* Nearest code and largest step
 let best = 0
 let step = 0
 let c = 1

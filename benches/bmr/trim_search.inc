@@ -1,38 +1,4 @@
-* trim_search.inc: the trim search shared by every bench of the reference bmr (design review
-* R18). One .control block that finds the trim code whose Vref lies nearest the target.
-*
-* Why: a plain successive approximation keeps the last code on one side of the target, a residue
-* of up to 1 LSB always of the same sign; and where a carry step falls back (a code that is not
-* monotone), the nearest code can lie further away. So after it, the codes beside the one found
-* are tried, the window widened while its steps are not monotone, and the nearest code kept.
-* TRIM is driven from VDD: a closed switch's Ron moves with the supply (second review, case 1),
-* so a bit held at a fixed 1.8 V would hide the supply sensitivity through the ladder switches.
-*
-* A deck that includes it defines first:
-*   ETRIM<k> trim<k> 0 vdd 0 0    one VCVS a bit, k = 0 .. trim_bits-1, on the DUT's TRIM<k>:
-*                                 gain 0 = low, on VSS; gain 1 = high, equal to V(vdd) in dc,
-*                                 ac and transient
-*   VTGT vtgt 0 {vtarget}         the target, read as v(vtgt) after an op
-*   .control
-*   set trim_bits = 7
-*   set bmr_nets = ( vdd vref ibias xdut.pg )   nodes held to -50 mV .. V(vdd) + 50 mV
-*   .endc
-*   .include $ROOT/benches/bmr/trim_search.inc
-* and its own .control after the include, which sees the sources at the kept code and the op
-* run there. Vectors set for it, in the const plot so that later plots see them: trim_code,
-* trim_vref and trim_err_mv ((Vref - target) x 1000). One line says the result:
-*   trim_search: code C, vref V, error E mV
-*
-* After every op, a node of bmr_nets below -50 mV or above V(vdd) + 50 mV has the op run once
-* more with gmin stepping first, then once more by source stepping alone. Still outside, the
-* run is void (a non-physical solution is never counted): a line `node_check: ...`, then quit
-* 1. So does a name that ngspice cannot read there, and bad input (trim_bits unset or not 1 to
-* 10, a missing or an ETRIM source, no vtgt, equal Vref at both end codes), with a line
-* `trim_search: ...`.
-* The search's own vectors start with ts_. A run prints no ngspice error unless it is void:
-* signoff voids a run on any. So a name of bmr_nets that is also a vector of the const plot
-* (e, pi, yes, or a ts_ vector) is not refused: it would be read from there if its node were
-* missing; the names used (vdd, vref, ibias and the dut's xdut.* nets) are none of those.
+* trim_search.inc: nearest-code trim search, shared by the bmr benches (docs/bmr.md)
 .control
 * Each op makes a new plot; vectors made in the const plot stay visible from all of them.
 setplot const
@@ -128,55 +94,8 @@ repeat 21
     let ts_k = ts_k - 1
   end
   op
-  * Outside the band: once more with gmin stepping first (benches/bmr/dut.inc says why).
-  let ts_bad = 0
-  foreach ts_net $bmr_nets
-    let ts_vv = 1e30
-    let ts_vv = v($ts_net)
-    if ts_vv > v(vdd) + 0.05 or ts_vv < -0.05
-      let ts_bad = 1
-    end
-  end
-  if ts_bad > 0
-    option noopiter
-    op
-    option noopiter=0
-  end
-  * Still outside: once more by source stepping alone (a trim_mc run at tt_125 kept pg at
-  * -35 kV after both the direct step and gmin stepping; source stepping found the core on).
-  let ts_bad = 0
-  foreach ts_net $bmr_nets
-    let ts_vv = 1e30
-    let ts_vv = v($ts_net)
-    if ts_vv > v(vdd) + 0.05 or ts_vv < -0.05
-      let ts_bad = 1
-    end
-  end
-  if ts_bad > 0
-    option noopiter gminsteps=0
-    op
-    option noopiter=0 gminsteps=1
-  end
-
-  * Node check, after every op. A name not read keeps the value 1e30 and fails.
-  let ts_vdd = 1e30
-  let ts_vdd = v(vdd)
-  if ts_vdd > 1e29
-    echo "node_check: vdd not found after the op at code $&ts_code"
-    quit 1
-  end
-  foreach ts_net $bmr_nets
-    let ts_vv = 1e30
-    let ts_vv = v($ts_net)
-    if ts_vv > 1e29
-      echo "node_check: $ts_net not found after the op at code $&ts_code"
-      quit 1
-    end
-    if ts_vv < -0.05 or ts_vv > ts_vdd + 0.05
-      echo "node_check: $ts_net at $&ts_vv V, outside -0.05 .. V(vdd) + 0.05 with V(vdd) $&ts_vdd V, at code $&ts_code"
-      quit 1
-    end
-  end
+  set oc_where = "at code $&ts_code"
+.include $ROOT/benches/bmr/op_check.inc
 
   let ts_vout = 1e30
   let ts_vout = v(vref)

@@ -1,26 +1,59 @@
-# A second simulation of the line and PSRR figures at one corner (docs/bmr.md):
-#   tclsh benches/review/bmr_line_psrr_check.tcl [CORNER]     (default tt_27)
-# Reads what the last `signoff run signoff/bmr.toml` printed there: line_mv_per_v and the code
-# its search kept (build/signoff/bmr/spec/line/CORNER/run.log), psrr_1mhz_db and its code
-# (.../psrr/CORNER/run.log). Then, at those codes, on design/bmr/bmr.spice:
-#   - a .dc sweep of the supply from 1.6 to 2.0 V in 10 mV steps, TRIM bits on the swept node:
-#     |Vref(2.0) - Vref(1.6)| / 0.4 from its end points must agree with line.sp within 0.1 mV/V;
-#   - a transient with a 10 mV, 1 MHz sine on the 1.8 V supply (TRIM bits on it too), 20 us, the
-#     last 10 us read: -20 log10 (Vref's peak-to-peak / 20 mV) must agree with psrr.sp's .ac
-#     figure within 2 dB.
-# Prints both pairs and `check: pass` or `check: fail: ...`; exits 1 on a failure or on anything
-# missing. One ngspice run each, one thread, in build/review/line_psrr_check/CORNER/.
+# A second simulation of the line and PSRR figures at one corner, beside the sign-off's logs
+#   tclsh benches/review/bmr_line_psrr_check.tcl [--sim] [CORNER]     (default tt_27)
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root analysis analysis.tcl]
-set name [expr {$argc ? [lindex $argv 0] : "tt_27"}]
+set sim [expr {[lindex $argv 0] eq "--sim"}]
+if {$sim} { set argv [lrange $argv 1 end] }
+if {[llength $argv] > 1 || [string match -* [lindex $argv 0]]} {
+    puts stderr "usage: tclsh benches/review/bmr_line_psrr_check.tcl \[--sim\] \[CORNER\]"
+    exit 2
+}
+set name [expr {[llength $argv] ? [lindex $argv 0] : "tt_27"}]
 
-# The figure NAME and the kept code from the run log of BENCH at the corner.
+# The figure NAME and the kept code from BENCH's log at the corner
+# A full sign-off run logs under build/signoff/bmr/, `signoff sim` under bmr.sim.BENCH/.
 proc from_log {bench name} {
-    set log [file join $::root build signoff bmr spec $bench $::name run.log]
-    set text [analysis::read_text $log "the $bench run log of the last sign-off"]
+    set out [expr {$::sim ? "bmr.sim.$bench" : "bmr"}]
+    set log [file join $::root build signoff $out spec $bench $::name run.log]
+    set text [analysis::read_text $log "the $bench run log"]
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} { error "no $name in $log" }
     if {![regexp -line {^trim_search: code (\d+),} $text -> code]} { error "no kept code in $log" }
     return [list [analysis::number $value "$name in $log"] $code]
+}
+
+# An op checked as the benches check it, then the setting that solved it, for the analysis
+# that follows to solve its own op the same way
+set check [file join $root benches bmr op_check.inc]
+set solve "setplot const
+let vref_op = 0
+op
+.include $check
+if oc_try eq 1
+  option noopiter
+end
+if oc_try eq 2
+  option noopiter gminsteps=0
+end
+if oc_try eq 3
+  optran 0 0 0 1u 1m 0
+end
+let vref_op = v(vref)
+"
+
+# Every net of bmr_nets in its band, and each of bmr_vss_nets at VSS, over a whole analysis
+set bands {
+foreach net $bmr_nets
+  if vecmin(v($net)) < -0.05 or vecmax(v($net) - v(vdd)) > 0.05
+    echo "check: $net leaves its band"
+    quit 1
+  end
+end
+foreach net $bmr_vss_nets
+  if vecmax(abs(v($net))) > 0.05
+    echo "check: $net leaves VSS"
+    quit 1
+  end
+end
 }
 
 if {[catch {
@@ -31,24 +64,32 @@ if {[catch {
     lassign [from_log line line_mv_per_v] line_bench line_code
     lassign [from_log psrr psrr_1mhz_db] psrr_bench psrr_code
     set dir [file join $root build review line_psrr_check $name]
-
     set spice [file join $root design bmr bmr.spice]
+
+    # Supply swept 1.6 to 2.0 V, TRIM bits on it
     set dc [analysis::run_ngspice [file join $dir dc] [analysis::bmr_deck "second simulation of bmr" \
-        $c $spice "Vdd vdd 0 1.8" $line_code {
+        $c $spice "Vdd vdd 0 1.6" $line_code "$solve
 dc vdd 1.6 2.0 0.01
+$bands
 let n = length(v(vref))
 let vr = v(vref)
-let line_dc = abs(vr[n - 1] - vr[0]) / 0.4 * 1000
+let line_dc = abs(vr\[n - 1\] - vr\[0\]) / 0.4 * 1000
 print line_dc
-}]]
+"]]
+
+    # 10 mV at 1 MHz on the supply, the last 10 us of 20 read
     set tr [analysis::run_ngspice [file join $dir tran] [analysis::bmr_deck "second simulation of bmr" \
-        $c $spice "Vdd vdd 0 dc 1.8 sin(1.8 0.01 1meg)" $psrr_code {
+        $c $spice "Vdd vdd 0 dc 1.8 sin(1.8 0.01 1meg)" $psrr_code "$solve
 tran 2n 20u 10u 2n
+$bands
 let vmax = vecmax(v(vref))
 let vmin = vecmin(v(vref))
+let shift = abs((vmax + vmin) / 2 - vref_op)
 let psrr_tran = -20 * log10((vmax - vmin) / 0.02)
+print shift
 print psrr_tran
-}]]
+"]]
+
     set line_dc [dict get $dc line_dc]
     set psrr_tran [dict get $tr psrr_tran]
     puts [format "%s: line, line.sp %.3f mV/V (code %d), .dc end points %.3f mV/V" \
@@ -58,6 +99,7 @@ print psrr_tran
     set bad {}
     if {abs($line_dc - $line_bench) > 0.1} { lappend bad "line differs by more than 0.1 mV/V" }
     if {abs($psrr_tran - $psrr_bench) > 2.0} { lappend bad "PSRR differs by more than 2 dB" }
+    if {[dict get $tr shift] > 1e-3} { lappend bad "the transient's Vref is more than 1 mV off the op's" }
     if {[llength $bad]} { error [join $bad "; "] }
 } err]} {
     puts "check: fail: $err"

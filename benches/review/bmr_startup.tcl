@@ -1,17 +1,9 @@
-# A second simulation of the start-up figure beside the startup bench (benches/bmr/startup.sp),
-# from a deck of its own that shares none of the bench's includes:
-#   tclsh benches/review/bmr_startup.tcl [CORNER CODE ...]   (default tt_27 42 ss_rh_m40 35)
-# For each corner of signoff/bmr.limits.toml named, at the given trim code (the code that the
-# op bench's search keeps there): a transient from the zero-current state (every node at 0 V,
-# `uic`, no nodeset) with VDD ramped 0 to 1.8 V in 1 us, 60 us long; then an op for the
-# operating-point Vref. Prints t_settle_us as the specification defines it (the last time Vref
-# lies outside 1 % of the op's Vref, minus the ramp), the same by ngspice's meas (the last time
-# |Vref - Vop| crosses 1 % of Vop) as a check on the first, and i_end_ua, the supply current at
-# the end. One ngspice run a corner, one thread, in build/review/startup/CORNER/. Not a
-# sign-off bench; docs/bmr.md gives its figures beside the bench's.
+# A second simulation of the start-up, from a deck that shares none of the bench's includes
+#   tclsh benches/review/bmr_startup.tcl [CORNER CODE ...]     (default tt_27 61 ss_rh_m40 45)
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root analysis analysis.tcl]
-set pairs [expr {$argc ? $argv : {tt_27 42 ss_rh_m40 35}}]
+set pairs [expr {$argc ? $argv : {tt_27 61 ss_rh_m40 45}}]
+set bits [dict get [analysis::read_sizes [file join $root design bmr sizes.tcl]] trim_bits]
 set corners [analysis::read_corners [file join $root signoff bmr.limits.toml]]
 foreach {name code} $pairs {
     set c [lsearch -inline -index 1 [lmap x $corners {list x [dict get $x name] $x}] $name]
@@ -20,16 +12,27 @@ foreach {name code} $pairs {
     append deck [analysis::kit_header [lindex $c 2]]
     append deck ".include [file join $root design bmr bmr.spice]\n"
     append deck "Vdd vdd 0 dc 1.8 pwl(0 0 1u 1.8)\n"
-    append deck "Xdut vdd 0 vref ibias trim0 trim1 trim2 trim3 trim4 trim5 bmr\n"
+    set trims {}
+    for {set k 0} {$k < $bits} {incr k} { lappend trims trim$k }
+    append deck "Xdut vdd 0 vref ibias [join $trims] bmr\n"
     append deck "XLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 m=1\n"
-    for {set k 0} {$k < 6} {incr k} {
+    for {set k 0} {$k < $bits} {incr k} {
         append deck "ETRIM$k trim$k 0 vdd 0 [expr {($code >> $k) & 1}]\n"
     }
-    # No .nodeset: ngspice starts a `uic` transient from its values, not from 0 V.
+    # No .nodeset: ngspice starts a `uic` transient from its values, not from 0 V. The op
+    # needs the benches' nodedamping all the same, or a Newton step reaches the negative
+    # resistance of res_xhigh_po far outside the supply (pg at -8.8 kV, Vref 0.66 V at tt_27).
+    append deck ".option nodedamping rshunt=1e12\n"
     append deck {.control
 set num_threads=1
 tran 20n 61u uic
 op
+foreach net vref xdut.vg xdut.nc xdut.d1 xdut.d2 xdut.pg xdut.pc
+  if v($net) < -0.05 or v($net) > 1.85
+    echo "startup: $net off the supply band in the op"
+    quit 1
+  end
+end
 let vop = v(vref)
 setplot const
 let vop_c = op1.vop
@@ -51,7 +54,7 @@ end
 let iv = -i(vdd)
 let i_end_ua = iv[n - 1] * 1e6
 let vref_op = vop_c
-* The same figure by ngspice's own measure: the last time |Vref - Vop| crosses 1 % of Vop.
+* The same by ngspice's measure
 let dev = abs(v(vref) - vop_c)
 let edge = 0.01 * vop_c
 meas tran t_edge when dev=edge cross=last

@@ -3,6 +3,8 @@
 * 0.57 V is nearer code 1, which a successive approximation does not keep. The test replaces
 * TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
 Vdd vdd 0 1.8
+* Load: the op check retries an op that draws under 1 uA
+Rload vdd 0 100k
 ETRIM0 trim0 0 vdd 0 0
 Bout vref 0 V = 0.5 + 0.1*(1*v(trim0)/v(vdd))
 VTGT vtgt 0 0.57
@@ -10,6 +12,7 @@ VTGT vtgt 0 0.57
 set num_threads=1
 set trim_bits = 1
 set bmr_nets = ( vdd vref )
+set bmr_vss_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control

@@ -3,6 +3,8 @@
 * the target, 512.82 codes, is nearer 513 than 512, which a successive approximation keeps. The
 * test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
 Vdd vdd 0 1.8
+* Load: the op check retries an op that draws under 1 uA
+Rload vdd 0 100k
 ETRIM0 trim0 0 vdd 0 0
 ETRIM1 trim1 0 vdd 0 0
 ETRIM2 trim2 0 vdd 0 0
@@ -21,6 +23,7 @@ VTGT vtgt 0 0.7504
 set num_threads=1
 set trim_bits = 10
 set bmr_nets = ( vdd vref )
+set bmr_vss_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control

@@ -3,6 +3,8 @@
 * between codes 38 and 39, nearer 39: a plain successive approximation keeps 38. The test
 * replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
 Vdd vdd 0 1.8
+* Load: the op check retries an op that draws under 1 uA
+Rload vdd 0 100k
 ETRIM0 trim0 0 vdd 0 0
 ETRIM1 trim1 0 vdd 0 0
 ETRIM2 trim2 0 vdd 0 0
@@ -17,6 +19,7 @@ VTGT vtgt 0 0.7480
 set num_threads=1
 set trim_bits = 7
 set bmr_nets = ( vdd vref )
+set bmr_vss_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control

@@ -3,6 +3,8 @@
 * Vprobe at and past each limit, -50 mV and V(vdd) + 50 mV). At 0 V it passes and keeps code 78.
 * The test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
 Vdd vdd 0 1.8
+* Load: the op check retries an op that draws under 1 uA
+Rload vdd 0 100k
 ETRIM0 trim0 0 vdd 0 0
 ETRIM1 trim1 0 vdd 0 0
 ETRIM2 trim2 0 vdd 0 0
@@ -18,6 +20,7 @@ Vprobe probe 0 0
 set num_threads=1
 set trim_bits = 7
 set bmr_nets = ( vdd vref probe )
+set bmr_vss_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control

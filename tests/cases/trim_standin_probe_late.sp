@@ -4,6 +4,8 @@
 * 40; code 39 is run by the window alone, so the run is voided there only if the node check
 * follows every op. The test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
 Vdd vdd 0 1.8
+* Load: the op check retries an op that draws under 1 uA
+Rload vdd 0 100k
 ETRIM0 trim0 0 vdd 0 0
 ETRIM1 trim1 0 vdd 0 0
 ETRIM2 trim2 0 vdd 0 0
@@ -20,6 +22,7 @@ Bprobe probe 0 V = abs(v(vref) - 0.65234375) < 0.001 ? -0.1 : 0
 set num_threads=1
 set trim_bits = 7
 set bmr_nets = ( vdd vref probe )
+set bmr_vss_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control

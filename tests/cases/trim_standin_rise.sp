@@ -4,6 +4,8 @@
 * TRIM_SEARCH with the path of benches/bmr/trim_search.inc, and edits copies of this deck for
 * other targets and for missing or garbled input.
 Vdd vdd 0 1.8
+* Load: the op check retries an op that draws under 1 uA
+Rload vdd 0 100k
 ETRIM0 trim0 0 vdd 0 0
 ETRIM1 trim1 0 vdd 0 0
 ETRIM2 trim2 0 vdd 0 0
@@ -18,6 +20,7 @@ VTGT vtgt 0 0.8035
 set num_threads=1
 set trim_bits = 7
 set bmr_nets = ( vdd vref )
+set bmr_vss_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control

@@ -1,0 +1,1 @@
+* run at sf, 1.8 V, -40 C

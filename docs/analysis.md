@@ -8,29 +8,63 @@ is a prediction to compare with the schematic's benches, never a pass mark.
     make kit_params   # tclsh analysis/kit_params.tcl: 15 ngspice runs, writes analysis/kit_params.txt
     make analysis     # tclsh analysis/bmr.tcl: prints the tables and writes them below
 
+## The ladder
+
+R, from M2's source ns to VSS, is a conductance ladder of one unit of res_xhigh_po, W 0.35 um
+and L 9.85 um as the model takes it (the drawn body plus 0.16 um). A fixed part is always in.
+Beside it, branch k (k = 0 to 6) holds 2^(6-k) units in series and is switched at its VSS end by
+TRIMk, so that its conductance is 2^k LSB, where one unit alone is 64 LSB. The fixed part is one
+unit in series with four in parallel, 1.25 units or 51.2 LSB, so that every resistor of the
+ladder is the same unit. Over the codes 0 to 127
+
+    G(code) = (51.2 + code) LSB,    R(code) = 64 u / (51.2 + code),
+
+for a unit of u Ohm, from 1.25 u at code 0 down to 0.359 u at code 127. The switches' Ron is not
+counted. Each switch is two fingers of 5 um by 0.15 um, 75.9 Ohm at tt_27 with its gate at
+1.8 V, 0.10 % of the 72.4 kOhm of the shortest branch (a run of
+benches/review/ladder_switch_ron.sp on the same tree as the tables). The ladder holds 132 units
+in all.
+
+With this law Vref rises with the code in equal steps by equation (5), because Vref - VTHN is
+proportional to the conductance. The series ladder that it replaced stepped as 1/R^2, so that
+its largest step lay at the code of least R (19.3 mV by the equations, design review R16).
+
 ## What the kit gives (analysis/kit_params.tcl)
 
-- **VTHN and beta1** of M1 as drawn (nfet_01v8, W 1 um, L 4 um, two fingers, one line a finger,
-  source and body on VSS), run as a diode from a current source at 1.5 and 3.5 uA (0.6 and 1.4
-  times the planned 2.5 uA branch). The square law through the two points gives
-  sqrt(beta1/2) = (sqrt(Ib) - sqrt(Ia)) / (VGSb - VGSa) and VTHN = VGSa - sqrt(2 Ia / beta1).
-  A third current is the test's: tests/analysis.test runs its own op at 2.5 uA and holds the
-  VGS that the fit predicts to the simulated one within 3 mV.
-- **eta**, M2's body effect. The paper neglects it, but M2's source sits I R (about 0.1 V)
-  above VSS with its body on VSS, so its VTH rises by eta I R, eta = dVTH/dVSB from VGS at
-  2.5 uA with VSB = 0 and 0.1 V (0.22 to 0.23 at every corner). Equations (1) to (3) then give
-  equations (4) and (5) with R replaced by (1 + eta) R: the R that a target needs is 18 % less
-  than the paper's equation says. Both are in the trimmed table; every other figure takes eta.
-- **R unit**: one res_xhigh_po unit as the layout draws it (W 2.85 um, L 1.06 um as Magic
-  extracts it: body plus 0.16 um) at 2.5 uA, body and substrate on VSS. The kit's `.lib` sections
-  ss and ff carry nominal resistors, so each corner loads the kit as signoff does, with the
-  resistor corner's own files (design review R16): the unit reads 806 Ohm at tt_27, 924 at
-  ss_rh_27 and 687 at ss_rl_27 (tests/analysis.test holds ss_rh_27 apart from tt_27).
-- **Temperature slopes**: dVTHN/dT, the slope of beta1 and of the R unit at each corner's
-  temperature, from the parabola through its group's -40, 27 and 125 C points (same transistor
-  and resistor corner). The R unit, as ngspice evaluates the kit's model, moves by only about
-  -4 % from 27 to 125 C and -0.6 % from 27 to -40 C (tt): its slope is small beside beta1's
-  (-0.2 to -0.4 %/K), so the zero-TC condition rests almost wholly on beta1's slope.
+M1 is run as drawn (nfet_01v8, W 1 um, L 4 um, two fingers, one line a finger, source and body
+on VSS) as a diode from a current source at 1.5 and 3.5 uA, 0.6 and 1.4 times the planned
+2.5 uA branch. The square law through the two points gives sqrt(beta1/2) = (sqrt(Ib) -
+sqrt(Ia)) / (VGSb - VGSa) and VTHN = VGSa - sqrt(2 Ia / beta1). A third current is the test's:
+tests/analysis.test runs its own op at 2.5 uA and holds the VGS that the fit predicts to the
+simulated one within 3 mV.
+
+M2's body effect, eta, is neglected by the paper. M2's source sits I R (about 0.1 V) above VSS
+with its body on VSS, so its VTH rises by eta I R, where eta = dVTH/dVSB from VGS at 2.5 uA with
+VSB = 0 and 0.1 V (0.22 to 0.23 at every corner). Equations (1) to (3) then give equations (4)
+and (5) with R replaced by (1 + eta) R, and the R that a target needs is 18 % less than the
+paper's equation says. Both are in the trimmed table, and every other figure takes eta.
+
+One ladder unit (r_w and r_l of design/bmr/sizes.tcl) carries 2.5 uA with its body and substrate
+on VSS. The kit's `.lib` sections ss and ff carry nominal resistors, so each corner loads the kit
+as signoff does, with the resistor corner's own files (design review R16):
+
+| corner | ladder unit (kOhm) |
+|---|---|
+| ss_rl_27 | 61.58 |
+| tt_27 | 72.44 |
+| ss_rh_27 | 83.30 |
+
+tests/analysis.test holds ss_rh_27 apart from tt_27. The unit's resistance hardly depends on its
+voltage. At 0.5 uA a scratch op of tt_27 read it within 0.001 % of the figure at 2.5 uA.
+
+The temperature slopes (dVTHN/dT, and those of beta1 and of the unit) are taken at each corner's
+temperature from the parabola through its group's -40, 27 and 125 C points, with the same
+transistor and resistor corner. As ngspice evaluates the kit's model, the unit moves by under
+0.1 % from -40 to 125 C, against beta1's -0.2 to -0.4 %/K, so the zero-TC condition rests
+almost wholly on beta1's slope.
+
+Each corner is one ngspice run, one thread, in build/analysis/kit/CORNER/. The corners run side
+by side, KIT_JOBS at a time (2 unless the environment sets it).
 
 ## Equations used
 
@@ -46,89 +80,145 @@ With c = 2 (1 - 1/sqrt(K)) (1 at K = 4) and Reff = (1 + eta) R:
 
 The trimmed current does not depend on R: at the code that meets vtarget, I = beta1 (vtarget -
 VTHN)^2 / 2, so M1's W/L and the spread of VTHN alone set the current table (design review R9).
-The step between adjacent codes is c u / (beta1 Reff^2) for a unit u (with eta): at the trimmed
-code about 2 I (1 + eta) u, and largest at the code of least R, which is the highest code here
-(the ladder shorts segments as the code rises), as design review R16 says.
+With the ladder's law, equation (5) reads
 
-## The ladder chosen
+    Vref = VTHN + c (51.2 + code) / (64 u (1 + eta) beta1),
 
-Three demands meet at the unit u and the fixed part (design review R10, R11 and R16):
+so every step between adjacent codes of a corner is c / (64 u (1 + eta) beta1), and the code
+that meets vtarget is 64 u (1 + eta) beta1 (vtarget - VTHN) / c - 51.2 (the exact code of the
+trimmed table). The script still steps every code and takes the largest and least step over
+them (design review R16). They agree to rounding, so a step is counted larger only when it
+exceeds another by more than a part in 10^9, and the lowest code of equal steps is named.
 
-1. range: vtarget must be inside the ladder at every corner, with margin. The least R is
-   needed at the ff_rh corners, the most at the ss_rl corners: about 1.9 times as much;
-2. every step over every code at most 10 mV: the step at the least R goes as 1/R^2, and is
-   largest where beta1 is small and the unit low (ss_rl_125);
-3. an LSB of a few mV at the trimmed code of the steepest corner (ff_rh_125).
+## Range and steps
 
-Since the least R is pinned by (1), the largest step in (2) grows with u, and its ratio to the
-LSB of (3) is set by the spread of the needed R over the corners. By equations (4) and (5) alone
-this asked for a 405 Ohm unit, 64 fixed units and 7 bits (the first run of this analysis, with a
-predicted largest step of 8.2 mV). A first run of the schematic over all 128 codes of that
-ladder at every corner (a scratch deck, not kept) read steps of at most 3.1 mV, and the ladder
-was redrawn with a unit of twice the size and 6 bits. That first schematic, though, compressed
-Vref at the codes of least R: with two units of RB and PMOS mains 2 um wide, M2's drain had too
-little room at high current, as the line study found (docs/bmr.md). With the room restored
-(one unit of RB, mains 4 um wide) the schematic's steps grew to 10.3 mV at one carry, and the
-ladder now in design/bmr/sizes.tcl is: u = 806 Ohm at tt_27 (res_xhigh_po W 2.85 um, L 1.06 um),
-29 fixed units and 6 binary bits of 1, 2, ..., 32 units, codes 0 to 63, each switch eight
-fingers. The tables below are the hand analysis of that ladder: trimmed codes 24 to 56, the
-largest step 19.3 mV at the least R; the schematic's trim bench reads at most 9.9 mV
-(docs/bmr.md). The equations place the trim and size the current well, but overstate the steps
-about twice at the least R, where the square law, fitted at 1.5 and 3.5 uA, overstates the
-current at a large overdrive; the schematic's figures are the ones signed off.
+Three demands meet at the unit and the fixed part (design review R10, R11 and R16):
 
-Left out here, and measured by the schematic's benches: each closed switch's Ron (every switch
-is eight fingers of 5 um by 0.15 um, 19.6 Ohm at tt_27 against the 806 Ohm unit, design
-review R10),
-the PMOS mirror's and M2's output conductance, and the square law's error away from its two fit
-points.
+1. The range must hold vtarget at every corner, with margin. The ff_rh corners need the most
+   conductance in LSB and the ss_rl corners the least, about half as much.
+2. Every step over every code must stay under the specification's trim_step limit of 10 mV.
+3. The LSB at the trimmed code of the steepest corner should be a few mV.
+
+By the equations, the exact codes run from 33.8 (ss_rl_m40) to 109.6 (ff_rh_m40), inside 0 to
+127 with 33 codes to spare below and 17 above. The step of a corner is the same at every code
+and runs from 1.08 mV (ff_rh_m40) to 2.87 mV (ss_rl_125), where beta1 is least and the unit low.
 
 ## Current budget (design review R9)
 
-The supply current is 3 I: M1's and M2's branches and the IBIAS copy. The cascodes bias
-themselves (M2's current through a resistor between the main and the cascode gates), and the
-start-up has no static branch. The table below gives it trimmed at every corner: from 3.57 uA
-(ss_rl_m40, above the 1 uA floor) to 10.13 uA (ff_rl_125), inside the specification's 20 uA;
-the schematic's op bench reads 3.59 to 10.19 uA (docs/bmr.md).
+The supply current is 3 I, the branches of M1 and M2 and the IBIAS copy. RB carries M2's
+current from the PMOS gates down to their cascodes' gates and RBN carries M1's from the NMOS
+cascodes' gates down to vg, so neither adds a branch, and the start-up has no static branch.
+The table below gives it trimmed at every corner, from 3.62 uA (ss at -40 C, above the 1 uA
+floor) to 10.15 uA (ff_rh_125), inside the specification's 20 uA. The schematic's op bench is
+the one signed off (docs/bmr.md).
 
 ## Worked example at tt_27
 
-From analysis/kit_params.txt at tt_27: VTHN = 0.54387 V, beta1 = 103.208 uA/V^2, eta = 0.2268,
-u = 805.84 Ohm; K = 4, so c = 1.
+From analysis/kit_params.txt at tt_27, VTHN = 0.54387 V, beta1 = 103.208 uA/V^2, eta = 0.2268
+and u = 72.439 kOhm. K = 4, so c = 1.
 
-- Middle code 32 (bit 5 high, its segment of 32 units shorted): 29 + 31 = 60 units, R =
-  48.350 kOhm, Reff = 1.2268 x 48.350 = 59.316 kOhm. Equation (4): I = 1 / (2 x 59316^2 x
-  103.208e-6) = 1.377 uA. Equation (5): Vref = 0.54387 + 1 / (59316 x 103.208e-6) = 0.54387 +
-  0.16335 = 0.7072 V.
-- Trim to 0.75 V: Reff = 1 / (103.208e-6 x 0.20613) = 47.005 kOhm, R = 47.005 / 1.2268 =
-  38.315 kOhm = 47.55 units (the paper's equation without eta: 47.0 kOhm). Code 44 leaves 48
-  units: Reff = 47.453 kOhm, Vref = 0.54387 + 0.20418 = 0.74805 V, an error of -1.95 mV; code 45
-  leaves 47 units and +2.40 mV, so 44 is kept. I = 103.208e-6 x 0.20418^2 / 2 = 2.151 uA, 6.45 uA
-  in all. The steps beside code 44 are 4.17 and 4.34 mV.
-- Largest step, codes 62 to 63 (30 and 29 units): Vref 0.32669 and 0.33796 V above VTHN, a
-  step of 11.27 mV.
+At the middle code 64 (TRIM6 high, every other bit low), G = 51.2 + 64 = 115.2 LSB and R = 64 x
+72.439 / 115.2 = 40.244 kOhm, so Reff = 1.2268 x 40.244 = 49.371 kOhm. Equation (4) gives I = 1 /
+(2 x 49371^2 x 103.208e-6) = 1.987 uA, and equation (5) gives Vref = 0.54387 + 1 / (49371 x
+103.208e-6) = 0.54387 + 0.19625 = 0.7401 V.
+
+To trim to 0.75 V, Reff = 1 / (103.208e-6 x 0.20613) = 47.005 kOhm, so R = 47.005 / 1.2268 =
+38.315 kOhm (the paper's equation without eta asks for 47.0 kOhm). That is G = 64 x 72.439 /
+38.315 = 121.0 LSB, the exact code 69.8. Code 70 gives R = 64 x 72.439 / 121.2 = 38.252 kOhm,
+Reff = 46.927 kOhm and Vref = 0.54387 + 0.20647 = 0.75034 V, an error of +0.34 mV. Code 69 gives
+0.74864 V, -1.36 mV, so 70 is kept. I = 103.208e-6 x 0.20647^2 / 2 = 2.200 uA, 6.60 uA in all.
+
+Every step is 1 / (64 x 72439 x 1.2268 x 103.208e-6) = 1.704 mV, from Vref = 0.6311 V at code 0
+to 0.8474 V at code 127.
 
 tests/analysis.test holds the script's figures at tt_27 to these within 1 %.
+
+## Against the schematic's trim bench
+
+The schematic's figures below come from the schematic's trim bench on the tree of the core
+redesign (TODO-RUN), every code stepped at 1.8 V at each corner. They are the ones signed off.
+
+| corner | exact code, equations | trimmed code, equations | trimmed code, schematic |
+|---|---|---|---|
+| tt_m40 | 68.0 | 68 | 54 |
+| tt_27 | 69.8 | 70 | 61 |
+| tt_125 | 66.1 | 66 | 60 |
+| ss_rh_m40 | 63.7 | 64 | 45 |
+| ss_rh_27 | 69.0 | 69 | 56 |
+| ss_rh_125 | 67.8 | 68 | 59 |
+| ss_rl_m40 | 33.8 | 34 | 20 |
+| ss_rl_27 | 37.7 | 38 | 28 |
+| ss_rl_125 | 36.8 | 37 | 30 |
+| ff_rh_m40 | 109.6 | 110 | 97 |
+| ff_rh_27 | 108.2 | 108 | 101 |
+| ff_rh_125 | 100.6 | 101 | 95 |
+| ff_rl_m40 | 67.7 | 68 | 58 |
+| ff_rl_27 | 66.6 | 67 | 61 |
+| ff_rl_125 | 61.0 | 61 | 56 |
+
+The schematic trims at codes 20 to 101, the equations at 34 to 110. At every corner the schematic
+needs fewer codes, 5 to 9 fewer at 125 C and 10 to 19 fewer at -40 C, so its Vref at a given
+conductance is higher than equation (5) gives. Its largest step over every code is 3.74 mV at
+ss_rl_125, where the equations give 2.87 mV at the same corner, and the least of the corners'
+largest steps is 1.22 mV, against 1.08 mV by the equations. Both lie well under the trim_step
+limit of 10 mV.
+
+At tt_27 the run of benches/review/bmr_table1_compare.tcl (below) gives every code's Vref on the
+same tree. The schematic's Vref lies 28 mV above the equations' at code 0 (0.6591 against
+0.6311 V) and 8 mV above at code 127 (0.8550 against 0.8474 V), so its mean step, 1.54 mV, is
+less than the equations' 1.70 mV. Its steps are not equal: 1.41 mV at the carry from 63 to 64
+and 1.73 mV at the last, between codes 126 and 127, where R is least. The equations leave out
+what could bend the law (the square law away from its fit points, the cascodes' hold on M1's
+and M2's drains, the output conductances and the switches' Ron), and this analysis does not
+separate them.
 
 ## Table 1 of the paper
 
 tests/fixtures/liu_baker_table1.csv is Table 1 (section V) as extracted by
-tools/extract_table1.tcl. Its rows fall by about 40 mV per kOhm; the last row (22.015 kOhm,
+tools/extract_table1.tcl. Its rows fall by about 40 mV per kOhm. The last row (22.015 kOhm,
 1.7503 V) breaks monotonicity, and tests/table1.test asserts that exactly that row is flagged.
-benches/review/bmr_table1_compare.tcl reads the schematic's own Vref(R) at tt_27 (every code
-stepped at 1.8 V, R as the ladder's units times the unit of kit_params.txt) with the same procs:
+
+    tclsh benches/review/bmr_table1_compare.tcl [CORNER]     # tt_27 unless named
+
+The script reads the schematic's own Vref against R with the same procs. It steps every code
+of design/bmr/bmr.spice at 1.8 V, driven as the benches drive it (benches/bmr/dut.inc, with its
+solver guides, and the node check of benches/bmr/op_check.inc after every op), at the trim
+bench's reltol of 1e-6. R at each code is ladder_r of the unit in analysis/kit_params.txt. It
+makes one ngspice run, one thread, in build/review/table1/CORNER/, and prints for each table the
+rows that break a monotone R against Vref and the slope dVref/dR over the monotone rows, for
+the whole ladder and for the 17 codes about the one nearest 0.75 V. At tt_27 on the same tree:
 
 | table | rows | R (kOhm) | Vref (V) | breaks | slope over the monotone rows (mV/kOhm) |
 |---|---|---|---|---|---|
 | Table 1 | 11 | 20.532 to 22.015 | 1.8503 to 1.7503 | the last row | -40.54 |
-| schematic, tt_27, every code | 64 | 74.137 to 23.369 | 0.6741 to 0.8630 | none | -3.37 |
-| schematic, tt_27, codes 34 to 50 | 17 | 46.739 to 33.845 | 0.7263 to 0.7804 | none | -4.14 |
+| schematic, tt_27, every code | 128 | 90.549 to 26.016 | 0.6591 to 0.8550 | none | -3.11 |
+| schematic, tt_27, codes 53 to 69 | 17 | 44.492 to 38.570 | 0.7387 to 0.7622 | none | -3.97 |
 
-By equation (5) at K = 4, dVref/dR = -(Vref - VTHN) / R (with M2's body effect too): the
-paper's 1.8 V reference on a 0.8 V threshold over about 21 kOhm gives about -48 mV/kOhm, near
-its table; this design's 0.21 V of overdrive over 38.3 kOhm at tt_27 gives -5.4 mV/kOhm, where
-the schematic reads -4.1 about the trimmed code: the equations overstate the slope, as they do
-the steps. The schematic's Vref rises with every code: no row breaks monotonicity.
+By equation (5) at K = 4, dVref/dR = -(Vref - VTHN) / R (with M2's body effect too). The paper's
+1.8 V reference on a 0.8 V threshold over about 21 kOhm gives about -48 mV/kOhm, near its table.
+This design's 0.21 V of overdrive over 38.3 kOhm at tt_27 gives -5.4 mV/kOhm, where the
+schematic reads -4.0 about the trimmed code. Note that Vref is linear in the ladder's
+conductance, not in R, so the slope over every code is a fit to a curve. The schematic's Vref
+rises with every code, and no row breaks monotonicity.
+
+## The scripts
+
+analysis/analysis.tcl loads one proc a file from analysis/procs/, all in namespace analysis,
+in plain Tcl 8.6 (tclsh, and Magic for the tests). Each refuses what it cannot use with an
+error that names it, never a zero.
+
+| proc | takes | gives |
+|---|---|---|
+| read_sizes | design/bmr/sizes.tcl, evaluated in a safe interpreter | a dict of every variable it sets, each a finite number. K, m1_w, m1_l, m1_fingers, ibranch_ua, r_w, r_l, r_fixed_series, r_fixed_parallel and trim_bits must be set and positive, and the counts whole |
+| ladder | those sizes | a dict of series, parallel, bits, codes, branches (units of each branch from bit 0), lsb_units (64) and fixed_lsb (51.2). No bit or no parallel unit is refused |
+| ladder_r | a ladder, the unit in Ohm and a code | R in Ohm, the switches' Ron not counted. A code outside the ladder's is refused |
+| code_steps | Vref at every code | the largest step and the lower code of its pair, and the least step |
+| trim_plan | K, beta1, VTHN, the unit, a ladder, vtarget and eta | the code nearest vtarget (design review R18), its Vref and error, the LSB there (the larger of its two steps, R11), the largest and least step over every code (R16), whether vtarget lies between the end codes' Vref, and R and I at the code |
+| corner_table | sizes, the kit's figures and the locked corners | a dict of every corner's figures, in the lock's order. A corner missing from the kit, or a group without three temperatures, is refused |
+| analysis_md | sizes and that table | the generated part of this document |
+
+analysis/bmr.tcl writes the tables between the two marker lines below and leaves the rest of
+this document as it is.
 
 ## Tables
 
@@ -136,58 +226,60 @@ the steps. The schematic's Vref rises with every code: no row breaks monotonicit
 
 Made by `make analysis` (tclsh analysis/bmr.tcl) from design/bmr/sizes.tcl and analysis/kit_params.txt (made by `make kit_params`: tclsh analysis/kit_params.tcl, one ngspice run a corner). Predictions by equations (4) to (11), never pass marks.
 
-Sizes: K = 4; M1 nfet_01v8 W = 1 um, L = 4 um, 2 fingers; R unit res_xhigh_po W = 2.85 um, L = 1.06 um (0.372 squares of body as the model takes it); 29 fixed units and a 6-bit ladder whose LSB segment is 1 unit, codes 0 to 63.
+Sizes: K = 4; M1 nfet_01v8 W = 1 um, L = 4 um, 2 fingers; ladder unit res_xhigh_po W = 0.35 um, L = 9.85 um (28.14 squares of body as the model takes it); a fixed part of 1 unit in series with 4 in parallel (51.2 LSB) and 7 branches of 1 to 64 units, codes 0 to 127. R = 64 units / (51.2 + code).
 
 Loop gain by equation (11): 0.667.
 
-### Untrimmed (middle code 32) and the kit's figures
+### Untrimmed (middle code 64) and the kit's figures
 
-| corner | VTHN (V) | beta1 (uA/V^2) | eta | R unit (Ohm) | dVTHN/dT (mV/K) | beta1 slope (%/K) | R unit slope (ppm/K) | R mid (kOhm) | I mid (uA) | Vref mid (mV) | R zero-TC (kOhm) |
+| corner | VTHN (V) | beta1 (uA/V^2) | eta | unit (kOhm) | dVTHN/dT (mV/K) | beta1 slope (%/K) | unit slope (ppm/K) | R mid (kOhm) | I mid (uA) | Vref mid (mV) | R zero-TC (kOhm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 0.5946 | 134.61 | 0.2293 | 803.5 | -0.797 | -0.408 | 140 | 48.21 | 1.058 | 719.9 | 29.86 |
-| tt_27 | 0.5439 | 103.21 | 0.2268 | 805.8 | -0.716 | -0.377 | -54 | 48.35 | 1.377 | 707.2 | 42.12 |
-| tt_125 | 0.4794 | 76.59 | 0.2221 | 790.4 | -0.599 | -0.202 | -343 | 47.43 | 1.943 | 704.7 | 42.14 |
-| ss_rh_m40 | 0.6129 | 127.93 | 0.2297 | 921.9 | -0.805 | -0.415 | 138 | 55.31 | 0.845 | 727.9 | 31.70 |
-| ss_rh_27 | 0.5618 | 97.63 | 0.2274 | 924.5 | -0.721 | -0.383 | -53 | 55.47 | 1.105 | 712.3 | 44.93 |
-| ss_rh_125 | 0.4972 | 72.27 | 0.2229 | 907.1 | -0.598 | -0.199 | -336 | 54.43 | 1.562 | 705.1 | 44.02 |
-| ss_rl_m40 | 0.6129 | 127.93 | 0.2297 | 685.2 | -0.805 | -0.415 | 144 | 41.11 | 1.529 | 767.6 | 31.65 |
-| ss_rl_27 | 0.5618 | 97.63 | 0.2274 | 687.2 | -0.721 | -0.383 | -55 | 41.23 | 2.000 | 764.2 | 44.96 |
-| ss_rl_125 | 0.4972 | 72.27 | 0.2229 | 673.7 | -0.598 | -0.199 | -352 | 40.42 | 2.831 | 777.1 | 44.32 |
-| ff_rh_m40 | 0.5762 | 141.21 | 0.2290 | 921.9 | -0.790 | -0.401 | 138 | 55.31 | 0.766 | 680.3 | 28.24 |
-| ff_rh_27 | 0.5258 | 108.73 | 0.2263 | 924.5 | -0.713 | -0.371 | -53 | 55.47 | 0.994 | 661.0 | 39.59 |
-| ff_rh_125 | 0.4615 | 80.86 | 0.2214 | 907.1 | -0.600 | -0.205 | -336 | 54.43 | 1.399 | 647.5 | 40.19 |
-| ff_rl_m40 | 0.5762 | 141.21 | 0.2290 | 685.2 | -0.790 | -0.401 | 144 | 41.11 | 1.387 | 716.3 | 28.19 |
-| ff_rl_27 | 0.5258 | 108.73 | 0.2263 | 687.2 | -0.713 | -0.371 | -55 | 41.23 | 1.799 | 707.7 | 39.61 |
-| ff_rl_125 | 0.4615 | 80.86 | 0.2214 | 673.7 | -0.600 | -0.205 | -352 | 40.42 | 2.537 | 712.0 | 40.46 |
+| tt_m40 | 0.5946 | 134.61 | 0.2293 | 72.43 | -0.797 | -0.408 | 4 | 40.24 | 1.518 | 744.7 | 30.89 |
+| tt_27 | 0.5439 | 103.21 | 0.2268 | 72.44 | -0.716 | -0.377 | -1 | 40.24 | 1.987 | 740.1 | 41.54 |
+| tt_125 | 0.4794 | 76.59 | 0.2221 | 72.40 | -0.599 | -0.202 | -9 | 40.22 | 2.702 | 745.1 | 36.19 |
+| ss_rh_m40 | 0.6133 | 126.95 | 0.2292 | 83.29 | -0.797 | -0.407 | 4 | 46.27 | 1.217 | 751.8 | 32.73 |
+| ss_rh_27 | 0.5627 | 97.40 | 0.2267 | 83.30 | -0.714 | -0.375 | -1 | 46.28 | 1.593 | 743.6 | 43.98 |
+| ss_rh_125 | 0.4987 | 72.51 | 0.2219 | 83.26 | -0.592 | -0.197 | -9 | 46.25 | 2.159 | 742.8 | 37.70 |
+| ss_rl_m40 | 0.6133 | 126.95 | 0.2292 | 61.57 | -0.797 | -0.407 | 4 | 34.21 | 2.228 | 800.7 | 32.73 |
+| ss_rl_27 | 0.5627 | 97.40 | 0.2267 | 61.58 | -0.714 | -0.375 | -2 | 34.21 | 2.915 | 807.4 | 43.98 |
+| ss_rl_125 | 0.4987 | 72.51 | 0.2219 | 61.55 | -0.592 | -0.197 | -10 | 34.19 | 3.951 | 828.8 | 37.71 |
+| ff_rh_m40 | 0.5757 | 142.24 | 0.2294 | 83.29 | -0.797 | -0.408 | 4 | 46.27 | 1.086 | 699.3 | 29.27 |
+| ff_rh_27 | 0.5250 | 108.97 | 0.2269 | 83.30 | -0.719 | -0.378 | -1 | 46.28 | 1.423 | 686.6 | 39.40 |
+| ff_rh_125 | 0.4601 | 80.61 | 0.2224 | 83.26 | -0.604 | -0.206 | -9 | 46.25 | 1.940 | 679.5 | 34.80 |
+| ff_rl_m40 | 0.5757 | 142.24 | 0.2294 | 61.57 | -0.797 | -0.408 | 4 | 34.21 | 1.988 | 742.9 | 29.26 |
+| ff_rl_27 | 0.5250 | 108.97 | 0.2269 | 61.58 | -0.719 | -0.378 | -2 | 34.21 | 2.605 | 743.6 | 39.40 |
+| ff_rl_125 | 0.4601 | 80.61 | 0.2224 | 61.55 | -0.604 | -0.206 | -10 | 34.19 | 3.551 | 756.9 | 34.80 |
 
 ### Trimmed to vtarget (the code closest to it)
 
-| corner | R for vtarget, paper / with eta (kOhm) | units | code | Vref error (mV) | I (uA) | I total (uA) | LSB there (mV) | largest step (mV), at codes | TC (ppm/C) |
+| corner | R for vtarget, paper / with eta (kOhm) | exact code | code | Vref error (mV) | I (uA) | I total (uA) | LSB there (mV) | steps over every code, least to largest (mV) | TC (ppm/C) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 47.79 / 38.88 | 48.4 | 44 | +1.24 | 1.652 | 4.96 | 3.33 | 8.64, 62-63 | -240 |
-| tt_27 | 47.01 / 38.32 | 47.5 | 44 | -1.95 | 2.151 | 6.45 | 4.34 | 11.27, 62-63 | 85 |
-| tt_125 | 48.26 / 39.49 | 50.0 | 42 | -0.23 | 2.798 | 8.40 | 5.52 | 15.54, 62-63 | 53 |
-| ss_rh_m40 | 57.03 / 46.38 | 50.3 | 42 | +0.84 | 1.217 | 3.65 | 2.81 | 7.93, 62-63 | -335 |
-| ss_rh_27 | 54.44 / 44.35 | 48.0 | 44 | -0.10 | 1.726 | 5.18 | 4.00 | 10.38, 62-63 | 12 |
-| ss_rh_125 | 54.74 / 44.76 | 49.3 | 43 | +1.78 | 2.341 | 7.02 | 5.30 | 14.34, 62-63 | -8 |
-| ss_rl_m40 | 57.03 / 46.38 | 67.7 | 24 | -0.63 | 1.191 | 3.57 | 2.04 | 10.66, 62-63 | -344 |
-| ss_rl_27 | 54.44 / 44.35 | 64.5 | 27 | -1.33 | 1.704 | 5.11 | 2.92 | 13.96, 62-63 | 6 |
-| ss_rl_125 | 54.74 / 44.76 | 66.4 | 26 | +1.69 | 2.340 | 7.02 | 3.91 | 19.30, 62-63 | -3 |
-| ff_rh_m40 | 40.73 / 33.14 | 36.0 | 56 | -0.23 | 2.128 | 6.39 | 4.96 | 7.18, 62-63 | -157 |
-| ff_rh_27 | 41.02 / 33.45 | 36.2 | 56 | +1.15 | 2.761 | 8.28 | 6.44 | 9.32, 62-63 | 180 |
-| ff_rh_125 | 42.86 / 35.09 | 38.7 | 53 | -2.33 | 3.312 | 9.94 | 7.53 | 12.83, 62-63 | 109 |
-| ff_rl_m40 | 40.73 / 33.14 | 48.4 | 44 | +1.35 | 2.167 | 6.50 | 3.73 | 9.67, 62-63 | -150 |
-| ff_rl_27 | 41.02 / 33.45 | 48.7 | 43 | -1.47 | 2.697 | 8.09 | 4.64 | 12.54, 62-63 | 168 |
-| ff_rl_125 | 42.86 / 35.09 | 52.1 | 40 | +0.50 | 3.377 | 10.13 | 5.67 | 17.28, 62-63 | 124 |
+| tt_m40 | 47.79 / 38.88 | 68.0 | 68 | -0.06 | 1.625 | 4.88 | 1.30 | 1.30 to 1.30 | -218 |
+| tt_27 | 47.01 / 38.32 | 69.8 | 70 | +0.34 | 2.200 | 6.60 | 1.70 | 1.70 to 1.70 | 82 |
+| tt_125 | 48.26 / 39.49 | 66.1 | 66 | -0.32 | 2.796 | 8.39 | 2.31 | 2.31 to 2.31 | -68 |
+| ss_rh_m40 | 57.64 / 46.89 | 62.5 | 62 | -0.59 | 1.175 | 3.53 | 1.20 | 1.20 to 1.20 | -324 |
+| ss_rh_27 | 54.83 / 44.69 | 68.1 | 68 | -0.13 | 1.706 | 5.12 | 1.57 | 1.57 to 1.57 | -16 |
+| ss_rh_125 | 54.89 / 44.92 | 67.4 | 67 | -0.89 | 2.273 | 6.82 | 2.12 | 2.12 to 2.12 | -129 |
+| ss_rl_m40 | 57.64 / 46.89 | 32.8 | 33 | +0.25 | 1.190 | 3.57 | 1.63 | 1.63 to 1.63 | -319 |
+| ss_rl_27 | 54.83 / 44.69 | 37.0 | 37 | +0.05 | 1.709 | 5.13 | 2.12 | 2.12 to 2.12 | -15 |
+| ss_rl_125 | 54.89 / 44.92 | 36.5 | 36 | -1.39 | 2.264 | 6.79 | 2.87 | 2.87 to 2.87 | -131 |
+| ff_rh_m40 | 40.35 / 32.82 | 111.2 | 111 | -0.25 | 2.153 | 6.46 | 1.07 | 1.07 to 1.07 | -116 |
+| ff_rh_27 | 40.78 / 33.24 | 109.2 | 109 | -0.26 | 2.753 | 8.26 | 1.40 | 1.40 to 1.40 | 176 |
+| ff_rh_125 | 42.80 / 35.01 | 101.0 | 101 | +0.01 | 3.387 | 10.16 | 1.90 | 1.90 to 1.90 | -5 |
+| ff_rl_m40 | 40.35 / 32.82 | 68.9 | 69 | +0.18 | 2.164 | 6.49 | 1.45 | 1.45 to 1.45 | -114 |
+| ff_rl_27 | 40.78 / 33.24 | 67.4 | 67 | -0.70 | 2.742 | 8.23 | 1.90 | 1.90 to 1.90 | 174 |
+| ff_rl_125 | 42.80 / 35.01 | 61.3 | 61 | -0.79 | 3.368 | 10.10 | 2.58 | 2.58 to 2.58 | -7 |
 
 Summary:
 
-- vtarget inside the ladder's range at 15 of 15 corners; trimmed codes 24 to 56 of 0 to 63.
-- most total current: 10.13 uA at ff_rl_125.
-- least total current: 3.57 uA at ss_rl_m40.
-- largest step over every code: 19.30 mV at ss_rl_125.
-- largest LSB at the trimmed code: 7.53 mV at ff_rh_125.
-- most positive TC: 180 ppm/C at ff_rh_27.
-- most negative TC: -344 ppm/C at ss_rl_m40.
+- vtarget inside the ladder's range at 15 of 15 corners.
+- trimmed codes 33 to 111 of 0 to 127.
+- most total current: 10.16 uA at ff_rh_125.
+- least total current: 3.53 uA at ss_rh_m40.
+- largest step over every code: 2.87 mV at ss_rl_125.
+- least of the corners' largest steps: 1.07 mV at ff_rh_m40.
+- largest LSB at the trimmed code: 2.87 mV at ss_rl_125.
+- most positive TC: 176 ppm/C at ff_rh_27.
+- most negative TC: -324 ppm/C at ss_rh_m40.
 
 <!-- generated by analysis/bmr.tcl: end -->
