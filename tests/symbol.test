@@ -72,7 +72,7 @@ test symbol-committed-is-generated {views/bmr.sym equals what the generator writ
 test symbol-netlists-in-port-order {xschem netlists an instance with the .subckt's ports in order} -body {
     set nodes [symbol_netlist order [file join $::root views bmr.sym]]
     list [expr {$nodes eq [concat [symbol_ports] bmr]}] [llength $nodes]
-} -result {1 11}
+} -result {1 12}
 
 test symbol-swapped-pins-caught {a copy with the VREF and IBIAS pins swapped netlists out of order} -body {
     set text [read_file [file join $::root views bmr.sym]]

@@ -294,9 +294,9 @@ test trim-search-no-target {a deck without VTGT voids the run} -body {
         "trim_search: no node vtgt *"
 } -result {1 1 0}
 
-test trim-search-flat {Vref equal at both end codes voids the run} -body {
+test trim-search-flat {Vref equal at code 0 and the middle code voids the run} -body {
     trim_voided [trim_run flat trim_standin_rise {"0.5 + 0.00390625*(" "0.5 + 0*("}] \
-        "trim_search: vref is * at code 0 and at code 127*"
+        "trim_search: vref is * at code 0 and at code 64*"
 } -result {1 1 0}
 
 # ---------------------------------------------------------------------------------------------

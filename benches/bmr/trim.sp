@@ -18,6 +18,8 @@ let k = 0
 let c = 0
 
 while c < codes
+  * Only the const plot is kept from one code to the next; each op's plot slows every later one.
+  destroy all
   let rest = c
   let k = bits - 1
   while k >= 0

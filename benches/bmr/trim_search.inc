@@ -48,10 +48,11 @@ end
 
 * ---- State. The results are made here, in the const plot; later lets update them there.
 let ts_top = 2^ts_bits - 1
+let ts_mid = 2^(ts_bits - 1)
 * Vref at each code, and whether that code has been run.
 let ts_v = vector(ts_top + 1) * 0
 let ts_seen = vector(ts_top + 1) * 0
-* Phases: 0 code 0, 1 top code, 2 successive approximation, 3 window, 4 final op, 5 done.
+* Phases: 0 code 0, 1 middle code, 6 top code, 2 interpolation, 3 window, 4 final op, 5 done.
 let ts_phase = 0
 let ts_was = 0
 let ts_code = 0
@@ -59,10 +60,17 @@ let ts_vout = 0
 let ts_vt = 0
 let ts_v0 = 0
 let ts_vtop = 0
+let ts_vmid = 0
+let ts_range = 0
 let ts_sense = 0
 let ts_min = 0
 let ts_max = 0
-let ts_bit = 0
+let ts_below = 0
+let ts_above = 0
+let ts_side = 0
+let ts_last = 0
+let ts_same = 0
+let ts_frac = 0
 let ts_c = 0
 let ts_w = 0
 let ts_lo = 0
@@ -79,8 +87,11 @@ let ts_vv = 0
 let trim_code = 0
 let trim_vref = 0
 let trim_err_mv = 0
-* ---- The search: one op a pass, at most 2 + 10 + 2 x 4 + 1 = 21 (ends, bits, window, final).
-repeat 21
+* ---- The search: one op a pass, at most 3 + 3 x 10 + 2 x 4 + 1 = 42 (code 0, the middle and
+* top codes, interpolation, window, final).
+repeat 42
+  * Only the const plot is kept from one pass to the next; each op's plot slows every later one.
+  destroy all
   * Sources at ts_code, MSB first: gain 1 (on vdd) for a high bit, 0 (on VSS) for a low one.
   let ts_rest = ts_code
   let ts_k = ts_bits - 1
@@ -115,12 +126,43 @@ repeat 21
       quit 1
     end
     let ts_v0 = ts_vout
-    let ts_code = ts_top
+    let ts_code = ts_mid
     let ts_phase = 1
   end
 
+  let ts_range = 0
   if ts_was eq 1
+    let ts_vmid = ts_vout
+    if ts_vmid eq ts_v0
+      echo "trim_search: vref is $&ts_v0 V at code 0 and at code $&ts_mid, no sense to search in"
+      quit 1
+    end
+    let ts_sense = 1
+    if ts_vmid < ts_v0
+      let ts_sense = -1
+    end
+    * The top code only where the target lies past the middle code or short of code 0
+    if ts_sense * (ts_v0 - ts_vt) <= 0 and ts_sense * (ts_vmid - ts_vt) > 0
+      let ts_below = 0
+      let ts_above = ts_mid
+      let ts_phase = 2
+    else
+      if ts_mid eq ts_top
+        let ts_vtop = ts_vmid
+        let ts_range = 1
+      else
+        let ts_code = ts_top
+        let ts_phase = 6
+      end
+    end
+  end
+
+  if ts_was eq 6
     let ts_vtop = ts_vout
+    let ts_range = 1
+  end
+
+  if ts_range eq 1
     if ts_vtop eq ts_v0
       echo "trim_search: vref is $&ts_v0 V at code 0 and at code $&ts_top, no sense to search in"
       quit 1
@@ -142,24 +184,57 @@ repeat 21
       echo "trim_search: target $&ts_vt V outside the range $&ts_min .. $&ts_max; code $&ts_code at the end"
       let ts_phase = 4
     else
-      let ts_c = 0
-      let ts_bit = ts_bits - 1
-      let ts_code = 2^ts_bit
+      let ts_below = 0
+      let ts_above = ts_top
+      if ts_seen[ts_mid] eq 1 and ts_sense * (ts_v[ts_mid] - ts_vt) <= 0
+        let ts_below = ts_mid
+      end
+      if ts_seen[ts_mid] eq 1 and ts_sense * (ts_v[ts_mid] - ts_vt) > 0
+        let ts_above = ts_mid
+      end
       let ts_phase = 2
     end
   end
 
   if ts_was eq 2
-    * The bit stays high unless the output passed the target in the code's sense.
+    * A code stays below the target unless its output passed it in the code's sense.
+    let ts_side = 1
     if ts_sense * (ts_vout - ts_vt) <= 0
-      let ts_c = ts_code
-    end
-    let ts_bit = ts_bit - 1
-    if ts_bit >= 0
-      let ts_code = ts_c + 2^ts_bit
+      let ts_side = -1
+      let ts_below = ts_code
     else
+      let ts_above = ts_code
+    end
+    if ts_side eq ts_last
+      let ts_same = ts_same + 1
+    else
+      let ts_same = 1
+    end
+    let ts_last = ts_side
+  end
+
+  if ts_phase eq 2
+    * The next code between ts_below and ts_above, read off the line through their outputs. Two
+    * in a row on one side halve the interval instead, so a bent ladder costs at most three ops
+    * a bit.
+    if ts_above - ts_below <= 1
+      let ts_c = ts_below
       let ts_w = 1
       let ts_phase = 3
+    else
+      if ts_same >= 2
+        let ts_code = floor((ts_below + ts_above) / 2)
+        let ts_same = 0
+      else
+        let ts_frac = (ts_vt - ts_v[ts_below]) / (ts_v[ts_above] - ts_v[ts_below])
+        let ts_code = ts_below + floor(ts_frac * (ts_above - ts_below) + 0.5)
+      end
+      if ts_code <= ts_below
+        let ts_code = ts_below + 1
+      end
+      if ts_code >= ts_above
+        let ts_code = ts_above - 1
+      end
     end
   end
 
@@ -223,7 +298,7 @@ repeat 21
   end
 end
 if ts_phase ne 5
-  echo "trim_search: no result after 21 ops, in phase $&ts_phase"
+  echo "trim_search: no result after 42 ops, in phase $&ts_phase"
   quit 1
 end
 echo "trim_search: code $&trim_code, vref $&trim_vref, error $&trim_err_mv mV"

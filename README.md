@@ -101,8 +101,9 @@ extracted by tools/extract_table1.tcl (run while developing, with the paper's pa
 
 ## The reference's schematic
 
-design/bmr/bmr.spice is the beta-multiplier reference at device level (core, self-biased
-cascoded PMOS mirror, 6-bit R-trim ladder, start-up, IBIAS copy, 2 pF MiM output filter), its
+design/bmr/bmr.spice is the beta-multiplier reference at device level (core with self-biased
+NMOS cascodes, self-biased cascoded PMOS mirror, 7-bit conductance trim ladder, start-up, IBIAS
+copy, 2 pF MiM output filter), its
 sizes those of design/bmr/sizes.tcl. signoff/bmr.toml holds it to every row of the locked
 specification at the fifteen corners with the benches of benches/bmr/ (op, trim, trim_mc, line,
 psrr, tc and startup), each but trim trimmed by the shared search
@@ -127,11 +128,13 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
                     held equal to it by signoff's rebuilt check
     benches/bmr/    op.sp, trim.sp, trim_mc.sp, line.sp, psrr.sp, tc.sp, startup.sp; dut.inc
                     (the reference as every bench drives it), trim_search.inc (the shared
-                    search), node_check.inc, tc_sweep.inc, startup_measure.inc
+                    search), op_check.inc (the check of every op), tc_sweep.inc,
+                    startup_measure.inc
     benches/review/ runs that records in the docs name (switch_ron.sp, ladder_switch_ron.sp,
-                    bmr_startup.tcl,
-                    bmr_line_study.tcl, bmr_line_psrr_check.tcl, bmr_table1_compare.tcl,
-                    bmr_loop_gain.tcl)
+                    bmr_startup.tcl, bmr_line_study.tcl, bmr_line_psrr_check.tcl,
+                    bmr_table1_compare.tcl, bmr_loop_gain.tcl, bmr_headroom.tcl with
+                    headroom.sp, tolerance.sp, and crossings.toml, which runs them and
+                    some of the benches at the sf and fs crossings)
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share
