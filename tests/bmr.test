@@ -708,6 +708,10 @@ test bmr-vss-nets-hold-x {dut.inc holds the start-up's x in bmr_vss_nets} -body 
     expr {"xdut.x" in [bmr_words $line]}
 } -result 1
 
+test bmr-equal-nets-hold-vref {dut.inc holds VREF equal to vg, the filter's two ends} -body {
+    bmr_line [file join $::root benches bmr dut.inc] {^set bmr_equal_nets\s.*$}
+} -result {set bmr_equal_nets = ( vref xdut.vg )}
+
 test bmr-vss-nets-unknown-fails {bmr_vss_nets naming xdut.nosuch fails} -body {
     set line [bmr_line $::bmr_op_flat {^set bmr_vss_nets\s.*$}]
     bmr_nodeset_planted vss_nosuch.sp [list $line [string map {" )" " xdut.nosuch )"} $line]]

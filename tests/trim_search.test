@@ -232,6 +232,36 @@ foreach {trim_tag trim_volts} {vss_above_inside 0.049 vss_below_inside -0.049} {
     } -result {}
 }
 
+# In dc the filter carries no current, so VREF equals vg: the two nets of a pair of bmr_equal_nets
+# more than 1 mV apart after every retry void the run, 0.9 mV apart passes.
+
+foreach {trim_tag trim_offset trim_voids} {equal_above 0.0011 1 equal_below -0.0011 1 equal_above_inside 0.0009 0 equal_below_inside -0.0009 0} {
+    test trim-search-$trim_tag "a pair of bmr_equal_nets $trim_offset V apart: voided $trim_voids" -body {
+        set run [trim_run $trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Bprobe probe 0 V = v(vref) + $trim_offset" \
+            "set bmr_equal_nets = ( )" "set bmr_equal_nets = ( vref probe )"]]
+        if {$trim_voids} {
+            trim_voided $run "node_check: vref and probe * mV apart, where dc holds them equal, at code 0"
+        } else {
+            trim_kept_wrong $run [trim_nearest [trim_model [lindex $run 2]]]
+        }
+    } -result [expr {$trim_voids ? {1 1 0} : {}}]
+}
+
+test trim-search-equal-nets-unset {bmr_equal_nets not set voids the run} -body {
+    trim_voided [trim_run equal_unset trim_standin_rise {"set bmr_equal_nets = ( )" "* no bmr_equal_nets"}] \
+        "node_check: bmr_equal_nets is not set*"
+} -result {1 1 0}
+
+test trim-search-equal-nets-odd {bmr_equal_nets of three names voids the run} -body {
+    trim_voided [trim_run equal_odd trim_standin_rise {"set bmr_equal_nets = ( )" "set bmr_equal_nets = ( vref vref vdd )"}] \
+        "node_check: bmr_equal_nets holds an odd number of names"
+} -result {1 1 0}
+
+test trim-search-equal-net-missing {a name of bmr_equal_nets that is no node voids the run} -body {
+    trim_voided [trim_run equal_missing trim_standin_rise \
+        {"set bmr_equal_nets = ( )" "set bmr_equal_nets = ( vref nosuch )"}] "node_check: nosuch not found*"
+} -result {1 1 0}
+
 test trim-search-vss-nets-unset {bmr_vss_nets not set voids the run} -body {
     trim_voided [trim_run vss_unset trim_standin_rise {"set bmr_vss_nets = ( )" "* no bmr_vss_nets"}] \
         "node_check: bmr_vss_nets is not set*"

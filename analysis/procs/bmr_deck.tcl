@@ -47,7 +47,7 @@ proc analysis::bmr_deck {title corner netlist supply code control {ports ""} {ex
                 }
             }
             if {[llength $kept]} { append guides ".nodeset [join $kept]\n" }
-        } elseif {[regexp {^set (bmr_(vss_)?nets) = \((.*)\)\s*$} $line -> name - list]} {
+        } elseif {[regexp {^set (bmr_(vss_|equal_)?nets) = \((.*)\)\s*$} $line -> name - list]} {
             set kept {}
             foreach net $list {
                 if {![regexp {^xdut\.(.*)$} $net -> inner]} {

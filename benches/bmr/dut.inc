@@ -25,4 +25,5 @@ set num_threads=1
 set trim_bits = 7
 set bmr_nets = ( vdd vref ibias xdut.vg xdut.pg xdut.pc xdut.nc xdut.d1 xdut.d2 )
 set bmr_vss_nets = ( xdut.x )
+set bmr_equal_nets = ( vref xdut.vg )
 .endc

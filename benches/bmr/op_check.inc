@@ -9,6 +9,8 @@ let oc_low = 0
 let oc_v = 0
 let oc_vdd = 0
 let oc_i = 0
+let oc_a = 0
+let oc_half = 0
 setplot $oc_plot
 if $?oc_where eq 0
   set oc_where = "after the op"
@@ -20,10 +22,16 @@ if $?bmr_vss_nets eq 0
   echo "node_check: bmr_vss_nets is not set (the deck sets it, empty if no net is held at VSS)"
   quit 1
 end
+if $?bmr_equal_nets eq 0
+  echo "node_check: bmr_equal_nets is not set (the deck sets it, empty if dc holds no two nets equal)"
+  quit 1
+end
 
 * Retries
-* An op is tried again when a node lies off the band, a net of bmr_vss_nets off VSS, or the
-* supply current under 1 uA. A direct Newton step from the nodeset fails at some points and gmin
+* An op is tried again when a node lies off the band, a net of bmr_vss_nets off VSS, the two
+* nets of a pair of bmr_equal_nets more than 1 mV apart, or the supply current under 1 uA. The
+* pairs catch an op that ngspice's own transient fallback left unsettled: VREF 32 mV under vg,
+* which the filter cannot hold in dc, at ff_rh_27 and 5 C. A direct Newton step from the nodeset fails at some points and gmin
 * stepping at others, each finding the other's operating point. Where both fail, ngspice ends
 * with a transient of 10 us that can leave the start-up's x high; a transient of 1 ms lets it
 * settle. optran's supply ramp is not used: ngspice keeps it, and every later op sees 0 V.
@@ -46,6 +54,16 @@ while oc_try < 4
     if abs(oc_v) > 0.05
       let oc_bad = 1
     end
+  end
+  let oc_half = 0
+  foreach oc_net $bmr_equal_nets
+    let oc_v = 1e30
+    let oc_v = v($oc_net)
+    if oc_half eq 1 and abs(oc_v - oc_a) > 1e-3
+      let oc_bad = 1
+    end
+    let oc_a = oc_v
+    let oc_half = 1 - oc_half
   end
   let oc_i = -i(vdd)
   if oc_i < 1e-6
@@ -117,5 +135,28 @@ foreach oc_net $bmr_vss_nets
     echo "node_check: $oc_net at $&oc_v V, more than 0.05 V from VSS, $oc_where"
     quit 1
   end
+end
+let oc_half = 0
+foreach oc_net $bmr_equal_nets
+  let oc_v = 1e30
+  let oc_v = v($oc_net)
+  if oc_v > 1e29
+    echo "node_check: $oc_net not found $oc_where"
+    quit 1
+  end
+  if oc_half eq 1 and abs(oc_v - oc_a) > 1e-3
+    let oc_a = (oc_v - oc_a) * 1000
+    echo "node_check: $oc_first and $oc_net $&oc_a mV apart, where dc holds them equal, $oc_where"
+    quit 1
+  end
+  if oc_half eq 0
+    set oc_first = $oc_net
+  end
+  let oc_a = oc_v
+  let oc_half = 1 - oc_half
+end
+if oc_half eq 1
+  echo "node_check: bmr_equal_nets holds an odd number of names"
+  quit 1
 end
 unset oc_where

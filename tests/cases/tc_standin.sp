@@ -12,6 +12,7 @@ Bx x 0 V = 0.5
 set num_threads=1
 set bmr_nets = ( vdd vref x )
 set bmr_vss_nets = ( )
+set bmr_equal_nets = ( )
 setplot const
 let trim_vref = 0.75
 .endc

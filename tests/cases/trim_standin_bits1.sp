@@ -13,6 +13,7 @@ set num_threads=1
 set trim_bits = 1
 set bmr_nets = ( vdd vref )
 set bmr_vss_nets = ( )
+set bmr_equal_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control

@@ -21,6 +21,7 @@ set num_threads=1
 set trim_bits = 7
 set bmr_nets = ( vdd vref )
 set bmr_vss_nets = ( )
+set bmr_equal_nets = ( )
 .endc
 .include TRIM_SEARCH
 .control
