@@ -66,14 +66,25 @@ if {[catch {
     set dir [file join $root build review line_psrr_check $name]
     set spice [file join $root design bmr bmr.spice]
 
-    # Supply swept 1.6 to 2.0 V, TRIM bits on it
+    # Supply ramped from 1.6 to 2.0 V in 2 ms, TRIM bits on it, read at both flat ends
+    # Not a .dc sweep: under signoff's compatibility mode every point of one went to source
+    # stepping, and one at tt_27 left pg off its band.
     set dc [analysis::run_ngspice [file join $dir dc] [analysis::bmr_deck "second simulation of bmr" \
-        $c $spice "Vdd vdd 0 1.6" $line_code "$solve
-dc vdd 1.6 2.0 0.01
+        $c $spice "Vdd vdd 0 dc 1.6 pwl(0 1.6 100u 1.6 2100u 2.0 2200u 2.0)" $line_code "$solve
+tran 1u 2200u 0 1u
 $bands
 let n = length(v(vref))
 let vr = v(vref)
-let line_dc = abs(vr\[n - 1\] - vr\[0\]) / 0.4 * 1000
+let start = vecmin(abs(time - 100e-6))
+let first = 0
+let i = 0
+while i < n
+  if abs(time\[i\] - 100e-6) eq start
+    let first = vr\[i\]
+  end
+  let i = i + 1
+end
+let line_dc = abs(vr\[n - 1\] - first) / 0.4 * 1000
 print line_dc
 "]]
 
@@ -92,7 +103,7 @@ print psrr_tran
 
     set line_dc [dict get $dc line_dc]
     set psrr_tran [dict get $tr psrr_tran]
-    puts [format "%s: line, line.sp %.3f mV/V (code %d), .dc end points %.3f mV/V" \
+    puts [format "%s: line, line.sp %.3f mV/V (code %d), a 2 ms supply ramp's flat ends %.3f mV/V" \
         $name $line_bench $line_code $line_dc]
     puts [format "%s: PSRR at 1 MHz, psrr.sp .ac %.2f dB (code %d), transient ripple %.2f dB" \
         $name $psrr_bench $psrr_code $psrr_tran]
