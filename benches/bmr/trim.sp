@@ -14,8 +14,6 @@ let codes = 2^bits
 let vc = vector(codes) * 0
 let target = 0
 let last = codes - 1
-let gmin_first = 0
-let gmin_next = 0
 let rest = 0
 let k = 0
 let c = 0
@@ -34,25 +32,9 @@ while c < codes
     end
     let k = k - 1
   end
-  * Where gmin stepping solved the last code, it goes first: at -40 C the top codes land on a
-  * wrong state by source stepping, one after another.
-  if gmin_first eq 1
-    option noopiter gminsteps=1
-  end
   op
-  if gmin_first eq 1
-    option noopiter=0 gminsteps=0
-  end
   set oc_where = "at code $&c"
 .include $ROOT/benches/bmr/op_check.inc
-  let gmin_next = 0
-  if gmin_first eq 1 and oc_try eq 0
-    let gmin_next = 1
-  end
-  if gmin_first eq 0 and oc_try eq 1
-    let gmin_next = 1
-  end
-  let gmin_first = gmin_next
   let vc[c] = v(vref)
   let target = v(vtgt)
   * A core that holds no current reads so at every code, each op costing source stepping
