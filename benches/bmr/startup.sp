@@ -21,7 +21,7 @@ let su_tramp = v(tramp)
 let su_stop = su_tramp + 60e-6
 * A 1 ms ramp in steps of 20 ns took about 6 minutes. Steps of 100 ns read t_settle within
 * 0.01 us of 50 ns ones in about two thirds of the time (docs/bmr.md, start-up).
-let su_tmax = su_tramp / 500
+let su_tmax = su_tramp / 1000
 if su_tmax < 100e-9
   let su_tmax = 100e-9
 end
