@@ -99,17 +99,17 @@ Three demands meet at the unit and the fixed part (design review R10, R11 and R1
 2. Every step over every code must stay under the specification's trim_step limit of 10 mV.
 3. The LSB at the trimmed code of the steepest corner should be a few mV.
 
-By the equations, the exact codes run from 33.8 (ss_rl_m40) to 109.6 (ff_rh_m40), inside 0 to
-127 with 33 codes to spare below and 17 above. The step of a corner is the same at every code
-and runs from 1.08 mV (ff_rh_m40) to 2.87 mV (ss_rl_125), where beta1 is least and the unit low.
+By the equations, the exact codes run from 32.8 (ss_rl_m40) to 111.2 (ff_rh_m40), inside 0 to
+127 with 32 codes to spare below and 15 above. The step of a corner is the same at every code
+and runs from 1.07 mV (ff_rh_m40) to 2.87 mV (ss_rl_125), where beta1 is least and the unit low.
 
 ## Current budget (design review R9)
 
 The supply current is 3 I, the branches of M1 and M2 and the IBIAS copy. RB carries M2's
 current from the PMOS gates down to their cascodes' gates and RBN carries M1's from the NMOS
 cascodes' gates down to vg, so neither adds a branch, and the start-up has no static branch.
-The table below gives it trimmed at every corner, from 3.62 uA (ss at -40 C, above the 1 uA
-floor) to 10.15 uA (ff_rh_125), inside the specification's 20 uA. The schematic's op bench is
+The table below gives it trimmed at every corner, from 3.53 uA (ss_rh_m40, above the 1 uA
+floor) to 10.16 uA (ff_rh_125), inside the specification's 20 uA. The schematic's op bench is
 the one signed off (docs/bmr.md).
 
 ## Worked example at tt_27
@@ -135,36 +135,36 @@ tests/analysis.test holds the script's figures at tt_27 to these within 1 %.
 
 ## Against the schematic's trim bench
 
-The schematic's figures below come from the schematic's trim bench on the tree of the core
-redesign (TODO-RUN), every code stepped at 1.8 V at each corner. They are the ones signed off.
+The schematic's figures below come from its trim bench in the CI run of 50cc346, every code
+stepped at 1.8 V at each corner. They are the ones signed off.
 
 | corner | exact code, equations | trimmed code, equations | trimmed code, schematic |
 |---|---|---|---|
 | tt_m40 | 68.0 | 68 | 54 |
 | tt_27 | 69.8 | 70 | 61 |
 | tt_125 | 66.1 | 66 | 60 |
-| ss_rh_m40 | 63.7 | 64 | 45 |
-| ss_rh_27 | 69.0 | 69 | 56 |
-| ss_rh_125 | 67.8 | 68 | 59 |
-| ss_rl_m40 | 33.8 | 34 | 20 |
-| ss_rl_27 | 37.7 | 38 | 28 |
-| ss_rl_125 | 36.8 | 37 | 30 |
-| ff_rh_m40 | 109.6 | 110 | 97 |
-| ff_rh_27 | 108.2 | 108 | 101 |
-| ff_rh_125 | 100.6 | 101 | 95 |
-| ff_rl_m40 | 67.7 | 68 | 58 |
-| ff_rl_27 | 66.6 | 67 | 61 |
-| ff_rl_125 | 61.0 | 61 | 56 |
+| ss_rh_m40 | 62.5 | 62 | 45 |
+| ss_rh_27 | 68.1 | 68 | 56 |
+| ss_rh_125 | 67.4 | 67 | 59 |
+| ss_rl_m40 | 32.8 | 33 | 20 |
+| ss_rl_27 | 37.0 | 37 | 28 |
+| ss_rl_125 | 36.5 | 36 | 30 |
+| ff_rh_m40 | 111.2 | 111 | 97 |
+| ff_rh_27 | 109.2 | 109 | 101 |
+| ff_rh_125 | 101.0 | 101 | 95 |
+| ff_rl_m40 | 68.9 | 69 | 58 |
+| ff_rl_27 | 67.4 | 67 | 61 |
+| ff_rl_125 | 61.3 | 61 | 56 |
 
-The schematic trims at codes 20 to 101, the equations at 34 to 110. At every corner the schematic
-needs fewer codes, 5 to 9 fewer at 125 C and 10 to 19 fewer at -40 C, so its Vref at a given
-conductance is higher than equation (5) gives. Its largest step over every code is 3.74 mV at
+The schematic trims at codes 20 to 101, the equations at 33 to 111. At every corner the schematic
+needs fewer codes, 5 to 8 fewer at 125 C and 11 to 17 fewer at -40 C, so its Vref at a given
+conductance is higher than equation (5) gives. Its largest step over every code is 3.73 mV at
 ss_rl_125, where the equations give 2.87 mV at the same corner, and the least of the corners'
-largest steps is 1.22 mV, against 1.08 mV by the equations. Both lie well under the trim_step
+largest steps is 1.22 mV, against 1.07 mV by the equations. Both lie well under the trim_step
 limit of 10 mV.
 
-At tt_27 the run of benches/review/bmr_table1_compare.tcl (below) gives every code's Vref on the
-same tree. The schematic's Vref lies 28 mV above the equations' at code 0 (0.6591 against
+At tt_27 the run of benches/review/bmr_table1_compare.tcl (below) gives every code's Vref of the
+same circuit. The schematic's Vref lies 28 mV above the equations' at code 0 (0.6591 against
 0.6311 V) and 8 mV above at code 127 (0.8550 against 0.8474 V), so its mean step, 1.54 mV, is
 less than the equations' 1.70 mV. Its steps are not equal: 1.41 mV at the carry from 63 to 64
 and 1.73 mV at the last, between codes 126 and 127, where R is least. The equations leave out
@@ -186,7 +186,9 @@ solver guides, and the node check of benches/bmr/op_check.inc after every op), a
 bench's reltol of 1e-6. R at each code is ladder_r of the unit in analysis/kit_params.txt. It
 makes one ngspice run, one thread, in build/review/table1/CORNER/, and prints for each table the
 rows that break a monotone R against Vref and the slope dVref/dR over the monotone rows, for
-the whole ladder and for the 17 codes about the one nearest 0.75 V. At tt_27 on the same tree:
+the whole ladder and for the 17 codes about the one nearest 0.75 V. At tt_27 (`tclsh
+benches/review/bmr_table1_compare.tcl tt_27` on the tree of 4891eb6, whose circuit is that of
+the CI run):
 
 | table | rows | R (kOhm) | Vref (V) | breaks | slope over the monotone rows (mV/kOhm) |
 |---|---|---|---|---|---|

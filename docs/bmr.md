@@ -1,163 +1,226 @@
 # The reference's schematic
 
-design/bmr/bmr.spice is the beta-multiplier reference at device level, written directly (never
-generated from the layout procs), with only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1.
-Its sizes are those of design/bmr/sizes.tcl; tests/bmr.test holds the two equal.
-`signoff run signoff/bmr.toml` holds the schematic to every row at the fifteen locked corners
-(the items ROW/schematic); with no layout yet, drc, lvs and pex have nothing to judge and every
-row stands on signoff/pending until it is met after extraction.
+design/bmr/bmr.spice is the beta-multiplier voltage reference at device level, written directly
+(never generated from the layout procs) with only nfet_01v8, pfet_01v8, res_xhigh_po and
+cap_mim_m3_1. Its sizes are those of design/bmr/sizes.tcl, and tests/bmr.test holds the two
+equal. `signoff run signoff/bmr.toml` holds the schematic to every row at the fifteen locked
+corners (the items ROW/schematic). There is no layout yet, so drc, lvs and pex have nothing to
+judge, and every row stands on signoff/pending until it is met after extraction.
+
+This note describes the circuit as it is after the core's redesign (issue 16), the figures of
+the CI run of 50cc346, and what was tried on the way.
 
 ## The circuit
 
-- **Core**: M1 (diode, gate vg) and M2 = 4 x M1 (nfet_01v8 W 1 um, L 4 um, 2 and 8 fingers: the
-  devices of the sweep's mirror_n_split_1to4_w1_l4_f2), R in M2's source.
-- **PMOS mirror**: M3 (into M1), M4 (from M2), pfet W 4 um, L 2 um, 2 fingers, with cascodes
-  M3C and M4C (W 4 um, L 1 um). The cascodes bias themselves: M2's current flows from M4C's
-  drain (pg, the main gates) through RB (one long unit of res_xhigh_po, about 58 kOhm) to pc (the
-  cascode gates, M2's drain), so the cascode gates sit I RB below the main gates at any current.
-- **R and the trim ladder**: 29 fixed units and six segments of 1, 2, ..., 32 units of
-  res_xhigh_po (W 2.85 um, L 1.06 um, 806 Ohm at tt_27), each segment shorted by an nfet switch
-  (eight fingers of 5 um by 0.15 um, 19.6 Ohm at tt_27, benches/review/ladder_switch_ron.sp) while its TRIMk is high. The ladder's
-  LSB end sits on VSS, where the switches have their full gate drive. Vref rises with the code.
-- **Start-up**: MSI, an nfet (W 0.42 um, L 1 um) from VDD into vg, gated by a node x that
-  CS, one 10 x 10 um cap_mim_m3_1 unit, carries up with VDD, and that MSS, an nfet of M1's
-  finger (W 1 um, L 4 um) with its gate on vg, drains once the core conducts. MSI feeds M1
-  from the ramp until the core's own current has pulled x down; once the core is on, x sits at
-  VSS and MSI is off. No static branch, and in dc nothing lifts x, so an op has no start-up at
-  all (the start-up section below says why it took this form).
-- **IBIAS**: M6 and M6C, a cascoded copy of M4. **Output**: VREF = V(vg) behind five long units
-  of res_xhigh_po (about 292 kOhm) and ten 10 x 10 um cap_mim_m3_1 units (2 pF), a pole near
-  270 kHz.
+M1 and M2 form the beta multiplier of Figure 1 of the paper. M2 is K = 4 times M1 and has R in
+its source. A PMOS mirror forces equal currents in the two branches, and the loop settles where
+M2's larger width makes up for the drop across R. Vref is V(vg), the gate of M1 and M2, so
+Vref = VTH + sqrt(2 I / beta1) with I set by R alone.
 
-### What was tried first
+Both mirrors are cascoded, and both bias their own cascodes. On the PMOS side M2's current flows
+from the main gates pg through RB to the cascode gates pc, so pc sits I RB below pg at any
+current. On the NMOS side M3C feeds nc, the gate of the NMOS cascodes M1C and M2C, and M1's
+current flows from nc through RBN down to vg, which is M1C's drain and the gate of M1 and M2.
+The NMOS cascodes hold the drains of M1 and M2 (d1 and d2) near I RBN + VGS1 - VGS1C above VSS
+whatever VDD does, which is what keeps the line figure near 1 mV/V.
 
-Each attempt below was a scratch transient of the schematic (60 us from the zero-current state,
-1 us supply ramp, middle code), not kept; the circuit above passed them all.
+R is a conductance ladder. A fixed part of 51.2 LSB (one unit in series with four in parallel)
+always conducts, and seven branches from ns to VSS add 2^k LSB each while TRIMk is high. Branch
+k holds 2^(6-k) units in series with an nfet switch at its VSS end, where the switch has its full
+gate drive. The conductance is G = (51.2 + code) LSB, and because Vref - VTH goes as 1/R, that
+is as G, every code adds nearly the same step to Vref, which rises with the code.
 
-1. A cascode bias branch (M5, half an M1, into a PMOS diode) with the start-up nfet feeding vg:
-   at -40 C the core stayed off at every transistor corner. The diode (W 0.5 um) has a PMOS
-   threshold about 0.1 V below that of the wider cascodes (0.94 against 1.03 V at 20 nA a square,
-   ss_rh_m40), so at the start its gate drive left the cascodes off: at ss_rh_m40, pc 0.87 V,
-   vg 0.51 V and 30 nA after 40 us.
-2. The same with a clamp from pc to pg and a diode matched in width: every corner started, but
-   the bias branch cost half a branch of current and the -40 C corners took up to 38 us.
-3. A start-up injector gated by a latch that a PMOS copy of the core sets: the copy conducted
-   while pg was still at 0 V during the ramp, set the latch at once, and the core ended off at
-   every corner (about 25 pA).
+The start-up is MSI, an nfet from VDD into vg, gated by a node x that CS (one 10 x 10 um MiM
+unit) carries up with VDD and that MSS, a copy of M1's finger with its gate on vg, drains once
+the core conducts. MSI feeds the core from the ramp until the core's own current has pulled x
+down. Once the core is on, x sits at VSS and MSI is off. In dc nothing lifts x (CS is open and
+MSS only pulls down), so every true operating point has x at VSS and no start-up current.
 
-The self-biased cascodes (RB) removed the bias branch and the deadlock of 1.
+M6 and M6C copy M4's current to IBIAS. VREF is V(vg) behind eight bias units of res_xhigh_po
+(38.4 kOhm each at tt_27, 307 kOhm in all) and ten 10 x 10 um MiM units (2 pF), a pole near
+260 kHz. RB and RBN are one bias unit each.
+
+| port | direction | what it is |
+|---|---|---|
+| VDD | supply | 1.6 to 2.0 V, 1.8 V nominal |
+| VSS | supply | ground and substrate |
+| VREF | output | V(vg) behind the RC filter, trimmed to 0.75 V |
+| IBIAS | output | a cascoded copy of one branch's current, sunk by the user's nfet diode |
+| TRIM0 to TRIM6 | input | the ladder's bits, VDD high, VSS low; TRIM6 is the MSB |
+
+| devices | what | size (um) | fingers |
+|---|---|---|---|
+| M1, M2 | nfet_01v8 | W 1, L 4 | 2 and 8 |
+| M1C, M2C | nfet_01v8 | W 4, L 1 | 8 each |
+| M3, M4, M6 | pfet_01v8 | W 4, L 1 | 4 each |
+| M3C, M4C, M6C | pfet_01v8 | W 8, L 0.5 | 4 each |
+| RB, RBN | res_xhigh_po bias unit | W 0.69, L 12.16 | 1 each |
+| filter R | res_xhigh_po bias unit | W 0.69, L 12.16 | 8 in series |
+| ladder unit | res_xhigh_po | W 0.35, L 9.85 (72.4 kOhm at tt_27) | 132 in all |
+| ladder switch | nfet_01v8 | W 5, L 0.15 | 2 a branch |
+| MSI | nfet_01v8 | W 0.42, L 1 | 1 |
+| MSS | nfet_01v8 | W 1, L 4 | 1 |
+| CS, filter C | cap_mim_m3_1 | 10 x 10 | 1 and 10 |
+
+A resistor's L is written as the kit's model takes it, the drawn body plus 0.16 um. The ladder
+switch's on-resistance is 75.9 Ohm at a 1.8 V gate and 84.3 Ohm at 1.6 V, 0.10 % and 0.12 % of
+a ladder unit (`ngspice -b benches/review/ladder_switch_ron.sp`, tt_27, run on 2026-12-26).
+
+## Why the core was redesigned
+
+The schematic before issue 16 had no NMOS cascodes. M2's drain was the PMOS diode node, which
+follows VDD one for one, so the line figure reached 11.86 mV/V at ff_rh_125 and 12.8 to 22.9
+mV/V at the four sf crossings, against a limit of 10. It met the trim_step row only because M2
+ran out of headroom at the top codes and compressed them. Laying out that core would have
+frozen a circuit that worked by accident.
+
+Two things make the cascodes fit at 1.6 V. First, the NMOS cascodes bias themselves through RBN
+with M1C's drain on vg (design review R20). With M1C's drain on nc, as a draft had it, RBN
+carried no current, V(nc) - V(vg) was 0.1 uV and M1 and M2 sat in triode. Second, the PMOS side
+sets pc alone, so M2's column VSD4 + VSG4C + VDS2C + VDS2 + V(ns) must fit within 1.6 V at the
+corner of most PMOS gate drive (design review R19). Short PMOS mains (W 4 um, L 1 um) and wide
+cascodes (W 8 um, L 0.5 um) give it room.
+
+The headroom table (`signoff sim benches/review/crossings.toml headroom -j 3`, then `tclsh
+benches/review/bmr_headroom.tcl`, on the tree of 4891eb6) gives every device's VDS - VDSAT at
+1.6 V, trimmed at 1.8 V, at the fifteen corners and the eight sf and fs crossings. Every device
+is at least 35 mV into saturation everywhere.
+
+| group | least margin (mV) | where |
+|---|---|---|
+| M1 | 50.9 | ss_rl_27 |
+| M2 | 36.3 | fs_rl_m40 |
+| M1C | 305.1 | sf_rh_125 |
+| M2C | 47.7 | sf_rh_m40 |
+| M3 | 35.7 | ss_rl_m40 |
+| M4 | 37.1 | ss_rl_m40 |
+| M6 | 35.6 | ss_rl_m40 |
+| M3C | 390.5 | sf_rh_125 |
+| M4C | 539.4 | fs_rh_125 |
+| M6C | 417.8 | sf_rh_125 |
+
+M2 has the least margin at 19 of the 23 corners. M2C, the device that R19 was about, keeps
+47.7 mV at sf_rh_m40, where the PMOS gate drive is largest. V(nc) - V(vg) runs from 31.6 mV
+(fs_rl_m40) to 153.3 mV (sf_rh_125), so M1C never acts as a diode. tests/headroom.test holds the
+script to logs written in tests/cases/, with a margin just past and just inside 30 mV.
+
+## The trim ladder
+
+With every device in saturation the core follows the beta-multiplier law at every code, and Vref
+- VTH goes as 1/R. A uniform series ladder then steps most at its low-R end, roughly as 1/R^2.
+On a core with room for every device, the old schematic's 6-bit series ladder stepped up to 17.9
+mV there (hints, item 14). A conductance ladder turns this round. Its conductance rises by one
+LSB a code, so Vref - VTH rises by nearly the same amount at every code.
+
+Four ladders were tried on the new core, each with trim_mc (30 mismatch samples at each of the
+fifteen corners) on a scratch tree of its own, the core unchanged:
+
+| ladder | largest step (mV) | trim_mc | kept |
+|---|---|---|---|
+| 7-bit series (35 fixed units of W 2.85, L 1.06 um, the LSB half a unit) | 8.42 | 3 sigma up to 5.96 mV; at ff_rh one sample needed a code past the top and read -9.73 mV | no |
+| 6-bit conductance, fixed part 40 LSB | 5.82 | the range fell short at ff_rh under mismatch, samples down to -12.6 mV | no |
+| 6-bit conductance, fixed part 26.7 LSB | 7.17 | errors up to 6.6 mV at the MSB carry, 3 sigma up to 4.97 mV | no |
+| 7-bit conductance, fixed part 51.2 LSB | 3.73 | 3 sigma up to 2.65 mV, none void | yes |
+
+The series ladder ran out of codes at ff_rh under mismatch. Of the 6-bit conductance ladders,
+the one with the larger fixed part lacked range at ff_rh, and the other lost up to 6.6 mV at
+the MSB carry. The 7-bit ladder halves the LSB and keeps 20 codes or more to spare at each end,
+and under mismatch its trimmed error is the least of the four. Its MSB branch is one unit and
+its LSB branch 64 in series, 132 units of W 0.35 um, L 9.85 um in all.
+
+With G = (51.2 + code) LSB the trimmed codes run from 20 (ss_rl_m40) to 101 (ff_rh_27) of 0 to
+127, leaving 20 codes below and 26 above. The largest step over every code is 3.73 mV
+(ss_rl_125), against the row's 10 mV and the plan's aim of 6 mV.
 
 ## Figures on the schematic
 
-`signoff run signoff/bmr.toml -v` on the tree that closes the start-up study (schematic; the
-trimmed code from the op bench's search, Vref at code 32 from op's vref_mid_mv, the hand
-analysis's from docs/analysis.md; tc at the 27 C corners only, as its row says; start-up past
-a 1 us and a 1 ms ramp, and the supply current at the end of the 1 us run):
+The CI run of 50cc346 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone) gives every row at
+every corner. The trimmed code is the one nearest the target in the trim bench, Vref at code 64
+is op's vref_mid_mv beside the hand analysis's (docs/analysis.md), tc runs at the 27 C corners
+only, as its row says, and i_end is the supply current at the end of the start-up run past a
+1 us ramp.
 
-| corner | itotal (uA) | trimmed code | vref_err (mV) | largest step (mV) | line (mV/V) | PSRR at 1 MHz (dB) | tc (ppm/C) | t_settle, 1 us / 1 ms ramp (us) | i_end (uA) | Vref at code 32, schematic / hand analysis (mV) |
+| corner | itotal (uA) | trimmed code | vref_err (mV) | largest step (mV) | line (mV/V) | PSRR at 1 MHz (dB) | tc (ppm/C) | t_settle, 1 us / 1 ms ramp (us) | i_end, 1 us ramp (uA) | Vref at code 64, schematic / hand analysis (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 4.94 | 40 | +1.02 | 6.47 | 6.65 | 57.1 | - | 4.96 / 0.00 | 4.96 | 734.9 / 719.9 |
-| tt_27 | 6.48 | 42 | -1.46 | 7.92 | 7.24 | 57.6 | 63.3 | 4.81 / 0.00 | 6.47 | 721.6 / 707.2 |
-| tt_125 | 8.50 | 41 | +1.45 | 9.86 | 8.19 | 57.0 | - | 4.39 / 0.00 | 8.50 | 718.7 / 704.7 |
-| ss_rh_m40 | 3.61 | 35 | +0.60 | 6.31 | 6.00 | 62.4 | - | 6.66 / 0.00 | 3.62 | 745.5 / 727.9 |
-| ss_rh_27 | 5.08 | 40 | -0.78 | 7.62 | 6.38 | 59.1 | 113.7 | 6.43 / 0.00 | 5.07 | 730.2 / 712.3 |
-| ss_rh_125 | 6.82 | 40 | -0.90 | 9.38 | 6.97 | 58.9 | - | 6.10 / 0.00 | 6.82 | 723.3 / 705.1 |
-| ss_rl_m40 | 3.59 | 15 | +0.24 | 6.16 | 6.07 | 53.7 | - | 3.91 / 0.00 | 3.59 | 779.4 / 767.6 |
-| ss_rl_27 | 5.08 | 22 | -0.78 | 7.20 | 6.43 | 58.5 | 113.3 | 3.73 / 0.00 | 5.10 | 773.5 / 764.2 |
-| ss_rl_125 | 6.83 | 22 | -0.69 | 9.29 | 7.03 | 58.0 | - | 3.48 / 0.00 | 6.83 | 783.4 / 777.1 |
-| ff_rh_m40 | 6.53 | 55 | +1.02 | 5.83 | 8.90 | 61.7 | - | 6.24 / 0.00 | 6.47 | 697.3 / 680.3 |
-| ff_rh_27 | 8.14 | 55 | -1.72 | 7.81 | 10.06 | 61.2 | 127.2 | 6.17 / 0.00 | 8.14 | 679.3 / 661.0 |
-| ff_rh_125 | 10.19 | 53 | +0.37 | 9.88 | 11.86 | 58.3 | - | 5.37 / 0.00 | 10.19 | 668.1 / 647.5 |
-| ff_rl_m40 | 6.51 | 42 | +0.78 | 6.56 | 7.70 | 55.1 | - | 3.53 / 0.00 | 6.53 | 727.7 / 716.3 |
-| ff_rl_27 | 8.39 | 43 | +1.69 | 7.77 | 8.68 | 55.6 | 145.3 | 3.32 / 0.00 | 8.39 | 717.8 / 707.7 |
-| ff_rl_125 | 10.06 | 39 | -1.39 | 9.14 | 9.28 | 55.6 | - | 3.11 / 0.00 | 10.07 | 720.8 / 712.0 |
+| tt_m40 | 4.65 | 54 | -0.04 | 1.36 | 0.94 | 46.8 | - | 5.22 / 0.00 | 4.64 | 761.2 / 744.7 |
+| tt_27 | 6.36 | 61 | +0.39 | 1.73 | 0.83 | 46.8 | 68.9 | 4.97 / 0.00 | 6.37 | 754.8 / 740.1 |
+| tt_125 | 8.22 | 60 | +0.96 | 2.83 | 0.86 | 46.5 | - | 4.49 / 0.00 | 8.22 | 759.1 / 745.1 |
+| ss_rh_m40 | 3.40 | 45 | -0.16 | 1.30 | 1.01 | 47.7 | - | 7.02 / 0.00 | 3.41 | 769.8 / 751.8 |
+| ss_rh_27 | 4.91 | 56 | -0.50 | 1.57 | 0.84 | 48.0 | 139.0 | 6.80 / 0.00 | 4.91 | 760.2 / 743.6 |
+| ss_rh_125 | 6.66 | 59 | -0.00 | 2.42 | 0.81 | 47.9 | - | 6.39 / 0.00 | 6.67 | 759.0 / 742.8 |
+| ss_rl_m40 | 3.41 | 20 | +0.18 | 1.57 | 1.38 | 43.9 | - | 4.32 / 0.00 | 3.41 | 813.0 / 800.7 |
+| ss_rl_27 | 4.90 | 28 | -0.10 | 2.31 | 1.19 | 44.1 | 135.1 | 3.92 / 0.00 | 4.89 | 817.6 / 807.4 |
+| ss_rl_125 | 6.64 | 30 | +0.29 | 3.73 | 1.13 | 44.0 | - | 3.63 / 0.00 | 6.65 | 841.0 / 828.8 |
+| ff_rh_m40 | 6.18 | 97 | -0.42 | 1.22 | 0.67 | 49.6 | - | 6.60 / 0.00 | 6.19 | 719.0 / 699.3 |
+| ff_rh_27 | 8.06 | 101 | +0.36 | 1.47 | 0.63 | 49.4 | 84.1 | 6.77 / 0.00 | 8.07 | 705.8 / 686.6 |
+| ff_rh_125 | 9.94 | 95 | +0.29 | 1.95 | 0.72 | 48.9 | - | 5.30 / 0.00 | 9.93 | 699.2 / 679.5 |
+| ff_rl_m40 | 6.15 | 58 | -0.34 | 1.45 | 1.04 | 45.6 | - | 3.62 / 0.00 | 6.15 | 757.2 / 742.9 |
+| ff_rl_27 | 8.04 | 61 | +0.75 | 2.02 | 0.92 | 45.4 | 88.7 | 3.41 / 0.00 | 8.01 | 755.7 / 743.6 |
+| ff_rl_125 | 9.84 | 56 | -0.17 | 3.30 | 0.99 | 45.0 | - | 3.14 / 0.00 | 9.82 | 768.8 / 756.9 |
 
-- itotal 3.59 uA (ss_rl_m40) to 10.19 uA (ff_rh_125), inside 1 to 20 uA; the hand analysis
-  predicted 3.57 to 10.13 uA.
-- vref_err within -1.72 mV (ff_rh_27) and +1.69 mV (ff_rl_27), against +/- 10 mV.
-- trim_step at most 9.88 mV (ff_rh_125, over every code), against 10 mV: met, with little
-  margin; the largest steps sit at the codes of least R and at the carry 47 to 48, where four
-  switches open and one closes. The trimmed codes run from 15 (ss_rl_m40) to 55 (ff_rh) of 0 to
-  63: 8 codes of margin at the top, 15 at the bottom.
-- line: 6.00 mV/V (ss_rh_m40) to 11.86 mV/V (ff_rh_125), over the 10 mV/V limit at ff_rh_27
-  (10.06) and ff_rh_125: see the line study below.
-- psrr at 1 MHz 53.7 dB (ss_rl_m40) to 62.4 dB, against 30 dB; at 10 kHz 40.6 to 44.8 dB and at
-  100 kHz 42.3 to 46.7 dB (printed by the bench, judged by no row). With MSI gated by pc the
-  1 MHz figures read 52.6 to 61.7 dB; every other figure of the table but line at tt_m40 (6.69
-  then, 6.65 now) is as it was.
-- tc 63.3 ppm/C (tt_27) to 145.3 ppm/C (ff_rl_27), against 1000 ppm/C.
-- startup: at most 6.66 us past the ramp (ss_rh_m40, 1 us ramp), against 10 us; every 1 ms run
-  is inside the band when its ramp ends. The supply current at the end of the run, 3.59 uA
-  (ss_rl_m40) to 10.19 uA, equals the op's itotal within 0.06 uA.
-- vref_sigma (stretch): 7.00 mV, the untrimmed Vref at code 32 over 40 mismatch samples at tt_27
-  (7.03 mV with MSI gated by pc).
-- The hand analysis's Vref at code 32 lies 6 to 21 mV below the schematic's.
+Every row is met at every corner.
 
-## Trim under mismatch (trim_mc)
+| row | limit | worst | where |
+|---|---|---|---|
+| itotal | 1 to 20 uA | 3.40 and 9.94 uA | ss_rh_m40, ff_rh_125 |
+| vref_err | -10 to 10 mV | -0.50 and +0.96 mV | ss_rh_27, tt_125 |
+| trim_step | at most 10 mV | 3.73 mV | ss_rl_125 |
+| line | at most 10 mV/V | 1.38 mV/V | ss_rl_m40 |
+| psrr | at least 30 dB | 43.9 dB | ss_rl_m40 |
+| tc | at most 1000 ppm/C | 139.0 ppm/C | ss_rh_27 |
+| startup | at most 10 us | 7.02 us | ss_rh_m40, 1 us ramp |
+| startup_current | at least 1 uA | 3.40 uA | ss_rh_m40, 1 ms ramp |
+| vref_err_mc | -10 to 10 mV, mean and 3 sigma | -2.49 and +2.65 mV | ss_rl_125 |
+| vref_sigma (stretch) | none | 8.28 mV | tt_27, 40 samples of Vref at code 64 |
+
+The supply current follows the hand analysis, which predicted 3.53 to 10.16 uA. The line figure
+is worst where the trimmed code is lowest (ss_rl), and the largest steps sit at the hot ss_rl and
+ff_rl corners, where beta1 is least and the unit low. The least of the corners' largest steps is
+1.22 mV. The untrimmed Vref at code 64 lies 10 to 20 mV above the
+hand analysis's. PSRR at 10 kHz is 57.4 dB at least and at 100 kHz 49.8 dB at least
+(both at ss_rl_m40), printed by the bench for the datasheet and judged by no row. The supply
+current at the end of each start-up run equals the op's within 0.03 uA.
+
+## Trim under mismatch
 
 benches/bmr/trim_mc.sp runs the shared search on one mismatch sample a run and prints the kept
-code's Vref minus vtarget; signoff draws 30 samples at each of the fifteen corners (450 runs)
-and judges mean - 3 sigma and mean + 3 sigma. tests/trim_search.test runs the bench's own lines
-on two stand-ins, one kept code above the target and one below (+1.1875 and -0.3438 mV, worked
-out in the test). `signoff sim signoff/bmr.toml trim_mc --schematic` on the tree that adds the
-bench, each corner's sample errors (least..greatest) and sigma as signoff prints them:
+code's Vref minus vtarget. signoff draws 30 samples at each of the fifteen corners (450 runs)
+and judges mean - 3 sigma and mean + 3 sigma. In the CI run of 50cc346 every run solved, none
+void:
 
-| corner | samples kept | errors (mV) | sigma (mV) |
-|---|---|---|---|
-| tt_m40 | 29 | void: 1 run (below) | |
-| tt_27 | 30 | -1.66 to +1.54 | 0.95 |
-| tt_125 | 30 | -2.18 to +2.35 | 1.34 |
-| ss_rh_m40 | 30 | -0.98 to +0.87 | 0.50 |
-| ss_rh_27 | 30 | -1.15 to +1.35 | 0.77 |
-| ss_rh_125 | 30 | -2.00 to +2.04 | 1.16 |
-| ss_rl_m40 | 30 | -0.66 to +0.40 | 0.34 |
-| ss_rl_27 | 30 | -1.24 to +1.08 | 0.64 |
-| ss_rl_125 | 30 | -1.26 to +1.37 | 0.69 |
-| ff_rh_m40 | 26 | void: 4 runs (below) | |
-| ff_rh_27 | 30 | -2.80 to +2.37 | 1.65 |
-| ff_rh_125 | 30 | -3.13 to +2.90 | 1.84 |
-| ff_rl_m40 | 30 | -1.41 to +1.44 | 0.88 |
-| ff_rl_27 | 30 | -1.89 to +1.69 | 1.08 |
-| ff_rl_125 | 30 | -1.80 to +2.23 | 1.32 |
+| corner | errors (mV) | mean (mV) | sigma (mV) | mean - 3 sigma, mean + 3 sigma (mV) |
+|---|---|---|---|---|
+| tt_m40 | -0.52 to +0.51 | -0.09 | 0.28 | -0.94, +0.75 |
+| tt_27 | -2.62 to +1.62 | -0.07 | 0.77 | -2.38, +2.25 |
+| tt_125 | -1.92 to +0.88 | -0.12 | 0.72 | -2.28, +2.05 |
+| ss_rh_m40 | -0.51 to +0.45 | -0.03 | 0.29 | -0.91, +0.84 |
+| ss_rh_27 | -0.65 to +0.64 | -0.00 | 0.44 | -1.31, +1.31 |
+| ss_rh_125 | -1.29 to +0.80 | -0.13 | 0.60 | -1.93, +1.67 |
+| ss_rl_m40 | -0.76 to +0.73 | -0.07 | 0.41 | -1.29, +1.15 |
+| ss_rl_27 | -0.92 to +0.80 | +0.07 | 0.54 | -1.53, +1.68 |
+| ss_rl_125 | -1.17 to +1.73 | +0.08 | 0.86 | -2.49, +2.65 |
+| ff_rh_m40 | -0.54 to +0.46 | +0.03 | 0.28 | -0.81, +0.87 |
+| ff_rh_27 | -0.77 to +1.15 | +0.01 | 0.43 | -1.27, +1.29 |
+| ff_rh_125 | -0.72 to +0.85 | +0.00 | 0.50 | -1.50, +1.51 |
+| ff_rl_m40 | -2.03 to +0.61 | -0.07 | 0.50 | -1.56, +1.42 |
+| ff_rl_27 | -1.75 to +2.13 | -0.05 | 0.73 | -2.23, +2.12 |
+| ff_rl_125 | -1.21 to +1.15 | -0.08 | 0.81 | -2.49, +2.34 |
 
-The largest sigma is 1.84 mV (ff_rh_125, the corner of the steepest steps): 3 sigma is at most
-5.52 mV, and every kept sample lies within -3.13 and +2.90 mV, so at each corner with all its
-runs kept mean +/- 3 sigma lies within +/- 8.7 mV, inside the row's +/- 10 mV. The row is still
-not measured: 5 of the 450 runs are void, one at tt_m40 (sample 30) and four at ff_rh_m40
-(samples 13, 18, 27, 29). In each the search ends with a physical operating point and a code,
-but on the way a direct Newton step from the nodeset ran away (to 1e167 V and more) and the
-kit's res_xhigh_po expression printed an ngspice error ("out of range for ^"), which voids a run
-under signoff. The first run of the bench, before the third try below, had 6 void: the same
-five and one at tt_125 (sample 29), whose pg stayed at -35 kV after the retry.
-
-**Attempts**, each on all 450 runs (`signoff sim ... trim_mc --schematic` on scratch trees, 8
-cores):
-
-1. With 3, nodesets on more nets (p3, p4, p6, IBIAS and the start-up's x): 6 runs void, one
-   at tt_m40 and five at ff_rh_m40. Not kept.
-2. With 1 and 3, every op of the search solved by gmin stepping first, then by a direct step:
-   1 run void (ff_rl_m40, sample 2: the error came inside gmin stepping), but the bench took
-   39 CPU-minutes where 1 took 25, and the whole `signoff run signoff/bmr.toml` with it 84
-   CPU-minutes (12m31s on 8 cores): over 40 minutes on 2 cores, of CI's 60. Not kept.
-3. A third try by source stepping alone when the direct step and then gmin stepping both end
-   outside the band (kept, in trim_search.inc and then in every other check of an op): the run
-   at tt_125 is now measured; the five voids above remain.
-
-The row stands on signoff/pending (`bmr:spec:vref_err_mc/schematic`) with these figures. What
-would close it is a solver setting that keeps the kit's resistor expression from overflowing,
-or a nodeset that no sample runs away from; neither is found here.
+The largest sigma is 0.86 mV (ss_rl_125), and mean +/- 3 sigma lies within -2.49
+and +2.65 mV at every corner, against +/- 10 mV. tests/trim_search.test runs the bench's own
+lines on two stand-ins, one kept code above the target and one below (+1.1875 and -0.3438 mV,
+worked out in the test).
 
 ## The line study
 
 The trial outside the project read 10.5 to 11.4 mV/V at ff 125 C and sf 27 C (hints, item 10).
-The schematic as first signed off (RB of two long units, PMOS mains 2 um wide) read far more:
-up to 126.5 mV/V at ff_rh_125, 12 corners over the limit (`signoff sim signoff/bmr.toml line
---schematic` on that tree).
+The schematic as first signed off (RB of two long units, PMOS mains 2 um wide, no NMOS
+cascodes) read far more, up to 126.5 mV/V at ff_rh_125 with 12 corners over the limit
+(`signoff sim signoff/bmr.toml line --schematic` on that tree).
 
 **Which device.** benches/review/bmr_line_study.tcl runs one variant of the schematic a line at
-the worst corner, each changing one thing (TRIM from VDD as in the benches; at the code the line
-bench keeps, 53, and at the variant's own trimmed code). On the schematic as it now stands, at
-ff_rh_125:
+the worst corner, each changing one thing, at the code that the line bench keeps and at the
+variant's own trimmed code. On the schematic before the redesign, at ff_rh_125:
 
 | variant | what it changes | at code 53 (mV/V) | trimmed (code: mV/V) |
 |---|---|---|---|
@@ -171,191 +234,283 @@ ff_rh_125:
 | casc_vg | an nfet cascode on M2, its gate on vg | 6.78 | 63: 12.68 |
 | casc_bias | the same cascode on a bias branch of its own | 302.85 | 60: 310.47 |
 
-The study's base variant reads 11.64 mV/V at code 53 where line.sp reads 11.86 at the same
-code: the two decks differ by 2 %, a difference not traced. M2's drain sets the
-line sensitivity: held still, the figure falls from 11.64 to 0.50 mV/V. The
-start-up does not leak (no change), and the switches' Ron gives 0.3 mV/V. M2's drain is the
-PMOS diode node, which follows VDD one for one; at 1.6 V, with RB's drop and the PMOS gate
-drive above it, M2 had too little room and left saturation as the current rose.
+M2's drain set the line sensitivity. Held still, the figure fell from 11.64 to 0.50 mV/V. The
+start-up did not leak and the switches' Ron gave 0.3 mV/V.
 
-**Attempts**, each judged at all fifteen corners where it got that far:
+**Attempts before the redesign**, each judged at all fifteen corners where it got that far:
 
-1. RB of one long unit in place of two (half the drop between the PMOS gates): at ff_rh_125
-   from 126.5 to 18.1 mV/V (a scratch run of line.sp's deck, not kept); `rb_two` above is the
-   reverse of this change.
-2. With 1, the PMOS mains 4 um wide in place of 2 (less gate drive): worst 11.95 mV/V at
-   ff_rh_125, ff_rh_27 10.07, every other corner under 10 (`signoff sim ... line --schematic`
-   on that tree). It also gave M2 room at the codes of least R, where the first schematic had
-   compressed Vref: the steps grew to 10.5 mV there, so the ladder gained three fixed units
-   (26 to 29) and eight fingers a switch (the carry 47 to 48 stepped 10.3 mV with four). With
-   those, the table above: 11.86 mV/V at ff_rh_125, 10.06 at ff_rh_27.
-3. M1 and M2 four times the area at the same W/L (L 8 um), for M2's output resistance: 13.47
-   mV/V trimmed at ff_rh_125 (`m12_l8`), no better.
-4. An nfet cascode on M2 with its gate on vg: 12.68 mV/V trimmed (`casc_vg`); vg leaves M2 too
-   little drain voltage at the hot corners and the cascode too little at the cold ones.
-5. The cascode on a bias branch of its own, M2's drain about I x 58 kOhm above VSS: the core no
-   longer reaches a physical operating point at 1.6 V (`casc_bias`, 310 mV/V), and at tt_27
-   a scratch run found no code that brings Vref above 0.56 V: there is no room at 1.6 V for a
-   cascode under PMOS gates that need 1.1 V or more at -40 C.
+1. RB of one long unit in place of two: at ff_rh_125 from 126.5 to 18.1 mV/V.
+2. With 1, the PMOS mains 4 um wide in place of 2: worst 11.95 mV/V at ff_rh_125. With the
+   ladder adjusted to it, 11.86 mV/V at ff_rh_125 and 10.06 at ff_rh_27.
+3. M1 and M2 four times the area at the same W/L (L 8 um): 13.47 mV/V trimmed at ff_rh_125.
+4. An nfet cascode on M2 with its gate on vg: 12.68 mV/V trimmed. vg leaves M2 too little
+   drain voltage at the hot corners and the cascode too little at the cold ones.
+5. The cascode on a bias branch of its own: the core no longer reached a physical operating
+   point at 1.6 V (310 mV/V).
 
-The change kept is 1 and 2 with the ladder's adjustment; the row stays over its limit at
-ff_rh_27 and ff_rh_125 after this analysis and these attempts, and stands on signoff/pending
-(`bmr:spec:line/schematic`) with its best figure, 11.86 mV/V at ff_rh_125. What would give it
-margin is a stage that holds M2's drain still without a cascode's headroom, or a lower PMOS
-gate drive than pfet_01v8 gives at 1.6 V; neither is drawn here.
+From these the study concluded that there is no room at 1.6 V for a cascode under PMOS gates
+that need 1.1 V or more at -40 C. **That conclusion was wrong.** Attempts 4 and 5 biased the
+cascode from outside the loop. A cascode that biases itself from M1's own current (RBN), with
+the PMOS side sized so that pc leaves M2's column room, fits at every corner and crossing, as
+the headroom table above shows. It is the sixth attempt, and it is kept:
 
-**A second simulation** (benches/review/bmr_line_psrr_check.tcl at tt_27, after the sign-off
-run): a .dc sweep of the supply from 1.6 to 2.0 V at the line bench's code gives 7.244 mV/V
-from its end points against line.sp's 7.236 (within 0.1 mV/V); a transient with a 10 mV, 1 MHz
-ripple on the supply gives 58.25 dB against psrr.sp's .ac figure of 57.27 dB (within 2 dB).
+6. NMOS cascodes M1C and M2C self-biased through RBN, PMOS mains W 4 um, L 1 um and cascodes
+   W 8 um, L 0.5 um (issue 16): 0.63 to 1.38 mV/V at the fifteen corners, the worst at
+   ss_rl_m40 (the CI run of 50cc346), and 0.70 to 1.17 mV/V at the eight sf and fs crossings
+   (`signoff run benches/review/crossings.toml -j 2` on the tree of 4891eb6).
+
+The same study on the new circuit (`tclsh benches/review/bmr_line_study.tcl ff_rh_125 95` on
+the tree of 4891eb6) shows which part now sets the figure:
+
+| variant | what it changes | at code 95 (mV/V) | trimmed (code: mV/V) |
+|---|---|---|---|
+| base | nothing | 0.716 | 95: 0.716 |
+| no_startup | MSI removed | 0.716 | 95: 0.716 |
+| trim_fixed | high TRIM bits on a fixed 1.8 V | 0.654 | 95: 0.654 |
+| no_ncascode | M1C, M2C and RBN removed, M1 a diode again and M2's drain on pc | 6.549 | 98: 6.953 |
+| pmos_as_before | PMOS mains W 4, L 2 um and cascodes W 4, L 1 um, two fingers each, as before the redesign | 1.512 | 95: 1.512 |
+
+The NMOS cascodes take the figure down by a factor of about nine, and the resized PMOS side
+halves what is left. The switches' Ron now gives 0.06 mV/V. The line row is met with a
+margin of about seven.
+
+**A second simulation** (benches/review/bmr_line_psrr_check.tcl at tt_27, beside the logs of the
+CI run of abac847): a supply ramped from 1.6 to 2.0 V in 2 ms gives 0.833 mV/V from its flat
+ends against line.sp's 0.827 (within 0.1 mV/V), and a transient with a 10 mV, 1 MHz ripple on
+the supply gives 46.81 dB against psrr.sp's .ac figure of 46.81 dB (within 2 dB). A .dc sweep of
+the supply, which this check used before, no longer serves. Under signoff's compatibility mode
+every point of a .dc sweep of this circuit went to source stepping as if solved afresh (scratch
+runs with and without the mode), and one point at tt_27 left pg off its band.
+
+## Solving the operating point
+
+Every bench but startup begins with ops, and the beta multiplier has more than one dc solution.
+The benches therefore guide the solver and check every op they use.
+
+**Solver guides** (benches/bmr/dut.inc). The kit's res_xhigh_po body is a behavioural resistor
+whose resistance falls to zero at a few volts across a unit and turns negative beyond. A free
+Newton step far outside the supply can then run a ladder node to 1e167 V, where the kit's
+expression overflows and ngspice prints "out of range for ^", which voids a run under signoff.
+That voided 5 of the 450 trim_mc runs of the old schematic (hints, item 13). `.option
+nodedamping` scales down any Newton step that would move a node by more than 10 V, and no run of
+the CI run of 50cc346 printed an error. A direct Newton step that has not converged in 40
+iterations rarely does, so `itl1=40 gminsteps=0` sends it to source stepping, which finds the
+point in about half the time that gmin stepping takes. The nodeset names vg, nc, d1 and d2
+only. No planted fault merges any of them with another net, so a fault's copy keeps them
+(design review R21). ns and the ladder's joints are left out, because the fault ladder_short
+joins them to VSS.
+
+**The check of every op** (benches/bmr/op_check.inc), included right after each op of every
+bench, and run on every sample of startup's transient by startup_measure.inc:
+
+| condition | why |
+|---|---|
+| every net of bmr_nets between -50 mV and V(vdd) + 50 mV | an op outside that band is no operating point at all (gmin stepping once left pg at -30 kV) |
+| the start-up's x within 50 mV of VSS | in dc nothing lifts x, so a state with x high is a solver artefact |
+| VREF and vg within 1 mV of each other | in dc the filter carries no current, so an op with the two apart is unsettled |
+| the supply current at least 1 uA | a core that draws less is tried again, as it may have settled in the zero-current state |
+
+An op that fails a condition is tried again, first with gmin stepping, then with source
+stepping alone, then with a transient op of 1 ms (a low current alone skips the last). Each
+retry restores dut.inc's settings. A net still off its band, or x still high, voids the run
+with a line that names the net, its voltage and the code or temperature. A current still under
+1 uA is the circuit's own state and is kept. After three such ops in a row no retry is made,
+because a core that cannot hold itself (the fault k_one) reads so at every code and retrying
+each would cost minutes a corner. tests/trim_search.test plants nets just inside and just past
+each limit, VREF and vg 1.1 and 0.9 mV apart either way, a missing, odd or unset list, and a
+load just past and just inside 1 uA.
+
+The check on x was added with this redesign. At -40 C the high codes of the ss and ff_rl corners
+are hard to solve from the nodeset. Source stepping lands there on a state with x at 0.7 to 1.0
+V, Vref 0.24 to 0.46 V and a fraction of a microamp, which lies inside the node band. Scratch
+runs of eight ops at codes 72 to 127 at each of ss_rl_m40, ss_rh_m40, ff_rl_m40 and tt_m40,
+unchecked, found 11 such states among the 32 ops, and a 1 GOhm resistor from x to VSS, added to
+those decks, removed none of them. The check sends each to gmin stepping, which finds the true
+point. Before the check, such a state at ff_rl_m40 read as a false step of 343 mV (hints, item
+15).
+
+Starting a code with gmin stepping where its neighbour below needed it was tried in the trim
+bench and not kept. It took ss_rl_m40 from 162 analyses to 129, but ff_rh_m40 from 64 s to 586 s
+(a CI run of 9c279f8, stopped once its trim runs had ended, beside the CI run of abac847).
+
+The check on VREF and vg came last. When gmin and source stepping both fail, ngspice ends with a
+transient op of its own (signoff notes each bench where one was used), and that can stop before
+the circuit has settled. In the tc bench at ff_rh_27 one such op at 5 C read VREF 32 mV under vg
+and 3.95 uA where its neighbours drew 7.5 uA, with every node inside the band and x at VSS, and
+the tc figure came out at 437 ppm/C (the CI run of b79c38f, the op's nodes printed by a scratch
+copy of its deck). With the check, gmin stepping finds the true point there and the
+figure is 84 ppm/C.
+
+**Tolerance.** At ngspice's defaults a code's Vref carries solver noise of a few tenths of a
+millivolt, as much as a tenth of a step (hints, item 16). The trim bench therefore reads every
+code at reltol 1e-6. benches/review/tolerance.sp reads every code at four tolerances and gives
+the largest difference from reltol 1e-8 (`signoff sim benches/review/crossings.toml tolerance
+--corner tt_27,ff_rh_125,ss_rh_m40 --schematic -j 3` on the tree of b79c38f):
+
+| corner | default, 1e-3 (uV) | 1e-5 (uV) | 1e-6 (uV) |
+|---|---|---|---|
+| tt_27 | 251.0 | 4.18 | 0.32 |
+| ff_rh_125 | 10.1 | 0.043 | 0.014 |
+| ss_rh_m40 | 58.7 | 4.99 | 0.012 |
+
+At reltol 1e-6 each code is resolved to well under a microvolt, against the 50 uV that the issue
+asks of a step. The searches of the other benches run at the default, where a code's Vref
+carries up to 0.25 mV of solver noise, a fifth of the least step. trim_mc's errors carry that
+noise too.
+
+**The trim search** (benches/bmr/trim_search.inc, design review R18), shared by every trimmed
+bench. It runs code 0 and the middle code 64, and the top code only where the target lies past
+the middle code or short of code 0. A target outside the range of the end codes keeps the end
+nearest it. Inside, the search holds a code on each side of the target and runs the code read
+off the straight line through their outputs. After two codes in a row on one side it halves the
+interval instead, so a bent ladder costs at most three ops a bit. Once the two codes are
+adjacent it runs the codes beside them, widening the window up to four codes a side while a step
+goes against the sense, and keeps the code of least |Vref - vtarget|, the lower of two equally
+near. A last op at the kept code leaves the circuit there for the bench that follows. In the CI
+run of 50cc346 the search took 6 to 8 ops in op.sp, where the bit-by-bit search before it took
+about twelve, and at each of the fifteen corners it kept the trim bench's nearest code.
+tests/trim_search.test runs it on stand-ins that rise and fall, a target nearer the upper of two
+codes, a backward carry that needs the widened window, a tie, one and ten bits, targets just
+inside and just past each end, and bad input.
 
 ## Benches and their rules
 
-- benches/bmr/dut.inc: the reference as every bench drives it: IBIAS loaded by an nfet diode,
-  each TRIM bit a VCVS from the VDD node (high) or on VSS (low), stepped with `alter` (design
-  review R3; second review, case 1), VTGT for the target, the nodeset and the nets it names.
-- benches/bmr/trim_search.inc: the search shared by every trimmed bench (design review R18):
-  both end codes, then bit by bit from the MSB, then the codes beside the one found (widened
-  while the steps are not monotone), keeping the least |Vref - vtarget|. Tested on stand-in
-  circuits (tests/trim_search.test).
-- tests/bmr.test fails a deck that ties a TRIM bit to a fixed level or another node, leaves one
-  undriven, or uses alterparam or reset.
-- A `.nodeset` names only ports and the nets that the layout will label in its top cell: vg, pg,
-  pc, ns and the ladder's r5, r4, r3; the decks list them (bmr_nets) and tests/bmr.test holds
-  every nodeset to the list (design review R17).
-- After every op a deck voids its run when a node of bmr_nets lies below -50 mV or above VDD +
-  50 mV (benches/bmr/node_check.inc, the search's own check, trim.sp's loop). Before that, an op
-  outside the band is run once more with gmin stepping first: a direct Newton step from the
-  nodeset ended at some codes at -40 C with pc at -0.47 V (the trim bench at ff_rl_m40, code
-  42), and gmin stepping at some codes at 27 and 125 C with pg at -30 kV (ff_rh_27, code 39);
-  each finds the other's operating point, and the node check then sees a physical one. Still
-  outside, an op is run once more by source stepping alone (every check above and tc's sweep;
-  the trim_mc section below says why).
-- A measure that fails prints an ngspice error, which voids the run (tests/bench_void.test, on
-  a stand-in measured just inside and just past its band).
-- op.sp: itotal_ua at the trimmed code; vref_mid_mv at code 32. trim.sp: every code; vref_err_mv
-  at the code nearest vtarget, step_mv the largest step. line.sp: trimmed at 1.8 V, then ops at
-  1.6 and 2.0 V. psrr.sp: trimmed, then .ac with the supply's ac reaching the TRIM drive;
-  psrr_1mhz_db, psrr_100khz_db, psrr_10khz_db at VREF behind the filter; the ac's operating point
-  is held to the search's Vref within 0.1 mV.
+| bench | what it does | figures |
+|---|---|---|
+| op.sp | trims, then reads the supply current; then an op at the middle code, untrimmed | itotal_ua, vref_mid_mv |
+| trim.sp | every code at reltol 1e-6, each op checked; it stops after eight codes in a row under 1 uA, printing no step | vref_err_mv at the code nearest vtarget, step_mv the largest step |
+| trim_mc.sp | the search on one mismatch sample a run, 30 samples at each corner | vref_err_mv |
+| line.sp | trims at 1.8 V, then ops at 1.6 and 2.0 V | line_mv_per_v |
+| psrr.sp | trims, then .ac with the supply's ac reaching the TRIM drive | psrr_1mhz_db, and the 100 kHz and 10 kHz figures for the datasheet |
+| tc.sp | trims at 27 C, then ops from -40 to 125 C | tc_ppm by the box method |
+| startup.sp | trims, then a transient from the zero-current state with VDD ramped in 1 us and in 1 ms | t_settle_us, i_end_ua |
+
+Every deck includes benches/bmr/dut.inc, which loads IBIAS with an nfet diode and drives each
+TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter` (design
+review R3; second review, case 1). tests/bmr.test fails a deck that ties a bit to a fixed level
+or another node, leaves one undriven, or uses alterparam or reset, and holds every nodeset to
+bmr_nets. A measure that fails prints an ngspice error, which voids the run
+(tests/bench_void.test). tests/trim_bench.test holds the trim bench's nearest code and largest
+step (early and late in the sweep), its stop after eight codes under 1 uA (seven do not stop
+it) and its bad input on stand-ins. A core that holds no current, the fault k_one, would
+otherwise cost source stepping at every one of 128 codes, about a minute a corner.
 
 ## Loop gain (design review R8)
 
-benches/review/bmr_loop_gain.tcl, two ways at the op bench's code, beside equation (11) (0.667 at
-K = 4); schematic-level comparisons, not pass marks:
+benches/review/bmr_loop_gain.tcl measures the loop gain two ways at the op bench's code, beside
+equation (11), 0.667 at K = 4. These are schematic-level comparisons, not pass marks (`tclsh
+benches/review/bmr_loop_gain.tcl tt_27 61 ss_rh_m40 45 ff_rh_125 95` on the tree of 4891eb6):
 
 | corner, code | equation (10) with the op's gm | the same with M2's gmb | M2's gate split (10 Hz) | equation (11) |
 |---|---|---|---|---|
-| tt_27, 42 | 0.691 | 0.611 | 0.604 | 0.667 |
-| ss_rh_m40, 35 | 0.651 | 0.574 | 0.569 | 0.667 |
-| ff_rh_125, 53 | 0.722 | 0.639 | 0.630 | 0.667 |
+| tt_27, 61 | 0.700 | 0.619 | 0.601 | 0.667 |
+| ss_rh_m40, 45 | 0.654 | 0.578 | 0.564 | 0.667 |
+| ff_rh_125, 95 | 0.730 | 0.646 | 0.628 | 0.667 |
 
-Equation (10) neglects M2's body effect, which the split deck keeps: M2's source sits I R above
-its body. Taken in (M2's current gm2 / (1 + (gm2 + gmb2) R) for a unit change at its gate), the
-equation agrees with the split deck within 0.01. Every figure is under 1, as equation (11) says
-a K = 4 core's must be.
+Equation (10) neglects M2's body effect, which the split deck keeps, because M2's source sits I
+R above its body. Taken in, the equation agrees with the split deck within 0.02. Every figure is
+under 1, as equation (11) says a K = 4 core's must be. The cascodes changed the figures by less
+than 0.01 from the old schematic's.
 
 ## The K = 1 copy (design review R14)
 
-The fault k_one (tests/faults/k_one.patch: K = 1 in sizes.tcl, M2 with two fingers) is caught on
-the schematic by both entries in every sign-off. The copy, with the start-up of this schematic
-(`signoff sim signoff/bmr.toml op --schematic`, `... trim` and `... startup` on a patched copy
-of the tree that closes the start-up study; the current at the end of the start-up runs past a
-1 us and a 1 ms ramp):
+The fault k_one (tests/faults/k_one.patch, K = 1 in sizes.tcl and M2 with two fingers in
+bmr.spice) is caught on the schematic by both of its entries in every sign-off. Its copy's
+figures at the fifteen corners, from the faults check of the CI run of 50cc346:
 
-| corner | itotal (uA) | trimmed Vref error (mV) | start-up's i_end, 1 us / 1 ms ramp (uA) |
+| corner | itotal (uA) | Vref from code 0 to code 7 (V) | error at the nearest of them (mV) |
 |---|---|---|---|
-| tt_m40 | 0.106 | -184.5 | 0.097 / 0.005 |
-| tt_27 | 0.176 | -220.8 | 0.161 / 0.006 |
-| tt_125 | 0.285 | -270.3 | 0.268 / 0.008 |
-| ss_rh_m40 | 0.087 | -171.3 | 0.078 / 0.005 |
-| ss_rh_27 | 0.148 | -207.2 | 0.125 / 0.007 |
-| ss_rh_125 | 0.244 | -257.1 | 0.212 / 0.009 |
-| ss_rl_m40 | 0.105 | -164.3 | 0.092 / 0.004 |
-| ss_rl_27 | 0.183 | -197.7 | 0.175 / 0.005 |
-| ss_rl_125 | 0.304 | -244.2 | 0.288 / 0.007 |
-| ff_rh_m40 | 0.107 | -204.6 | 0.090 / 0.006 |
-| ff_rh_27 | 0.170 | -243.3 | 0.152 / 0.007 |
-| ff_rh_125 | 0.269 | -295.7 | 0.237 / 0.010 |
-| ff_rl_m40 | 0.132 | -197.2 | 0.124 / 0.005 |
-| ff_rl_27 | 0.211 | -233.6 | 0.199 / 0.005 |
-| ff_rl_125 | 0.337 | -282.5 | 0.334 / 0.008 |
+| tt_m40 | 0.019 | 0.484 to 0.483 | -265.5 |
+| tt_27 | 0.031 | 0.419 to 0.423 | -326.7 |
+| tt_125 | 0.046 | 0.323 to 0.332 | -417.8 |
+| ss_rh_m40 | 0.017 | 0.502 to 0.500 | -247.2 |
+| ss_rh_27 | 0.030 | 0.439 to 0.443 | -307.3 |
+| ss_rh_125 | 0.046 | 0.346 to 0.354 | -395.7 |
+| ss_rl_m40 | 0.022 | 0.509 to 0.507 | -240.4 |
+| ss_rl_27 | 0.038 | 0.448 to 0.452 | -298.2 |
+| ss_rl_125 | 0.058 | 0.359 to 0.366 | -383.6 |
+| ff_rh_m40 | 0.018 | 0.461 to 0.462 | -288.0 |
+| ff_rh_27 | 0.028 | 0.394 to 0.399 | -351.1 |
+| ff_rh_125 | 0.041 | 0.295 to 0.305 | -445.1 |
+| ff_rl_m40 | 0.022 | 0.468 to 0.468 | -281.2 |
+| ff_rl_27 | 0.036 | 0.403 to 0.408 | -342.3 |
+| ff_rl_125 | 0.051 | 0.307 to 0.317 | -433.5 |
 
-It draws 0.09 to 0.34 uA in an op and at most 0.33 uA at the end of a start-up run, under 1 uA
-at every corner, and no code brings Vref within 164 mV of the target. In dc the start-up has no
-part in this (x has no source): the ops' current is the state that Newton reaches from the
-nodeset. With MSI gated by pc the same copy drew 0.09 to 0.73 uA in an op.
+The copy draws 0.017 to 0.058 uA, under 1 uA at every corner. Its trim bench stops after code 7,
+eight codes in a row under 1 uA, and prints no step, and none of the codes read brings its Vref
+within 240 mV of the target. In dc the start-up plays no part (x has no source), so the
+current is that of the state that the solver reaches. The op check keeps it, as a current under
+1 uA after the retries is the circuit's own.
 
 ## Start-up
 
-benches/bmr/startup.sp trims first (the shared search, in ops at 1.8 V), then runs a transient
-from the zero-current state (`uic`, every node at 0 V: an .ic overrides dut.inc's nodeset,
-which a `uic` run would otherwise start from) with VDD ramped from 0 to 1.8 V in tramp, 1 us
-and 1 ms, as the rows say; startup_measure.inc reads t_settle_us (the first sample back inside
-1 % of the trimmed Vref after the last one outside, less tramp: late by at most one step, never
-early) and i_end_ua. The largest step is tramp / 2000 or 50 ns, whichever is longer. tests/startup_bench.test
-holds the measure to waveforms worked out in the test (a late entry, an entry before the ramp
-ends, none at all, an exit through the upper edge, two excursions in either order of size) and
-voids a run with a node out of its band, a missing node or a missing input.
+benches/bmr/startup.sp trims first, then runs a transient from the zero-current state (`uic`,
+every node at 0 V, an .ic on vg, nc, d1 and d2 overriding dut.inc's nodeset) with VDD ramped
+from 0 to 1.8 V in tramp, 1 us and 1 ms as the rows say. startup_measure.inc reads t_settle_us
+(the first sample back inside 1 % of the trimmed Vref after the last one outside, less tramp)
+and i_end_ua, and checks every sample's nodes as op_check.inc checks an op. The largest step is
+tramp / 1000 or 100 ns, whichever is longer, so 100 ns past a 1 us ramp and 1 us past a 1 ms
+one. Steps of 50 ns read t_settle within 0.01 us of 100 ns ones past a 1 us ramp at tt_27 and
+ss_rh_m40 and took 26 to 33 % longer (scratch copies of decks of the CI run of b79c38f). Steps
+of 2 us past a 1 ms ramp were tried and not kept: one sample at ss_rl_m40 put d1 at -0.21 V,
+which the check voided (the CI run of 2e9ad2d). tests/startup_bench.test holds the measure to
+waveforms worked out in the test.
 
-**Why the first start-up was slow.** With MSI gated by pc (the schematic until this study),
-the 1 us runs took up to 31.41 us at ss_rh_m40, 10 of the 30 runs over the 10 us limit
-(`signoff sim signoff/bmr.toml startup --schematic` at commit bb6a3bd), and the 1 ms run at
-ss_rh_m40 11.6 us past its ramp. A transient of that deck at ss_rh_m40 with the nodes printed:
-MSI lifts vg to about 0.49 V within the ramp, then pc falls to about 1.1 V as M2 starts to
-conduct, and MSI's gate drive (pc - vg) stays under its threshold from then on. The core
-then drifts at 10 to 70 nA for over 20 us while pg falls from 1.25 to 0.79 V: at such currents
-RB drops nothing, the cascode gates sit at pg, and each PMOS of the stack needs its own
-threshold (about 1 V at ss, -40 C), so M2's few nA discharge the PMOS gates alone. Once pg
-has fallen far enough, the core regenerates in about 2 us.
+The start-up settles within 7.02 us of a 1 us ramp at worst (ss_rh_m40), against 10 us, and
+every 1 ms run is inside the band when its ramp ends. At the sf and fs crossings the worst is
+7.11 us (fs_rh_m40, the crossings run above).
+
+**Why the first start-up was slow.** With MSI gated by pc (the schematic until the start-up
+study), the 1 us runs took up to 31.41 us at ss_rh_m40, 10 of the 30 runs over the 10 us limit
+(`signoff sim signoff/bmr.toml startup --schematic` at commit bb6a3bd). MSI lifted vg to about
+0.49 V within the ramp, then pc fell to about 1.1 V as M2 started to conduct, and MSI's gate
+drive stayed under its threshold from then on. The core then drifted at 10 to 70 nA for over 20
+us while its few nA discharged the PMOS gates.
 
 **Attempts**, each judged at ss_rh_m40 with a 1 us ramp first:
 
-1. MSI as nfet_01v8_lvt, still gated by pc: 27.36 us (a scratch run of the bench's deck at
-   ss_rh_m40, not kept); its gate drive still ends within the ramp.
+1. MSI as nfet_01v8_lvt, still gated by pc: 27.36 us.
 2. A study, not a design: an ideal current source of 20, 50, 100 and 200 nA from VDD into vg,
-   held on throughout, beside MSI gated by pc: 13.96, 10.11, 8.01 and 6.41 us (scratch runs at
-   ss_rh_m40). About 100 nA kept up through the slow phase is enough; a static source would
-   also hold a K = 1 copy and draw for ever, so the injection must last until the core conducts
-   and then stop.
-3. MSI gated by x, a node that a MiM unit couples to VDD and that MSS, a copy of M1's finger
-   with its gate on vg, drains: with a 5 x 5 um unit, 10.81 us at worst (ss_rh_m40; every
-   other 1 us run under 10 us, all 30 runs by `signoff sim ... startup --schematic` on a scratch
-   tree); x fell under MSI's threshold after about 6 us.
-4. The same with a 10 x 10 um unit, the filter's MiM unit: 6.66 us at ss_rh_m40, 6.43 at
-   ss_rh_27, 6.24 at ff_rh_m40. With MSI 1 um wide in place of 0.42 um: 10.61 us (5 x 5 um unit)
-   and 6.66 us (10 x 10 um): the injection's length counts, not its size.
+   beside MSI gated by pc: 13.96, 10.11, 8.01 and 6.41 us. About 100 nA kept up through the
+   slow phase is enough, but a static source would also hold a K = 1 copy.
+3. MSI gated by x, a node that a MiM unit couples to VDD and that MSS drains: with a 5 x 5 um
+   unit, 10.81 us at worst.
+4. The same with a 10 x 10 um unit: 6.66 us at ss_rh_m40. With MSI 1 um wide in place of 0.42
+   um: 10.61 us (5 x 5 um unit) and 6.66 us (10 x 10 um). The injection's length counts, not its
+   size.
 
-Kept: 4 with MSI 0.42 um wide. The figures table above gives every run: at most 6.66 us past a
-1 us ramp (ss_rh_m40), 0 past every 1 ms ramp. In dc, x has no source, so ops and the ac runs
-see MSI off at any corner (its gate at VSS, 0.75 V under its source); it cost the PSRR nothing
-(53.7 dB at worst at 1 MHz, 52.6 before) and the trim figures nothing; line moved at tt_m40
-only (6.69 to 6.65 mV/V).
+Kept: 4 with MSI 0.42 um wide. Earlier still, a cascode bias branch with the start-up feeding
+vg left the core off at -40 C, a clamp from pc to pg cost half a branch of current, and a
+start-up gated by a latch that a PMOS copy of the core set ended with the core off at every
+corner.
 
-A second simulation (benches/review/bmr_startup.tcl: a deck of its own, the trim code given,
-no .ic needed as it has no nodeset, ngspice run without signoff's start-up file) reads 4.79 us
-at tt_27 (4.80 by ngspice's meas) and 6.64 us at ss_rh_m40 (6.66 by meas), against the bench's
-4.81 and 6.66 us.
+A second simulation (benches/review/bmr_startup.tcl, a deck of its own with the trim code given
+and no .ic, as it has no nodeset; `tclsh benches/review/bmr_startup.tcl tt_27 61 ss_rh_m40 45`
+on the tree of 4891eb6) reads 4.92 us at tt_27 (4.94 by ngspice's meas) and 6.94 us at
+ss_rh_m40 (6.96 by meas), against the bench's 4.97 and 7.02 us.
 
-The fault startup_open (tests/faults/startup_open.patch: MSI's drain opened) is caught on the
-schematic by both entries in every sign-off: no run enters the band (60 us at every corner and
-ramp), and the supply current at the end stays at 0.0004 uA at most.
+The fault startup_open (tests/faults/startup_open.patch, MSI's drain opened) is caught on the
+schematic by both of its entries in every sign-off: no run enters the band (60 us past the ramp
+at every corner and ramp), and the supply current at the end stays at 0.0007 uA at most.
 
 ## Views
 
-views/bmr.sym is the reference's xschem symbol: `make views` writes it from the ports of .subckt
+views/bmr.sym is the reference's xschem symbol. `make views` writes it from the ports of .subckt
 bmr (tools/write_symbol.tcl) into build/views/, and signoff's rebuilt check holds the committed
-copy equal to it. VDD on top, VSS below, TRIM0 to TRIM5 on the left, VREF and IBIAS on the
-right; a primitive, so an instance netlists as `x1 VDD VSS VREF IBIAS TRIM0 ... TRIM5 bmr` and
-the user includes design/bmr/bmr.spice. tests/symbol.test has xschem netlist an instance with
-a pin on every pin of the symbol and holds the line to the .subckt's order; a copy with VREF
-and IBIAS swapped fails it. LEF, the Verilog-A model and the datasheet are not written yet.
+copy equal to it. VDD is on top, VSS below, TRIM0 to TRIM6 on the left and VREF and IBIAS on the
+right. It is a primitive, so an instance netlists as `x1 VDD VSS VREF IBIAS TRIM0 ... TRIM6 bmr`
+and the user includes design/bmr/bmr.spice. tests/symbol.test has xschem netlist an instance
+and holds the line to the .subckt's order. LEF, the Verilog-A model and the datasheet are not
+written yet.
 
 ## Time of one run
 
-Each the whole `signoff sim signoff/bmr.toml BENCH --corner CORNER --schematic` under `taskset -c
-7`: op 1.9 s at tt_27 (about 13 ops: the search and the middle code), trim 8.6 s at tt_27 and
-19 s at ss_rh_m40 (64 ops, more of them retried with gmin stepping at -40 C), line 2.0 s and
-psrr 2.0 s at tt_27; tc 4.1 s at tt_27 and 4.7 s at ss_rh_27 (the search and 34 ops); startup
-20.7 s at tt_27 and 22.4 s at ss_rh_m40 (the search and both ramps). The whole `signoff run
-signoff/bmr.toml` is in docs/budget.md.
+Each figure below is the whole run of one deck in the CI run of abac847, on 6 cores with another
+CI run on the other two. op takes 1.3 s at tt_27 (the search and the middle code, 7 analyses),
+trim 26 s at tt_27 and 325 s at ss_rl_m40 (128 codes, where many of the top codes at -40 C need
+source stepping and then gmin stepping), line 2.2 s, psrr 1.2 s and one trim_mc sample 1.0 s at
+tt_27. tc takes 9.8 s at tt_27 and 29 s at ff_rl_27 (the search and 34 ops), startup 4.9 s and
+10.4 s at tt_27 past a 1 us and a 1 ms ramp. In all the sign-off's runs took 3976 CPU-seconds,
+1038 of them trim, 1059 trim_mc, 233 startup, 173 op with the 40 samples of vref_sigma, 92 tc,
+50 line and 40 psrr, and 1290 the faults, of which startup_open's two entries took 1063. The
+whole `signoff run signoff/bmr.toml` on 2 cores is in docs/budget.md.
