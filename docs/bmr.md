@@ -300,8 +300,8 @@ only. No planted fault merges any of them with another net, so a fault's copy ke
 (design review R21). ns and the ladder's joints are left out, because the fault ladder_short
 joins them to VSS.
 
-**The check of every op** (benches/bmr/op_check.inc), included right after each op of every
-bench, and run on every sample of startup's transient by startup_measure.inc:
+**The check of every op** (benches/bmr/op_check.inc) is included right after each op of every
+bench. startup_measure.inc holds every sample of startup's transient to the first two conditions.
 
 | condition | why |
 |---|---|
@@ -312,8 +312,8 @@ bench, and run on every sample of startup's transient by startup_measure.inc:
 
 An op that fails a condition is tried again, first with gmin stepping, then with source
 stepping alone, then with a transient op of 1 ms (a low current alone skips the last). Each
-retry restores dut.inc's settings. A net still off its band, or x still high, voids the run
-with a line that names the net, its voltage and the code or temperature. A current still under
+retry restores dut.inc's settings. A net still off its band, x still high, or VREF and vg still
+apart voids the run with a line that names the nets, the voltage and the code or temperature. A current still under
 1 uA is the circuit's own state and is kept. After three such ops in a row no retry is made,
 because a core that cannot hold itself (the fault k_one) reads so at every code and retrying
 each would cost minutes a corner. tests/trim_search.test plants nets just inside and just past
@@ -338,8 +338,8 @@ transient op of its own (signoff notes each bench where one was used), and that 
 the circuit has settled. In the tc bench at ff_rh_27 one such op at 5 C read VREF 32 mV under vg
 and 3.95 uA where its neighbours drew 7.5 uA, with every node inside the band and x at VSS, and
 the tc figure came out at 437 ppm/C (the CI run of b79c38f, the op's nodes printed by a scratch
-copy of its deck). With the check, gmin stepping finds the true point there and the
-figure is 84 ppm/C.
+copy of its deck). With the check, gmin stepping finds the true point there and the figure is 84
+ppm/C.
 
 **Tolerance.** At ngspice's defaults a code's Vref carries solver noise of a few tenths of a
 millivolt, as much as a tenth of a step (hints, item 16). The trim bench therefore reads every

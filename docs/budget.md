@@ -1,7 +1,8 @@
 # Time budget, as measured
 
-Wall times measured on 2026-12-25 on this machine (8 cores; "2 cores" means the same command
-under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one thread.
+Wall times measured on 2026-12-25 and 2026-12-26 on this machine (8 cores; "2 cores" means the
+same command under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one
+thread.
 
 | what | 8 cores | 2 cores |
 |---|---|---|
@@ -17,6 +18,9 @@ under `taskset -c 0,1`, as on a 2-core CI machine). Every ngspice run has one th
 | `make test` (349 tcltest cases) | | 96 s |
 | `signoff run signoff/bmr.toml`, by check: spec / faults (the schematic; op, trim, line, psrr, startup at 15 corners, tc at the five 27 C corners, trim_mc 30 samples at 15 corners, 40 samples of op for vref_sigma; the k_one and startup_open entries, two each) | 7m58s in all (8 cores) | 732 / 439 s |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with every bench of the reference | | 23m36s |
+| `make test` (429 tcltest cases) | | 100 s alone; 128 s beside another CI run |
+| `signoff run signoff/bmr.toml`, by check: spec / faults (the redesigned schematic with NMOS cascodes and the 7-bit ladder; op, trim, line, psrr, startup at 15 corners, tc at the five 27 C corners, trim_mc 30 samples at 15 corners, 40 samples of op for vref_sigma; the k_one and startup_open entries, two each) | 582 / 296 s (6 cores) | 1486 / 279 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with the redesigned reference | 17m10s (6 cores) | 34m44s |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: tc at tt_27 / ss_rh_27; startup (both ramps) at tt_27 / ss_rh_m40; trim_mc, 30 samples at tt_27 | 4.1 / 4.7 s; 20.7 / 22.4 s (1 core); 17 s (2 cores) | |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: op / trim / line / psrr at tt_27; trim at ss_rh_m40 | 1.9 / 8.6 / 2.0 / 2.0 s; 19 s | |
 | `tclsh benches/review/bmr_line_study.tcl ff_rh_125 53` (9 variants, each all codes and two supplies) | about 4 min (1 core) | |
@@ -46,8 +50,22 @@ of 23m36s): the CI run of commit bed6b4b on a fresh clone under `taskset -c 0,1`
 is read from that run's log; the 8-core bmr row is a `signoff run signoff/bmr.toml` on the
 benches of commit 489470f, alone on the machine.
 
+The rows of the redesigned reference (429 tests, the bmr sign-off's checks, the whole CI of
+34m44s): the CI run of commit 61f86f9 on a fresh clone under `taskset -c 0,1`, with a second CI
+run of the same commit under `taskset -c 2-7` for the 6-core column, the two started together.
+The 2-core test time of 128 s is read from that run's log, while the other run was busy; `make
+test` alone under `taskset -c 0,1` on the same clone afterwards took 100 s.
+
 The plan's budget on 2 cores is 3 minutes for `make build`, 2 for the tests, 15 for the prims
-sign-off and 35 for the bmr sign-off with faults; all of CI under 60 minutes. Each is met at
-this stage: the bmr sign-off takes 19.5 minutes of its 35, the tests 96 s of 120. trim_mc
-(450 runs of the search) is the largest part of the bmr sign-off; solving its ops by gmin
-stepping first would have made it about half as long again (docs/bmr.md, trim under mismatch).
+sign-off and 35 for the bmr sign-off with faults; all of CI under 60 minutes. The bmr sign-off
+takes 29.4 minutes of its 35 and the whole CI 34m44s. The tests take 100 s of their 120 alone,
+and 128 s beside another CI run, which is over the budget. The bmr sign-off's runs took 3976
+CPU-seconds in that run, 1262 of them the trim bench (366 at ss_rl_m40, whose top codes at -40 C
+need source stepping and then gmin stepping), 1054 trim_mc, 215 startup, 184 op with the 40
+samples of vref_sigma, and 1033 the four fault entries. Three changes brought the redesigned
+reference under its budget: a search that starts from the middle code and interpolates (6 to 8
+ops where about twelve were), each bench dropping its op plots between ops (`signoff sim` of the
+trim bench at tt_27 took 21 s in place of 50), and a trim bench that stops on a core that holds
+no current (the k_one entry's 15 trim runs took 126 s, against 1195 s in the CI run of b79c38f).
+With start-up steps of 100 ns in place of 50 the two startup_open entries took 817 CPU-seconds,
+against 2282 in that run, whose runs shared the machine with another CI run as these did.

@@ -41,7 +41,7 @@ docs/prims.md.
 | R20 | M1C's drain on vg, its gate on nc, its source on M1's drain; M3C feeds nc; the headroom script flags V(nc) = V(vg) | design/bmr/bmr.spice wires M1C and RBN so, and tests/bmr.test holds it to sizes.tcl; bmr_headroom.tcl flags a corner where V(nc) and V(vg) lie within 1 mV (tests/headroom.test, 1.001 mV and -1.001 mV not flagged, 0.999 mV flagged); V(nc) - V(vg) runs from 31.6 mV (fs_rl_m40) to 153.3 mV (sf_rh_125) | met on the schematic |
 | R21 | the ladder_short patch from ns to VSS across the whole R; ns and the ladder's joints out of bmr_nets and the nodesets; all 450 trim_mc runs solving without them; the three ladder_short entries caught in CI | bmr_nets holds the ports, vg, pg, pc, nc, d1 and d2, and the nodeset vg, nc, d1 and d2 (benches/bmr/dut.inc); tests/bmr.test finds the ladder's nets in bmr.spice and fails a deck that probes or guides one of them (bmr-decks-name-no-ladder-net, bmr-ladder-net-in-nets-fails, bmr-ladder-net-in-nodeset-fails); all 450 trim_mc runs of the CI run of 50cc346 solved, none void. The fault itself needs the layout | met for the nets and the runs; open: brief:fault_ladder_short |
 | R22 | two resistor arrays for the bias resistors (rb; rbn_filter with vg a tap), or an open joint in resarray; LVS of the sub-cells and of the top | not built yet: the layout | open: brief:bmr_layout |
-| R23 | each extracted bench timed at tt_27 before the whole run, the total projected for 2 cores with faults; benches made cheaper, never run at fewer corners, samples, codes or faults | no layout yet. On the schematic the benches were made cheaper: the search runs the middle code first and then interpolates (6 to 8 ops where about twelve were), every bench drops its op plots between ops, startup steps at tramp / 1000 or 100 ns, and the trim bench stops on a core that holds no current; docs/budget.md gives the whole CI run on 2 cores and the bmr sign-off's share | met on the schematic; the extracted benches are not timed yet (brief:bmr_layout) |
+| R23 | each extracted bench timed at tt_27 before the whole run, the total projected for 2 cores with faults; benches made cheaper, never run at fewer corners, samples, codes or faults | no layout yet. On the schematic the benches were made cheaper: the search runs the middle code first and then interpolates (6 to 8 ops where about twelve were), every bench drops its op plots between ops, startup steps at tramp / 1000 or 100 ns, and the trim bench stops on a core that holds no current; in the CI run of 61f86f9 on 2 cores the bmr sign-off took 29.4 minutes and the whole CI 34m44s (docs/budget.md) | met on the schematic; the extracted benches are not timed yet (brief:bmr_layout) |
 
 ## Second review (cases in the plan)
 
