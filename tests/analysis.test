@@ -71,15 +71,16 @@ test analysis-ladder-describes {the dict of the design's ladder: branches of 64 
     list [dict get $l branches] [dict get $l lsb_units] [dict get $l fixed_lsb] [dict get $l codes]
 } -result {{64 32 16 8 4 2 1} 64 51.2 128}
 
-# By hand: the fixed part is 1 + 1/4 units, branch k adds 2^k / 64 of a unit's conductance.
-test analysis-ladder-hand {ladder_r against a hand calculation: code 0 is 64/51.2 units, code 1 adds the 64-unit branch, the top code is 64/178.2} -body {
+# From the network: the fixed part is 1 + 1/4 units, and branch k adds 2^k / 64 of a unit's
+# conductance.
+test analysis-ladder-hand {ladder_r against the network's series and parallel sums: code 0 is 64/51.2 units, code 1 adds the 64-unit branch, the top code is 64/178.2} -body {
     set l [test_ladder]
     set hand [list [expr {1.0 + 1.0 / 4}] [expr {1.0 / (1.0 / 1.25 + 1.0 / 64)}] \
         [expr {1.0 / (1.0 / 1.25 + 1.0 / 64 + 1.0 / 32 + 1.0 / 16 + 1.0 / 8 + 1.0 / 4 + 1.0 / 2 + 1)}]]
     set bad {}
     foreach code {0 1 127} h $hand law [list [expr {64 / 51.2}] [expr {64 / 52.2}] [expr {64 / 178.2}]] {
         set r [analysis::ladder_r $l 1.0 $code]
-        if {![near $r $h 1e-12] || ![near $r $law 1e-12]} { lappend bad "code $code: $r, by hand $h" }
+        if {![near $r $h 1e-12] || ![near $r $law 1e-12]} { lappend bad "code $code: $r, from the network $h" }
     }
     list [format %.6f [analysis::ladder_r $l 1.0 0]] [format %.6f [analysis::ladder_r $l 1.0 127]] $bad
 } -result {1.250000 0.359147 {}}

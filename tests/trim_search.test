@@ -126,11 +126,23 @@ test trim-search-fall-nearer-upper {falling Vref (negative weights), target near
     list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
 } -result {{} 1}
 
-test trim-search-carry-widens {a carry step falling back 1.5 codes: the widened window keeps the nearest, 2 codes off} -body {
+# The carry stand-in: bit 3 weighs 5.5 codes, not 8, so Vref falls back 1.5 codes at every carry
+# into bit 3 (0111 to 1000). At 37.888 codes the plain successive approximation keeps 40 (37.5
+# codes) where 38 is nearest.
+test trim-search-carry-nearest {a carry step falling back: the nearest is kept, 2 codes from the plain search's} -body {
     set run [trim_run carry trim_standin_carry]
     set m [trim_model [lindex $run 2]]
     list [trim_kept_wrong $run [trim_nearest $m]] [expr {[trim_nearest $m] - [trim_sar $m]}]
 } -result {{} -2}
+
+# At 101.965 codes the interpolation ends with 104 (101.5 codes) and 105 (102.5) either side of
+# the target. A window of one code a side (103 to 105) would keep 104; the step back from 103 to
+# 104 widens it, and the nearest, 102 (102 codes), is kept.
+test trim-search-carry-widens {a backward step inside the window widens it to the nearest, 2 codes off} -body {
+    set run [trim_run carry_window trim_standin_carry {"VTGT vtgt 0 0.648" "VTGT vtgt 0 0.8983"}]
+    set m [trim_model [lindex $run 2]]
+    list [trim_kept_wrong $run [trim_nearest $m]] [trim_nearest $m]
+} -result {{} 102}
 
 # Bit 0 weighs nothing, so codes 76 and 77 read the same Vref, 0.288 codes under the target:
 # equally near, the lower is kept (the plain search keeps 77).
@@ -192,6 +204,8 @@ foreach {trim_tag trim_volts} {below_inside -0.04 above_inside 1.84} {
     } -result {}
 }
 
+# trim_standin_probe_late's target, 40.3 codes, makes the search run codes 0, 64, 40 and 41 and
+# keep 40; code 39 is run by the window alone.
 test trim-search-node-window-op {a node bad only at code 39, run by the window alone, voids the run there} -body {
     trim_voided [trim_run node_late trim_standin_probe_late] "node_check: probe at -0.1 V, * at code 39"
 } -result {1 1 0}

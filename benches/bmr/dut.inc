@@ -16,7 +16,7 @@ VTGT vtgt 0 {vtarget}
 * The kit's res_xhigh_po body turns to a negative resistance far outside the supply, where a free
 * Newton step can overflow it, so nodedamping caps each step. A damped direct step that has not
 * converged in 40 iterations rarely does, and source stepping then finds the point in about half
-* the time that gmin stepping takes (docs/bmr.md, solver).
+* the time that gmin stepping takes (docs/bmr.md, solving the operating point).
 .option nodedamping itl1=40 gminsteps=0
 .nodeset v(xdut.vg)=0.75 v(xdut.nc)=0.85 v(xdut.d1)=0.25 v(xdut.d2)=0.25
 

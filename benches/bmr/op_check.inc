@@ -31,13 +31,14 @@ end
 * An op is tried again when a node lies off the band, a net of bmr_vss_nets off VSS, the two
 * nets of a pair of bmr_equal_nets more than 1 mV apart, or the supply current under 1 uA. The
 * pairs catch an op that ngspice's own transient fallback left unsettled: VREF 32 mV under vg,
-* which the filter cannot hold in dc, at ff_rh_27 and 5 C. A direct Newton step from the nodeset fails at some points and gmin
-* stepping at others, each finding the other's operating point. Where both fail, ngspice ends
-* with a transient of 10 us that can leave the start-up's x high; a transient of 1 ms lets it
-* settle. optran's supply ramp is not used: ngspice keeps it, and every later op sees 0 V.
-* A low current alone skips that transient, and after three ops in a row that stayed under 1 uA
-* it is no longer tried again at all: a core that cannot hold itself (the fault k_one) reads so
-* at every code, and retrying each would make its trim bench cost minutes a corner.
+* which the filter cannot hold in dc, at ff_rh_27 and 5 C. A direct Newton step from the nodeset
+* fails at some points and gmin stepping at others, each finding the other's operating point.
+* Where both fail, ngspice ends with a transient of 10 us that can leave the start-up's x high;
+* a transient of 1 ms lets it settle. optran's supply ramp is not used: ngspice keeps it, and
+* every later op sees 0 V. A low current alone skips that transient, and after three ops in a
+* row that stayed under 1 uA it is no longer tried again at all: a core that cannot hold itself
+* (the fault k_one) reads so at every code, and retrying each would make its trim bench cost
+* minutes a corner.
 while oc_try < 4
   let oc_bad = 0
   let oc_low = 0

@@ -6,7 +6,6 @@ Vdd vdd 0 dc {vdd} ac 1
 * Made in the const plot, so that the lets after the ac update them there
 setplot const
 let psrr_vref_op = trim_vref
-let psrr_method = 0
 let psrr_10khz_db = 0
 let psrr_100khz_db = 0
 let psrr_1mhz_db = 0
@@ -17,16 +16,7 @@ let psrr_1mhz_db = 0
 op
 set oc_where = "before the ac"
 .include $ROOT/benches/bmr/op_check.inc
-let psrr_method = oc_try
-if psrr_method eq 1
-  option noopiter gminsteps=1
-end
-if psrr_method eq 2
-  option noopiter
-end
-if psrr_method eq 3
-  optran 0 0 0 1u 1m 0
-end
+.include $ROOT/benches/bmr/op_method.inc
 ac dec 50 1k 10meg
 meas ac vdb_10k find vdb(vref) at=10k
 meas ac vdb_100k find vdb(vref) at=100k

@@ -24,19 +24,12 @@ proc from_log {bench name} {
 # An op checked as the benches check it, then the setting that solved it, for the analysis
 # that follows to solve its own op the same way
 set check [file join $root benches bmr op_check.inc]
+set method [file join $root benches bmr op_method.inc]
 set solve "setplot const
 let vref_op = 0
 op
 .include $check
-if oc_try eq 1
-  option noopiter
-end
-if oc_try eq 2
-  option noopiter gminsteps=0
-end
-if oc_try eq 3
-  optran 0 0 0 1u 1m 0
-end
+.include $method
 let vref_op = v(vref)
 "
 

@@ -11,6 +11,7 @@ set mp [expr {int([dict get $sizes mp_fingers])}]
 set bits [dict get $sizes trim_bits]
 set corners [analysis::read_corners [file join $root signoff bmr.limits.toml]]
 set check [file join $root benches bmr op_check.inc]
+set method [file join $root benches bmr op_method.inc]
 
 # gm of each device, summed over its fingers
 set gm ""
@@ -71,15 +72,7 @@ print r
         $split_net "Vdd vdd 0 1.8" $code "
 op
 .include $check
-if oc_try eq 1
-  option noopiter
-end
-if oc_try eq 2
-  option noopiter gminsteps=0
-end
-if oc_try eq 3
-  optran 0 0 0 1u 1m 0
-end
+.include $method
 ac dec 1 10 10
 let split = real(v(vgo) / v(g2))
 print split

@@ -1,7 +1,4 @@
-* trim_standin_bits1: a stand-in for bmr with one trim bit, the least trim_bits allowed, for the
-* trim search (tests/trim_search.test). Vref is 0.5 V at code 0 and 0.6 V at code 1; the target
-* 0.57 V is nearer code 1, which a successive approximation does not keep. The test replaces
-* TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+* trim_standin_bits1: one trim bit, Vref 0.5 V at code 0 and 0.6 V at code 1, target 0.57 V
 Vdd vdd 0 1.8
 * Load: the op check retries an op that draws under 1 uA
 Rload vdd 0 100k

@@ -1,7 +1,4 @@
-* trim_standin_bits10: a stand-in for bmr with ten trim bits, the most trim_bits allowed, for the
-* trim search (tests/trim_search.test). Vref rises 0.48828125 mV (2^-11 V) a code from 0.5 V;
-* the target, 512.82 codes, is nearer 513 than 512, which a successive approximation keeps. The
-* test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+* trim_standin_bits10: ten trim bits, Vref 2^-11 V a code from 0.5 V, target 512.82 codes
 Vdd vdd 0 1.8
 * Load: the op check retries an op that draws under 1 uA
 Rload vdd 0 100k

@@ -1,11 +1,4 @@
-* trim_standin_carry: a stand-in for bmr with a backward carry step, for the trim search
-* (tests/trim_search.test). Vref rises 3.90625 mV a code from 0.5 V, but bit 3 weighs 5.5 codes
-* instead of 8, so Vref falls back by 1.5 codes at each carry into bit 3 (0111 -> 1000, in every
-* group of 16 codes): codes 36 to 44 read 36 37 38 39 37.5 38.5 39.5 40.5 41.5 codes above 0.5 V.
-* The target, 37.888 codes, is passed at 41 and not at 40, so a successive approximation keeps
-* 40 (37.5); the nearest code is 38, two codes off, which only the widened window reaches: at
-* one code a side (39 40 41) the steps are not monotone. The test replaces TRIM_SEARCH with the
-* path of benches/bmr/trim_search.inc.
+* trim_standin_carry: Vref 2^-8 V a code from 0.5 V, bit 3 weighing 5.5 codes, not 8
 Vdd vdd 0 1.8
 * Load: the op check retries an op that draws under 1 uA
 Rload vdd 0 100k

@@ -1,7 +1,4 @@
-* trim_standin_fall: a stand-in for bmr whose Vref falls with the trim code (negative weights),
-* 3.90625 mV a code from 0.9 V, for the trim search (tests/trim_search.test). The target lies
-* between codes 38 and 39, nearer 39: a plain successive approximation keeps 38. The test
-* replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+* trim_standin_fall: Vref falling 2^-8 V a code from 0.9 V, target between codes 38 and 39
 Vdd vdd 0 1.8
 * Load: the op check retries an op that draws under 1 uA
 Rload vdd 0 100k

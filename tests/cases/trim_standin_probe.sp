@@ -1,7 +1,4 @@
-* trim_standin_probe: the rising stand-in of trim_standin_rise.sp with one more node in bmr_nets,
-* probe, held by a source, for the node check of the trim search (tests/trim_search.test sets
-* Vprobe at and past each limit, -50 mV and V(vdd) + 50 mV). At 0 V it passes and keeps code 78.
-* The test replaces TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+* trim_standin_probe: the rising stand-in with a node probe in bmr_nets, held by Vprobe
 Vdd vdd 0 1.8
 * Load: the op check retries an op that draws under 1 uA
 Rload vdd 0 100k

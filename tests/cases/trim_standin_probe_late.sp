@@ -1,8 +1,4 @@
-* trim_standin_probe_late: the rising stand-in with a node of bmr_nets, probe, that goes to
-* -0.1 V at code 39 only, for the trim search (tests/trim_search.test). The target, 40.3 codes,
-* makes the search run codes 0, 127, 40 and 41 and keep 40; code 39 is run by the window alone,
-* so the run is voided there only if the node check follows every op. The test replaces
-* TRIM_SEARCH with the path of benches/bmr/trim_search.inc.
+* trim_standin_probe_late: the rising stand-in with probe at -0.1 V at code 39 alone
 Vdd vdd 0 1.8
 * Load: the op check retries an op that draws under 1 uA
 Rload vdd 0 100k

@@ -1,8 +1,4 @@
-* trim_standin_rise: a stand-in for bmr whose Vref rises with the trim code, 3.90625 mV (2^-8 V)
-* a code from 0.5 V, for the trim search (tests/trim_search.test). The target lies between codes
-* 77 and 78, nearer 78: a plain successive approximation keeps 77. The test replaces
-* TRIM_SEARCH with the path of benches/bmr/trim_search.inc, and edits copies of this deck for
-* other targets and for missing or garbled input.
+* trim_standin_rise: Vref rising 2^-8 V a code from 0.5 V, target between codes 77 and 78
 Vdd vdd 0 1.8
 * Load: the op check retries an op that draws under 1 uA
 Rload vdd 0 100k

@@ -128,7 +128,7 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
                     held equal to it by signoff's rebuilt check
     benches/bmr/    op.sp, trim.sp, trim_mc.sp, line.sp, psrr.sp, tc.sp, startup.sp; dut.inc
                     (the reference as every bench drives it), trim_search.inc (the shared
-                    search), op_check.inc (the check of every op), tc_sweep.inc,
+                    search), op_check.inc (the check of every op), op_method.inc, tc_sweep.inc,
                     startup_measure.inc
     benches/review/ runs that records in the docs name (switch_ron.sp, ladder_switch_ron.sp,
                     bmr_startup.tcl, bmr_line_study.tcl, bmr_line_psrr_check.tcl,

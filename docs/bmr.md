@@ -301,7 +301,9 @@ only. No planted fault merges any of them with another net, so a fault's copy ke
 joins them to VSS.
 
 **The check of every op** (benches/bmr/op_check.inc) is included right after each op of every
-bench. startup_measure.inc holds every sample of startup's transient to the first two conditions.
+bench. An analysis that solves its own op, psrr's .ac, first takes the setting that solved the
+checked one (benches/bmr/op_method.inc). startup_measure.inc holds every sample of startup's
+transient to the first two conditions.
 
 | condition | why |
 |---|---|
@@ -310,15 +312,15 @@ bench. startup_measure.inc holds every sample of startup's transient to the firs
 | VREF and vg within 1 mV of each other | in dc the filter carries no current, so an op with the two apart is unsettled |
 | the supply current at least 1 uA | a core that draws less is tried again, as it may have settled in the zero-current state |
 
-An op that fails a condition is tried again, first with gmin stepping, then with source
-stepping alone, then with a transient op of 1 ms (a low current alone skips the last). Each
-retry restores dut.inc's settings. A net still off its band, x still high, or VREF and vg still
-apart voids the run with a line that names the nets, the voltage and the code or temperature. A current still under
-1 uA is the circuit's own state and is kept. After three such ops in a row no retry is made,
-because a core that cannot hold itself (the fault k_one) reads so at every code and retrying
-each would cost minutes a corner. tests/trim_search.test plants nets just inside and just past
-each limit, VREF and vg 1.1 and 0.9 mV apart either way, a missing, odd or unset list, and a
-load just past and just inside 1 uA.
+An op that fails a condition is tried again, first with gmin stepping, then with source stepping
+alone, then with a transient op of 1 ms (a low current alone skips the last). Each retry
+restores dut.inc's settings. A net still off its band, x still high, or VREF and vg still apart
+voids the run with a line that names the nets, the voltage and the code or temperature. A
+current still under 1 uA is the circuit's own state and is kept. After three such ops in a row
+no retry is made, because a core that cannot hold itself (the fault k_one) reads so at every
+code and retrying each would cost minutes a corner. tests/trim_search.test plants nets just
+inside and just past each limit, VREF and vg 1.1 and 0.9 mV apart either way, a missing, odd or
+unset list, and a load just past and just inside 1 uA.
 
 The check on x was added with this redesign. At -40 C the high codes of the ss and ff_rl corners
 are hard to solve from the nodeset. Source stepping lands there on a state with x at 0.7 to 1.0
@@ -370,8 +372,11 @@ near. A last op at the kept code leaves the circuit there for the bench that fol
 run of 50cc346 the search took 6 to 8 ops in op.sp, where the bit-by-bit search before it took
 about twelve, and at each of the fifteen corners it kept the trim bench's nearest code.
 tests/trim_search.test runs it on stand-ins that rise and fall, a target nearer the upper of two
-codes, a backward carry that needs the widened window, a tie, one and ten bits, targets just
-inside and just past each end, and bad input.
+codes, a backward step inside the window that widens it to the nearest code, a tie, one and ten
+bits, targets just inside and just past each end, and bad input. Like the bit-by-bit search, it
+can miss the nearest code on a ladder that steps back at several carries, where the codes it
+brackets lie across a backward step outside the window from the nearest one. At tt_27 every step
+of the present ladder rises (docs/analysis.md, Table 1).
 
 ## Benches and their rules
 
