@@ -3,7 +3,8 @@
 #   -w W          width of every unit: one the kit models for res_xhigh_po (0.35, 0.69,
 #                 1.41, 2.85 or 5.73 um)
 #   -l L          each unit's length as the kit's model takes it: the drawn body between the
-#                 two contact heads plus 0.16 um, as Magic extracts it (0.50 um or more)
+#                 two contact heads plus 0.16 um, as Magic extracts it (0.51 um or more,
+#                 for a body of at least 0.35 um)
 #   -units N      units in series (2 or more)
 #   -taps {K ..}  the joints brought out as ports T<K>: K units up from LO (1 to N-1)
 #   -dummy NET    the net of the two end dummies (both ends tied): B, LO, HI, or a port of
@@ -28,6 +29,12 @@ proc bricks::resarray_params {args} {
     ongrid $l 1 "resistor length"
     if {$l < [rule xres.lmin] - 1e-9} {
         error "bricks: res_xhigh_po length $l um is under the kit's minimum [rule xres.lmin] um"
+    }
+    set body [expr {$l - [rule xres.lext]}]
+    if {$body < [rule xres.body] - 1e-9} {
+        error "bricks: res_xhigh_po length $l um draws a body of [expr {round($body*1000)/1000.0}] um between\
+            the contact heads, under the [rule xres.body] um that Magic's DRC takes (poly.1a); the shortest\
+            length is [expr {round(([rule xres.body] + [rule xres.lext])*1000)/1000.0}] um"
     }
     set n [dict get $p -units]
     if {![string is integer -strict $n] || $n < 2} {

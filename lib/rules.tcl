@@ -80,10 +80,13 @@ namespace eval bricks {
     }
     # res_xhigh_po: the shortest l that the kit's model and its generator take, and what
     # Magic's extraction adds to the drawn body between the contact heads (its device line
-    # writes l = l + 0.16), so that a drawn body of l - 0.16 extracts as l.
+    # writes l = l + 0.16), so that a drawn body of l - 0.16 extracts as l. Magic's DRC holds
+    # the body to 0.35 um in both directions (poly.1a, "uhrpoly resistor width < 0.35um"), so
+    # the shortest body it passes is longer than the model's shortest.
     array set rules {
         xres.lmin   0.50
         xres.lext   0.16
+        xres.body   0.35
     }
     # cap_mim_m3_1: the side lengths that the kit's model takes, 2 to 30 um.
     array set rules {

@@ -11,7 +11,7 @@ proc res_params {args} {
 }
 
 # ---------------------------------------------------------------------------------------------
-# Limits: a width that the kit models, l from 0.50 um, 2 units or more, taps inside the chain.
+# Limits: a width that the kit models, l from 0.51 um, 2 units or more, taps inside the chain.
 
 test res-limit-widths-modelled {every width that the kit models for res_xhigh_po is taken} -body {
     lmap w {0.35 0.69 1.41 2.85 5.73} { res_params -w $w -l 2 -units 4 }
@@ -25,11 +25,20 @@ test res-limit-width-garbled-fails {a width that is no number fails} -body {
     res_params -w wide -l 2 -units 4
 } -returnCodes error -match glob -result "*must be a number*"
 
-test res-limit-l-0p5-taken {l = 0.50 um, the kit's shortest, is taken} -body {
-    res_params -w 0.35 -l 0.5 -units 4
+test res-limit-l-0p51-taken {l = 0.51 um, a body of 0.35 um, is taken} -body {
+    res_params -w 0.35 -l 0.51 -units 4
 } -result ok
 
-test res-limit-l-0p495-fails {l = 0.495 um fails} -body {
+test res-limit-l-0p505-fails {l = 0.505 um, a body of 0.345 um, fails} -body {
+    res_params -w 0.35 -l 0.505 -units 4
+} -returnCodes error -result {bricks: res_xhigh_po length 0.505 um draws a body of 0.345 um between the contact heads, under the 0.35 um that Magic's DRC takes (poly.1a); the shortest length is 0.51 um}
+
+# The kit's model takes 0.50 um, but its body of 0.34 um fails Magic's DRC.
+test res-limit-l-0p5-fails {l = 0.50 um is refused, naming the shortest length} -body {
+    res_params -w 0.35 -l 0.5 -units 4
+} -returnCodes error -match glob -result "*body of 0.34 um*poly.1a*shortest length is 0.51 um"
+
+test res-limit-l-0p495-fails {l = 0.495 um, under the model's shortest, fails} -body {
     res_params -w 0.35 -l 0.495 -units 4
 } -returnCodes error -match glob -result "*under the kit's minimum*"
 
@@ -126,3 +135,38 @@ test res-build-joints-labelled {each joint that is no tap carries a label J<k>, 
     }
     lsort $found
 } -result {small_res_u3_ring:J1 small_res_u3_ring:J2 small_res_u4_tap2_vd:J1 small_res_u4_tap2_vd:J3}
+
+# ---------------------------------------------------------------------------------------------
+# The shortest unit under Magic's DRC: the array at l = 0.51 um, and the rule that sets it.
+
+# Magic's DRC reasons for what was drawn into a new cell by the script given.
+proc res_drc_reasons {cell script} {
+    if {[file exists $cell.mag] || [lsearch -exact [cellname list allcells] $cell] >= 0} {
+        error "cell $cell is not new: a test would see old layout"
+    }
+    load $cell -silent
+    uplevel #0 $script
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set reasons {}
+    foreach {why boxes} [drc listall why] { lappend reasons $why }
+    return $reasons
+}
+
+test res-drc-shortest-clean {an array at l = 0.51 um, with taps and a ring, passes Magic's DRC} -body {
+    res_drc_reasons t_res_drc_l0p51 {bricks::resarray -w 0.35 -l 0.51 -units 3 -taps 1 -ring 1}
+} -result {}
+
+# Heads and bodies drawn by hand, at 0.34 um and 0.35 um apart.
+foreach {body tag want} {0.34 0p34 1 0.35 0p35 0} {
+    test res-drc-body-$tag "a res_xhigh_po body of $body um is [expr {$want ? {} : {not }}]a poly.1a error" -body {
+        set reasons [res_drc_reasons t_res_drc_body_$tag [list apply {{body} {
+            bricks::rect xpc 0 0 0.35 0.37
+            bricks::rect xres 0 0.37 0.35 [expr {0.37 + $body}]
+            bricks::rect xpc 0 [expr {0.37 + $body}] 0.35 [expr {0.74 + $body}]
+        }} $body]]
+        llength [lsearch -all -glob $reasons "*uhrpoly resistor width*poly.1a*"]
+    } -result $want
+}

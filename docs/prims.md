@@ -132,6 +132,16 @@ schematics with the end unit doubled, the worst tap of a 4-unit array reads 15% 
 joint of a 5-unit array 13.33%, which is 100 (N - 1) / (N (N + 1)), with the doubled unit at
 either end.
 
+### The shortest unit
+
+resarray takes a unit length from 0.51 um. The kit's model takes 0.50 um, but the body drawn
+between the contact heads is l - 0.16 um, and Magic's DRC holds that body to 0.35 um in both
+directions (poly.1a, "uhrpoly resistor width < 0.35um"). At l = 0.50 um the body would be 0.34
+um and the cell would fail DRC, so resarray_params refuses it and names 0.51 um as the shortest
+length. tests/resarray.test draws an array at 0.51 um with taps and a ring, which Magic's DRC
+passes, and a body drawn by hand at 0.34 um, which it fails, beside one at 0.35 um, which it
+passes.
+
 ## mim_ratio: worst |C(i) / C(j) / drawn ratio - 1| x 100 over the fifteen corners (limit 2%)
 
 The bottom plate driven with ac 1, every group's top plate held at 0 V and read at 100 kHz
