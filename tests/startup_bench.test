@@ -146,3 +146,53 @@ test startup-no-ramp-voids {no su_tramp voids the run} -body {
     startup_voided [startup_run no_tramp {{let su_tramp = 1e-6} {}}] \
         {startup: no ramp time (su_tramp) above 0 s}
 } -result {1 1 0}
+
+# ---------------------------------------------------------------------------------------------
+# The bench itself, benches/bmr/startup.sp, on tests/cases/startup_supply_standin.sp: trimmed at
+# 1.8 V to code 78 (804.6875 mV), then ramped to the corner's supply. At 1.6 V the stand-in reads
+# 794.6875 mV, outside 1 % of the 1.8 V figure, so a band centred on it would never be entered.
+
+proc startup_supply_run {tag vdd} {
+    set text [standin_text startup_supply_standin [list ".param vdd=1.8" ".param vdd=$vdd"]]
+    set bench [read_file [file join $::root benches bmr startup.sp]]
+    set inc ".include \$ROOT/benches/bmr/dut.inc\n"
+    set from [string first $inc $bench]
+    if {$from < 0} { error "startup.sp does not include dut.inc" }
+    set lines [string range $bench [expr {$from + [string length $inc]}] end]
+    set lines [string map [list ".end\n" ""] $lines]
+    set dir [file join $::scratch startup_bench $tag]
+    file delete -force $dir
+    bricks::write_text [file join $dir run.sp] [string map [list "STARTUP_BENCH\n" $lines] $text]
+    set here [pwd]
+    cd $dir
+    try {
+        set rc [catch {exec ngspice -b run.sp 2>@1} out opts]
+    } finally {
+        cd $here
+    }
+    set status 0
+    if {$rc} { set status [lindex [dict get $opts -errorcode] 2] }
+    set figures [list $status]
+    if {![regexp -line {^trim_search: code (\d+),} $out -> code]} { set code - }
+    lappend figures $code
+    foreach name {t_settle_us i_end_ua} {
+        if {[regexp -line "^$name = (\\S+)\$" $out -> v]} {
+            lappend figures [format %.3f $v]
+        } else {
+            lappend figures -
+        }
+    }
+    return $figures
+}
+
+test startup-bench-at-1v8 {at 1.8 V: code 78, in the band within the ramp, 18 uA} -body {
+    startup_supply_run supply_1v8 1.8
+} -result {0 78 0.000 18.000}
+
+test startup-bench-at-1v6 {at 1.6 V: trimmed at 1.8 V, the band centred on the op at 1.6 V} -body {
+    startup_supply_run supply_1v6 1.6
+} -result {0 78 0.000 16.000}
+
+test startup-bench-at-2v0 {at 2.0 V: trimmed at 1.8 V, the band centred on the op at 2.0 V} -body {
+    startup_supply_run supply_2v0 2.0
+} -result {0 78 0.000 20.000}

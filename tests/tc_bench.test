@@ -71,7 +71,7 @@ test tc-node-just-inside-top-passes {x at V(vdd) + 49.9 mV from 105 C on: no voi
 
 test tc-node-just-past-top-voids {x at V(vdd) + 50.1 mV from 105 C on voids the run} -body {
     tc_voided [tc_run past_top {{Bx x 0 V = 0.5} {Bx x 0 V = temper > 100 ? 1.8501 : 0.5}}] \
-        {node_check: x at 1.8501* V, outside *, at 105 degrees}
+        {op_check: x at 1.8501* V, outside *, at 105 degrees}
 } -result {1 1 0}
 
 test tc-node-just-inside-bottom-passes {x at -49.9 mV below -20 C: no void} -body {
@@ -81,12 +81,12 @@ test tc-node-just-inside-bottom-passes {x at -49.9 mV below -20 C: no void} -bod
 
 test tc-node-just-past-bottom-voids {x at -50.1 mV below -20 C voids the run, at -40 C first} -body {
     tc_voided [tc_run past_bottom {{Bx x 0 V = 0.5} {Bx x 0 V = temper < -20 ? -0.0501 : 0.5}}] \
-        {node_check: x at -0.0501* V, outside *, at -40 degrees}
+        {op_check: x at -0.0501* V, outside *, at -40 degrees}
 } -result {1 1 0}
 
 test tc-node-missing-voids {bmr_nets naming a node that the deck lacks voids the run} -body {
     tc_voided [tc_run missing_net {{( vdd vref x )} {( vdd vref x nosuch )}}] \
-        {node_check: nosuch not found at -40 degrees}
+        {op_check: nosuch not found at -40 degrees}
 } -result {1 1 0}
 
 test tc-no-trimmed-vref-voids {no trim_vref from a search voids the run} -body {

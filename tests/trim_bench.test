@@ -96,6 +96,6 @@ test trim-bench-bits-unset {trim_bits not set: an ngspice error and no figure} -
 
 test trim-bench-node-off-band {a node of bmr_nets at -0.1 V voids the run at code 0} -body {
     set run [trim_bench_run node trim_standin_probe {"Vprobe probe 0 0" "Vprobe probe 0 -0.1"}]
-    list [lindex $run 0] [regexp -line {^node_check: probe at -0.1 V, .* at code 0$} [lindex $run 1]] \
+    list [lindex $run 0] [regexp -line {^op_check: probe at -0.1 V, .* at code 0$} [lindex $run 1]] \
         [lrange [trim_bench_figures $run] 2 3]
 } -result {1 1 {- -}}

@@ -191,9 +191,9 @@ test trim-search-fall-above-range {falling Vref, target above code 0's 0.9 V: ke
 # the run, one just inside passes.
 
 foreach {trim_tag trim_volts} {below_far -0.1 below -0.06 above 1.86} {
-    test trim-search-node-$trim_tag "a node of bmr_nets at $trim_volts V voids the run with a node_check line" -body {
+    test trim-search-node-$trim_tag "a node of bmr_nets at $trim_volts V voids the run with an op_check line" -body {
         trim_voided [trim_run node_$trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Vprobe probe 0 $trim_volts"]] \
-            "node_check: probe at *"
+            "op_check: probe at *"
     } -result {1 1 0}
 }
 
@@ -207,12 +207,12 @@ foreach {trim_tag trim_volts} {below_inside -0.04 above_inside 1.84} {
 # trim_standin_probe_late's target, 40.3 codes, makes the search run codes 0, 64, 40 and 41 and
 # keep 40; code 39 is run by the window alone.
 test trim-search-node-window-op {a node bad only at code 39, run by the window alone, voids the run there} -body {
-    trim_voided [trim_run node_late trim_standin_probe_late] "node_check: probe at -0.1 V, * at code 39"
+    trim_voided [trim_run node_late trim_standin_probe_late] "op_check: probe at -0.1 V, * at code 39"
 } -result {1 1 0}
 
 test trim-search-node-missing {a name of bmr_nets that is no node voids the run} -body {
     trim_voided [trim_run net_missing trim_standin_rise \
-        {"set bmr_nets = ( vdd vref )" "set bmr_nets = ( vdd vref nosuch )"}] "node_check: nosuch not found*"
+        {"set bmr_nets = ( vdd vref )" "set bmr_nets = ( vdd vref nosuch )"}] "op_check: nosuch not found*"
 } -result {1 1 0}
 
 # Ops that stay under 1 uA after their retries: three in a row, and the ops after them are no
@@ -233,7 +233,7 @@ foreach {trim_tag trim_volts} {vss_above 0.051 vss_below -0.051} {
         trim_voided [trim_run $trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Vprobe probe 0 $trim_volts" \
             "set bmr_vss_nets = ( )" "set bmr_vss_nets = ( probe )" \
             "set bmr_nets = ( vdd vref probe )" "set bmr_nets = ( vdd vref )"]] \
-            "node_check: probe at $trim_volts V, more than 0.05 V from VSS, at code 0"
+            "op_check: probe at $trim_volts V, more than 0.05 V from VSS, at code 0"
     } -result {1 1 0}
 }
 
@@ -254,7 +254,7 @@ foreach {trim_tag trim_offset trim_voids} {equal_above 0.0011 1 equal_below -0.0
         set run [trim_run $trim_tag trim_standin_probe [list "Vprobe probe 0 0" "Bprobe probe 0 V = v(vref) + $trim_offset" \
             "set bmr_equal_nets = ( )" "set bmr_equal_nets = ( vref probe )"]]
         if {$trim_voids} {
-            trim_voided $run "node_check: vref and probe * mV apart, where dc holds them equal, at code 0"
+            trim_voided $run "op_check: vref and probe * mV apart, where dc holds them equal, at code 0"
         } else {
             trim_kept_wrong $run [trim_nearest [trim_model [lindex $run 2]]]
         }
@@ -263,27 +263,27 @@ foreach {trim_tag trim_offset trim_voids} {equal_above 0.0011 1 equal_below -0.0
 
 test trim-search-equal-nets-unset {bmr_equal_nets not set voids the run} -body {
     trim_voided [trim_run equal_unset trim_standin_rise {"set bmr_equal_nets = ( )" "* no bmr_equal_nets"}] \
-        "node_check: bmr_equal_nets is not set*"
+        "op_check: bmr_equal_nets is not set*"
 } -result {1 1 0}
 
 test trim-search-equal-nets-odd {bmr_equal_nets of three names voids the run} -body {
     trim_voided [trim_run equal_odd trim_standin_rise {"set bmr_equal_nets = ( )" "set bmr_equal_nets = ( vref vref vdd )"}] \
-        "node_check: bmr_equal_nets holds an odd number of names"
+        "op_check: bmr_equal_nets holds an odd number of names"
 } -result {1 1 0}
 
 test trim-search-equal-net-missing {a name of bmr_equal_nets that is no node voids the run} -body {
     trim_voided [trim_run equal_missing trim_standin_rise \
-        {"set bmr_equal_nets = ( )" "set bmr_equal_nets = ( vref nosuch )"}] "node_check: nosuch not found*"
+        {"set bmr_equal_nets = ( )" "set bmr_equal_nets = ( vref nosuch )"}] "op_check: nosuch not found*"
 } -result {1 1 0}
 
 test trim-search-vss-nets-unset {bmr_vss_nets not set voids the run} -body {
     trim_voided [trim_run vss_unset trim_standin_rise {"set bmr_vss_nets = ( )" "* no bmr_vss_nets"}] \
-        "node_check: bmr_vss_nets is not set*"
+        "op_check: bmr_vss_nets is not set*"
 } -result {1 1 0}
 
 test trim-search-vss-net-missing {a name of bmr_vss_nets that is no node voids the run} -body {
     trim_voided [trim_run vss_missing trim_standin_rise \
-        {"set bmr_vss_nets = ( )" "set bmr_vss_nets = ( nosuch )"}] "node_check: nosuch not found*"
+        {"set bmr_vss_nets = ( )" "set bmr_vss_nets = ( nosuch )"}] "op_check: nosuch not found*"
 } -result {1 1 0}
 
 # A supply current under 1 uA has the op tried again, down to source stepping; still so, it is the

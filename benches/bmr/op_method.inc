@@ -6,5 +6,5 @@ if oc_try eq 2
   option noopiter
 end
 if oc_try eq 3
-  optran 0 0 0 1u 1m 0
+  optran 0 0 0 100n 100u 0
 end
