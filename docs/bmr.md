@@ -8,7 +8,8 @@ corners (the items ROW/schematic). There is no layout yet, so drc, lvs and pex h
 judge, and every row stands on signoff/pending until it is met after extraction.
 
 This note describes the circuit as it is after the core's redesign (issue 16), the figures of
-the CI run of 50cc346, and what was tried on the way.
+the CI run of 50cc346, the review runs at the sf and fs crossings and the supply's ends, and what
+was tried on the way.
 
 ## The circuit
 
@@ -81,10 +82,46 @@ sets pc alone, so M2's column VSD4 + VSG4C + VDS2C + VDS2 + V(ns) must fit withi
 corner of most PMOS gate drive (design review R19). Short PMOS mains (W 4 um, L 1 um) and wide
 cascodes (W 8 um, L 0.5 um) give it room.
 
-The headroom table (`signoff sim benches/review/crossings.toml headroom -j 3`, then `tclsh
-benches/review/bmr_headroom.tcl`, on the tree of 4891eb6) gives every device's VDS - VDSAT at
-1.6 V, trimmed at 1.8 V, at the fifteen corners and the eight sf and fs crossings. Every device
-is at least 35 mV into saturation everywhere.
+The headroom table gives every device's VDS - VDSAT at 1.6 V, trimmed at 1.8 V, at the fifteen
+corners and the eight sf and fs crossings. benches/review/headroom.sp prints the least margin of
+each group's fingers, and benches/review/bmr_headroom.tcl makes the table from its logs, names
+the least margin and flags a corner where V(nc) lies within 1 mV of V(vg). On a clean clone of
+19ccd1b:
+
+    signoff sim benches/review/crossings.toml headroom --corner $L,$X --samples 0 --schematic -j 4
+    tclsh benches/review/bmr_headroom.tcl build/signoff/crossings.sim.headroom/spec/headroom
+
+with L the fifteen corners of the lock and X the eight crossings, as in the section on the
+crossings below. The figures equal those of the same run on the tree of 4891eb6. In mV:
+
+| Corner | M1 | M2 | M1C | M2C | M3 | M4 | M6 | M3C | M4C | M6C | V(nc) - V(vg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_m40 | 60.77 | 47.31 | 518.03 | 200.49 | 50.64 | 52.23 | 50.64 | 635.98 | 954.09 | 635.98 | 59.29 |
+| tt_27 | 63.82 | 54.88 | 451.31 | 211.87 | 70.39 | 71.75 | 70.40 | 562.53 | 802.17 | 563.45 | 81.15 |
+| tt_125 | 67.13 | 62.31 | 361.87 | 246.65 | 89.77 | 90.53 | 89.62 | 477.23 | 592.52 | 473.49 | 104.81 |
+| ss_rh_m40 | 61.66 | 46.92 | 531.66 | 224.97 | 45.84 | 47.35 | 45.83 | 657.40 | 964.60 | 654.53 | 49.88 |
+| ss_rh_27 | 66.22 | 55.81 | 465.03 | 237.66 | 65.50 | 66.77 | 65.50 | 585.31 | 812.89 | 584.99 | 71.96 |
+| ss_rh_125 | 72.43 | 66.08 | 374.16 | 268.82 | 85.39 | 86.08 | 85.09 | 497.67 | 603.07 | 496.11 | 97.71 |
+| ss_rl_m40 | 51.07 | 36.53 | 542.38 | 247.94 | 35.71 | 37.13 | 35.64 | 680.20 | 975.14 | 664.70 | 36.85 |
+| ss_rl_27 | 50.87 | 40.69 | 480.57 | 271.21 | 50.87 | 52.01 | 50.76 | 618.41 | 827.97 | 599.89 | 53.12 |
+| ss_rl_125 | 51.51 | 45.43 | 395.35 | 315.18 | 65.52 | 66.02 | 65.32 | 543.19 | 623.40 | 516.77 | 71.94 |
+| ff_rh_m40 | 78.32 | 65.49 | 485.37 | 137.14 | 73.19 | 74.98 | 73.33 | 574.95 | 923.90 | 598.87 | 90.72 |
+| ff_rh_27 | 85.18 | 76.75 | 413.34 | 136.81 | 97.45 | 99.05 | 97.63 | 490.41 | 767.39 | 519.53 | 118.25 |
+| ff_rh_125 | 90.64 | 86.39 | 320.31 | 164.91 | 120.67 | 121.75 | 120.41 | 398.03 | 553.61 | 425.30 | 145.76 |
+| ff_rl_m40 | 58.78 | 46.33 | 505.05 | 180.43 | 54.30 | 55.94 | 54.31 | 617.94 | 943.15 | 618.64 | 66.68 |
+| ff_rl_27 | 59.72 | 51.77 | 439.10 | 192.78 | 73.06 | 74.45 | 73.05 | 545.67 | 792.27 | 544.69 | 87.14 |
+| ff_rl_125 | 58.91 | 55.14 | 352.40 | 236.64 | 90.44 | 91.21 | 90.11 | 468.47 | 584.30 | 458.42 | 106.62 |
+| sf_rh_m40 | 82.72 | 69.07 | 468.81 | 47.68 | 71.98 | 74.13 | 72.14 | 560.69 | 983.45 | 589.30 | 101.47 |
+| sf_rh_125 | 93.29 | 88.21 | 305.10 | 80.54 | 116.64 | 118.20 | 116.84 | 390.54 | 615.81 | 417.78 | 153.29 |
+| sf_rl_m40 | 60.76 | 48.16 | 490.92 | 96.22 | 50.89 | 52.85 | 50.90 | 609.28 | 1004.93 | 611.89 | 74.41 |
+| sf_rl_125 | 60.08 | 56.05 | 338.75 | 154.13 | 85.09 | 86.30 | 84.73 | 463.16 | 648.01 | 451.70 | 112.56 |
+| fs_rh_m40 | 60.75 | 45.20 | 544.09 | 307.64 | 49.41 | 50.62 | 49.39 | 663.73 | 900.53 | 658.63 | 42.89 |
+| fs_rh_125 | 71.12 | 64.16 | 387.88 | 353.00 | 89.59 | 89.82 | 89.79 | 504.57 | 539.35 | 502.25 | 90.81 |
+| fs_rl_m40 | 51.69 | 36.33 | 553.25 | 327.74 | 40.99 | 42.12 | 40.91 | 683.36 | 909.19 | 667.38 | 31.64 |
+| fs_rl_125 | 51.76 | 45.01 | 407.54 | 395.18 | 71.22 | 71.30 | 71.18 | 545.94 | 558.25 | 520.81 | 67.13 |
+
+The script names M6 at ss_rl_m40 as the least, 35.64 mV, against its bound of 30 mV, so every
+device is at least 35 mV into saturation everywhere. By group:
 
 | group | least margin (mV) | where |
 |---|---|---|
@@ -103,6 +140,10 @@ M2 has the least margin at 19 of the 23 corners. M2C, the device that R19 was ab
 47.7 mV at sf_rh_m40, where the PMOS gate drive is largest. V(nc) - V(vg) runs from 31.6 mV
 (fs_rl_m40) to 153.3 mV (sf_rh_125), so M1C never acts as a diode. tests/headroom.test holds the
 script to logs written in tests/cases/, with a margin just past and just inside 30 mV.
+
+The table leaves out the transistors that are not meant to saturate. The ladder's switches are
+on in triode or off, MSI is off once the core runs, and MSS holds x at VSS in triode. The check
+of every op holds x within 50 mV of VSS.
 
 ## The trim ladder
 
@@ -211,6 +252,73 @@ and +2.65 mV at every corner, against +/- 10 mV. tests/trim_search.test runs the
 lines on two stand-ins, one kept code above the target and one below (+1.1875 and -0.3438 mV,
 worked out in the test).
 
+## At the crossings and the supply's ends
+
+The specification's corners hold tt, ss and ff at 1.8 V. The kit also has sf and fs, and the
+supply may lie anywhere from 1.6 to 2.0 V, so the reference was run once more, outside CI, at
+the eight sf and fs crossings (-40 and 125 C, resistors high and low) and at 1.6 and 2.0 V at
+ss_rh_m40 and ff_rl_125. benches/review/crossings.toml includes the lock and adds these twelve
+corners. The project's own benches ran there on a clean clone of 19ccd1b, four at a time:
+
+    X=sf_rh_m40,sf_rh_125,sf_rl_m40,sf_rl_125,fs_rh_m40,fs_rh_125,fs_rl_m40,fs_rl_125
+    S=ss_rh_m40_1v6,ss_rh_m40_2v0,ff_rl_125_1v6,ff_rl_125_2v0
+    signoff sim benches/review/crossings.toml op --corner $X,$S --samples 0 --schematic -j 4
+    signoff sim benches/review/crossings.toml startup --corner $X,$S --schematic -j 4
+    signoff sim benches/review/crossings.toml line --corner $X --samples 0 --schematic -j 4
+    signoff sim benches/review/crossings.toml trim --corner $X --samples 0 --schematic -j 4
+    signoff sim benches/review/crossings.toml psrr --corner $X --samples 0 --schematic -j 4
+
+At 1.6 and 2.0 V, op and startup trim at 1.8 V first, as the specification's "trimmed" says, so
+the Vref column there is the trimmed reference at the other supply.
+
+| corner | VDD (V) | trimmed code | Vref at VDD (mV) | itotal (uA) | vref_err (mV) | largest step (mV) | line (mV/V) | PSRR at 1 MHz (dB) | t_settle, 1 us / 1 ms ramp (us) | i_end, 1 us ramp (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf_rh_m40 | 1.8 | 104 | 749.95 | 6.92 | -0.05 | 1.26 | 0.79 | 49.4 | 6.59 / 0.00 | 6.91 |
+| sf_rh_125 | 1.8 | 96 | 750.53 | 10.45 | +0.53 | 2.14 | 0.85 | 48.5 | 5.21 / 0.00 | 10.46 |
+| sf_rl_m40 | 1.8 | 63 | 749.84 | 6.87 | -0.16 | 1.51 | 1.17 | 45.5 | 3.62 / 0.00 | 6.87 |
+| sf_rl_125 | 1.8 | 57 | 750.62 | 10.39 | +0.62 | 3.40 | 1.15 | 44.8 | 3.15 / 0.00 | 10.39 |
+| fs_rh_m40 | 1.8 | 37 | 750.32 | 2.93 | +0.32 | 1.26 | 0.79 | 47.6 | 7.12 / 0.00 | 2.92 |
+| fs_rh_125 | 1.8 | 56 | 749.32 | 6.19 | -0.68 | 2.21 | 0.70 | 48.0 | 6.48 / 0.00 | 6.20 |
+| fs_rl_m40 | 1.8 | 14 | 750.50 | 2.92 | +0.50 | 1.51 | 1.04 | 43.7 | 4.42 / 0.00 | 2.92 |
+| fs_rl_125 | 1.8 | 28 | 750.03 | 6.19 | +0.03 | 3.63 | 0.95 | 44.1 | 3.62 / 0.00 | 6.20 |
+| ss_rh_m40_1v6 | 1.6 | 45 | 749.64 | 3.40 | - | - | - | - | 7.32 / 0.00 | 3.40 |
+| ss_rh_m40_2v0 | 2.0 | 45 | 750.05 | 3.41 | - | - | - | - | 7.02 / 0.00 | 3.42 |
+| ff_rl_125_1v6 | 1.6 | 56 | 749.61 | 9.82 | - | - | - | - | 3.40 / 0.00 | 9.84 |
+| ff_rl_125_2v0 | 2.0 | 56 | 750.01 | 9.85 | - | - | - | - | 3.09 / 0.00 | 9.85 |
+
+Every row is met at every crossing and at both ends of the supply.
+
+| row | limit | worst here | where | worst at the locked corners |
+|---|---|---|---|---|
+| itotal | 1 to 20 uA | 2.92 and 10.45 uA | fs_rl_m40, sf_rh_125 | 3.40 and 9.94 uA |
+| vref_err | -10 to 10 mV | -0.68 and +0.62 mV | fs_rh_125, sf_rl_125 | -0.50 and +0.96 mV |
+| trim_step | at most 10 mV | 3.63 mV | fs_rl_125 | 3.73 mV |
+| line | at most 10 mV/V | 1.17 mV/V | sf_rl_m40 | 1.38 mV/V |
+| psrr | at least 30 dB | 43.7 dB | fs_rl_m40 | 43.9 dB |
+| startup | at most 10 us | 7.32 us | ss_rh_m40 at 1.6 V, 1 us ramp | 7.02 us |
+| startup_current | at least 1 uA | 2.92 uA | fs_rl_m40, 1 us ramp | 3.40 uA |
+
+The slowest start-up is at the low end of the supply, 0.30 us slower than at 1.8 V. Trimmed at
+1.8 V, Vref moves by 0.41 mV at ss_rh_m40 and 0.40 mV at ff_rl_125 from 1.6 to 2.0 V, as the
+line figures of those corners predict.
+
+The trim codes spread wider than at the locked corners: 14 at fs_rl_m40 and 104 at sf_rh_m40,
+against 20 to 101. The search under mismatch was therefore run at those two crossings too, 30
+samples each, with the trim_mc bench added to the configuration, on the same clone:
+
+    signoff sim benches/review/crossings.toml trim_mc --corner fs_rl_m40,sf_rh_m40 --samples 30 --schematic -j 4
+
+Mean +/- 3 sigma lies within -1.33 and +1.36 mV at fs_rl_m40 and within -2.12 and +1.96 mV at
+sf_rh_m40, inside the row's 10 mV. The samples' codes run from 5 to 26 at fs_rl_m40 and from 88
+to 127 at sf_rh_m40, where one sample of the 30 needs more than the top code and keeps code 127,
+3.31 mV under the target. At these crossings the ladder's range is nearly used up. At the
+specification's corners at least 20 codes are left at each end, and no row is missed here, so
+the range was not widened.
+
+The first run of the trim bench at fs_rh_m40 voided at code 115, where the op check's last retry
+ended below VSS. The circuit works there, and the retry was mended (the section on solving the
+operating point). After the mend, every bench reads every crossing.
+
 ## The line study
 
 The trial outside the project read 10.5 to 11.4 mV/V at ff 125 C and sf 27 C (hints, item 10).
@@ -257,7 +365,7 @@ the headroom table above shows. It is the sixth attempt, and it is kept:
 6. NMOS cascodes M1C and M2C self-biased through RBN, PMOS mains W 4 um, L 1 um and cascodes
    W 8 um, L 0.5 um (issue 16): 0.63 to 1.38 mV/V at the fifteen corners, the worst at
    ss_rl_m40 (the CI run of 50cc346), and 0.70 to 1.17 mV/V at the eight sf and fs crossings
-   (`signoff run benches/review/crossings.toml -j 2` on the tree of 4891eb6).
+   (the crossings run on a clean clone of 19ccd1b, in the section on the crossings).
 
 The same study on the new circuit (`tclsh benches/review/bmr_line_study.tcl ff_rh_125 95` on
 the tree of 4891eb6) shows which part now sets the figure:
@@ -313,7 +421,8 @@ transient to the first two conditions.
 | the supply current at least 1 uA | a core that draws less is tried again, as it may have settled in the zero-current state |
 
 An op that fails a condition is tried again, first with gmin stepping, then with source stepping
-alone, then with a transient op of 1 ms (a low current alone skips the last). Each retry
+alone, then with a transient op of 100 us in steps of 100 ns (a low current alone skips the
+last). Each retry
 restores dut.inc's settings. A net still off its band, x still high, or VREF and vg still apart
 voids the run with a line that names the nets, the voltage and the code or temperature. A
 current still under 1 uA is the circuit's own state and is kept. After three such ops in a row
@@ -342,6 +451,17 @@ and 3.95 uA where its neighbours drew 7.5 uA, with every node inside the band an
 the tc figure came out at 437 ppm/C (the CI run of b79c38f, the op's nodes printed by a scratch
 copy of its deck). With the check, gmin stepping finds the true point there and the figure is 84
 ppm/C.
+
+The last retry was a transient op of 1 ms in steps of 1 us until the crossings run below. At
+code 115 of the fs_rh_m40 crossing the trim bench's op landed on a state of a fraction of a
+microamp, gmin stepping ran vg to -3.2 V, source stepping found the low state again, and the
+transient op ended with Vref at -0.127 V, which voided the run. A transient from a 1 us supply
+ramp at that code settles at 0.828 V and 7.8 uA, so the circuit works there. After the same
+tries a transient op of 100 us in steps of 100 ns finds that point, and the four tries at that
+code take 14.2 s against 13.0 s with the old retry. Steps of 200 ns and of 10 ns over 1 ms found
+it too, in 27.5 s and 390 s (scratch copies of the run's deck under the same ngspice settings).
+The whole trim bench at fs_rh_m40 then reads every code, and the CI run of 19ccd1b gives every
+figure of the CI run of 50cc346.
 
 **Tolerance.** At ngspice's defaults a code's Vref carries solver noise of a few tenths of a
 millivolt, as much as a tenth of a step (hints, item 16). The trim bench therefore reads every
@@ -382,13 +502,13 @@ of the present ladder rises (docs/analysis.md, Table 1).
 
 | bench | what it does | figures |
 |---|---|---|
-| op.sp | trims, then reads the supply current; then an op at the middle code, untrimmed | itotal_ua, vref_mid_mv |
+| op.sp | trims at 1.8 V, then reads Vref and the supply current at the corner's supply; then an op at the middle code, untrimmed | vref_trimmed_mv, itotal_ua, vref_mid_mv |
 | trim.sp | every code at reltol 1e-6, each op checked; it stops after eight codes in a row under 1 uA, printing no step | vref_err_mv at the code nearest vtarget, step_mv the largest step |
 | trim_mc.sp | the search on one mismatch sample a run, 30 samples at each corner | vref_err_mv |
 | line.sp | trims at 1.8 V, then ops at 1.6 and 2.0 V | line_mv_per_v |
 | psrr.sp | trims, then .ac with the supply's ac reaching the TRIM drive | psrr_1mhz_db, and the 100 kHz and 10 kHz figures for the datasheet |
 | tc.sp | trims at 27 C, then ops from -40 to 125 C | tc_ppm by the box method |
-| startup.sp | trims, then a transient from the zero-current state with VDD ramped in 1 us and in 1 ms | t_settle_us, i_end_ua |
+| startup.sp | trims at 1.8 V, takes the band's centre from an op at the corner's supply, then a transient from the zero-current state with VDD ramped to that supply in 1 us and in 1 ms | t_settle_us, i_end_ua |
 
 Every deck includes benches/bmr/dut.inc, which loads IBIAS with an nfet diode and drives each
 TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter` (design
@@ -399,6 +519,14 @@ bmr_nets. A measure that fails prints an ngspice error, which voids the run
 step (early and late in the sweep), its stop after eight codes under 1 uA (seven do not stop
 it) and its bad input on stand-ins. A core that holds no current, the fault k_one, would
 otherwise cost source stepping at every one of 128 codes, about a minute a corner.
+
+The specification calls Vref trimmed at the code found with the supply at 1.8 V. op.sp and
+startup.sp therefore trim at 1.8 V whatever the corner's supply, and then run at that supply.
+At the locked corners, all at 1.8 V, this changes nothing (the CI run of 19ccd1b gives every
+figure of the CI run of 50cc346). It serves the review corners at 1.6 and 2.0 V.
+tests/op_bench.test and tests/startup_bench.test run both benches on stand-ins whose Vref moves
+50 mV a volt of supply, at 1.6, 1.8 and 2.0 V, where trimming at the corner's supply would keep
+another code or centre the band 10 mV off.
 
 ## Loop gain (design review R8)
 
@@ -463,7 +591,8 @@ waveforms worked out in the test.
 
 The start-up settles within 7.02 us of a 1 us ramp at worst (ss_rh_m40), against 10 us, and
 every 1 ms run is inside the band when its ramp ends. At the sf and fs crossings the worst is
-7.11 us (fs_rh_m40, the crossings run above).
+7.12 us (fs_rh_m40), and at the ends of the supply 7.32 us (ss_rh_m40 at 1.6 V), both in the
+crossings run on a clean clone of 19ccd1b.
 
 **Why the first start-up was slow.** With MSI gated by pc (the schematic until the start-up
 study), the 1 us runs took up to 31.41 us at ss_rh_m40, 10 of the 30 runs over the 10 us limit

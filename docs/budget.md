@@ -24,6 +24,7 @@ thread.
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: tc at tt_27 / ss_rh_27; startup (both ramps) at tt_27 / ss_rh_m40; trim_mc, 30 samples at tt_27 | 4.1 / 4.7 s; 20.7 / 22.4 s (1 core); 17 s (2 cores) | |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: op / trim / line / psrr at tt_27; trim at ss_rh_m40 | 1.9 / 8.6 / 2.0 / 2.0 s; 19 s | |
 | `tclsh benches/review/bmr_line_study.tcl ff_rh_125 53` (9 variants, each all codes and two supplies) | about 4 min (1 core) | |
+| the review runs of benches/review/crossings.toml (docs/bmr.md, the crossings), `signoff sim ... -j 4`: headroom at 23 corners; op and startup at 12; line, trim and psrr at 8; trim_mc, 30 samples at 2 | 18 s; 8 and 43 s; 12, 297 and 7 s; 59 s (4 cores) | |
 | `make kit_params` (15 ngspice runs, two at a time) | | 1.9 s |
 | `make analysis` | | 0.02 s |
 | one run of the mirror bench (all 12 mirrors, one corner; `ngspice -b run.sp` in its run folder) | 2.0 s | |

@@ -12,7 +12,7 @@ docs/prims.md.
 | R1 | signoff/pending holds a signoff key (NAME:CHECK:ITEM) only for an item that fails now; every other unbuilt part has a `brief:PART` key with its reason | `signoff run signoff/prims.toml` on the tree that closes issue 4 ends SIGNOFF PASS with no prims row left on signoff/pending: res_taps and mim_ratio, met at all fifteen corners, lost their rows in that commit (the run with the rows still there failed: "nothing fails under the pending row ... remove the row"), and the arrays lost their brief rows; earlier, pair_offset went the same way in issue 3; CI prints the file | met |
 | R2 | one meaning for each make target: `build` draws and writes only; `all` = deps, build, sign-off; `check` (CI) = deps, build, test, sign-off of every configuration, print signoff/pending; faults build with `make build` | CI run: .ci/run calls `make check`, which runs those steps in that order and fails on SIGNOFF FAIL or ERROR | met for the prims configuration; the ring check joins `check` with its part |
 | R3 | TRIM bits as voltage sources stepped with `alter`; bit-by-bit search in every trimmed bench but trim; each bench timed before the budget relies on it | every deck of benches/bmr/ includes dut.inc, which drives each TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter`; tests/bmr.test fails a deck with a bit on a fixed source, from another node, undriven, or with alterparam or reset; op, line, psrr, tc, startup and trim_mc trim with the one search, benches/bmr/trim_search.inc, and trim steps every code; each timed (docs/bmr.md, docs/budget.md) | met for every bench of the reference, each timed (docs/budget.md) |
-| R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | benches/bmr/startup.sp at both ramps of the rows (1 us and 1 ms) from the zero-current state; its measure (startup_measure.inc) is held by tests/startup_bench.test to waveforms worked out in the test, a run that never enters the band among them (it prints its length past the ramp, 60 us). A stuck core: the fault startup_open (MSI's drain opened) reads 60 us and at most 0.0007 uA at the end at every corner and ramp, caught by both entries. On the schematic (the CI run of 50cc346): at most 7.02 us (ss_rh_m40, 1 us ramp), i_end 3.41 uA at least; a second simulation (benches/review/bmr_startup.tcl) reads 4.92 and 6.94 us at tt_27 and ss_rh_m40 against the bench's 4.97 and 7.02 (docs/bmr.md) | met on the schematic; open: bmr:spec:startup, bmr:spec:startup_current (no layout) |
+| R4 | start-up figure as the lock defines it, with cases for both ramps and a stuck core | benches/bmr/startup.sp at both ramps of the rows (1 us and 1 ms) from the zero-current state; its measure (startup_measure.inc) is held by tests/startup_bench.test to waveforms worked out in the test, a run that never enters the band among them (it prints its length past the ramp, 60 us). A stuck core: the fault startup_open (MSI's drain opened) reads 60 us and at most 0.0007 uA at the end at every corner and ramp, caught by both entries. On the schematic (the CI run of 50cc346): at most 7.02 us (ss_rh_m40, 1 us ramp), i_end 3.41 uA at least; a second simulation (benches/review/bmr_startup.tcl) reads 4.92 and 6.94 us at tt_27 and ss_rh_m40 against the bench's 4.97 and 7.02 (docs/bmr.md). At the sf and fs crossings at most 7.12 us, and 7.32 us at ss_rh_m40 with the supply ramped to 1.6 V (the crossings run of 19ccd1b) | met on the schematic; open: bmr:spec:startup, bmr:spec:startup_current (no layout) |
 | R5 | two fault entries startup_open (spec:startup) and startup_open_current (spec:startup_current) | tests/faults/startup_open.patch opens MSI's drain in bmr.spice; the entries startup_open (spec:startup) and startup_open_current (spec:startup_current), build = "make build", are caught in every `signoff run signoff/bmr.toml`: no run enters the band, and the current at the end stays at 0.0007 uA at most (docs/bmr.md) | met on the schematic; the entries and the patch move to the layout with it (brief:fault_startup_open) |
 | R6 | the poly_diff patch moves drawn poly within 0.075 um of diffusion in a proc's geometry, build = "make build" | tests/faults/poly_diff.patch moves the inner edge of every contact head that mosrow draws (lone fingers and end dummies) 0.08 um nearer the diffusion, so NMOS heads wider than their finger come 0.03 um from it; the [[fault]] poly_diff in signoff/prims.toml has build = "make build" and fails = "drc"; CI run: the faults check passes, the copy caught by drc with eight Magic poly.4 errors on mirror_n_1to4_w0p42_l0p15_f2 | met |
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4); tests/faults/k_one.patch sets K = 1 in sizes.tcl and bmr.spice, and the entries k_one_itotal and k_one_vref_err, build = "make build", are caught in every `signoff run signoff/bmr.toml`; the K = 1 copy draws 0.017 to 0.058 uA in an op at the fifteen corners (docs/bmr.md) | met on the schematic; the entries move to the extracted rows with the layout (brief:fault_k_one) |
@@ -30,17 +30,17 @@ docs/prims.md.
 | R14 | a start-up that injects only a trickle while the core is off and nothing once on, sized so that a K = 1 copy draws under 1 uA at every corner; the K = 1 copy recorded at all fifteen corners before any layout | the aim is met by another means than a trickle: MSI is gated by x, a node that a MiM unit carries up with VDD and a copy of M1's finger drains once the core conducts, so the injection lasts through the core's slow phase and then ends (a trickle gated by pc faded within the ramp and took 31.4 us at ss_rh_m40; docs/bmr.md, start-up, four attempts). Once on, x sits at VSS and MSI is off; in dc nothing lifts x. The K = 1 copy (tests/faults/k_one.patch) draws 0.017 to 0.058 uA in an op at the fifteen corners, and none of the codes its trim bench reads brings Vref within 240 mV of the target (docs/bmr.md, the faults check of the CI run of 50cc346). The 10 us start-up is met on the schematic: at most 7.02 us | met on the schematic |
 | R15 | the ring check walks the hierarchy first and lists the sky130_fd_sc_hd uses with their boxes (a use whose .mag is not found fails), flattens the rest without them, takes every tap region as a ring by its geometry (it must enclose a hole), then judges devices and overlaps | checks/ringcheck.tcl with its procs in checks/ringcheck/ does so, on a grid of the shapes' own edges; tests/ringcheck.test passes every case the plan lists: a buffer and its tap cell beside a guarded nfet (pass), the buffer inside the ring and over its edge by 5 nm (fail), just outside (pass), a ring labelled only in a sub-cell (pass), a missing sky130_fd_sc_hd .mag (fail), gaps at a side, a corner, 5 nm wide and bridged by li and metal1 (fail), an nfet outside, a pfet in a P-tap ring (fail), two rings with either one open (the open one named), no ring, a missing and a garbled .mag (fail). `make ringcheck` passes on the 23 guarded cells of the sweep. The fault ring_tap_gone: in a patched copy rebuilt with `make build` (2026-12-25), `make ringcheck` failed on every guarded cell ("fail: open ring"), while `signoff run --only drc,lvs,pex,spec` passed lvs, pex and spec on all 35 cells and failed drc on two only, pair_n_w8_l2_f16 (LU.2) and pair_p_w8_l2_f12 (LU.3), where the missing side leaves diffusion over 15 um from a tap; the [[fault]] entry in signoff/prims.toml runs it in every sign-off | met for the primitives; the tile and the reference join `make ringcheck` when they exist |
 | R16 | characterise one drawn R unit at all fifteen corners with the resistor corner files included; a test fails if R at ss_rh_27 equals R at tt_27; print the largest step over every code at every corner | analysis/kit_params.tcl loads each corner as signoff does, with the rescap files of its res corner: the 72.44 kOhm ladder unit of tt_27 reads 83.30 kOhm at ss_rh_27 and 61.58 at ss_rl_27 (analysis/kit_params.txt; tests/analysis.test, analysis-r-corner-ss-rh, and analysis-kit-params-current, which reruns the generator); `make analysis` prints the largest step over every code at every corner: 2.87 mV at worst (ss_rl_125) by the equations, where the schematic's trim bench reads 3.73 mV at worst at the same corner (docs/analysis.md) | met; the steps are signed off on the schematic's figures |
-| R17 | nodesets only on ports or on nets that the layout labels in its top cell, listed in the deck; after each op a deck voids its run when a node lies below -50 mV or above VDD + 50 mV | every deck of benches/bmr/ lists bmr_nets (vg, pg, pc, nc, d1 and d2 beside the ports) in dut.inc and sets nodesets only on vg, nc, d1 and d2; tests/bmr.test fails a nodeset on any other net and one on a net of the ladder (R21); the check of every op (benches/bmr/op_check.inc, after every op of every bench and of tc's sweep) tries an op again with gmin stepping, then source stepping, then a transient op of 1 ms when a net of bmr_nets lies outside -50 mV to VDD + 50 mV, the start-up's x more than 50 mV from VSS, VREF and vg more than 1 mV apart, or the current under 1 uA, and voids the run when a net stays off; tests/trim_search.test plants each just inside and just past its limit. startup checks every sample of its transient (benches/bmr/startup_measure.inc; tests/startup_bench.test) | met for op, trim, trim_mc, line, psrr, tc and startup |
+| R17 | nodesets only on ports or on nets that the layout labels in its top cell, listed in the deck; after each op a deck voids its run when a node lies below -50 mV or above VDD + 50 mV | every deck of benches/bmr/ lists bmr_nets (vg, pg, pc, nc, d1 and d2 beside the ports) in dut.inc and sets nodesets only on vg, nc, d1 and d2; tests/bmr.test fails a nodeset on any other net and one on a net of the ladder (R21); the check of every op (benches/bmr/op_check.inc, after every op of every bench and of tc's sweep) tries an op again with gmin stepping, then source stepping, then a transient op of 100 us in 100 ns steps when a net of bmr_nets lies outside -50 mV to VDD + 50 mV, the start-up's x more than 50 mV from VSS, VREF and vg more than 1 mV apart, or the current under 1 uA, and voids the run when a net stays off; tests/trim_search.test plants each just inside and just past its limit. startup checks every sample of its transient (benches/bmr/startup_measure.inc; tests/startup_bench.test) | met for op, trim, trim_mc, line, psrr, tc and startup |
 | R18 | the search keeps the code of least \|Vref - vtarget\| among the one found bit by bit and its neighbours, widened where the steps are not monotone; tested on stand-ins that rise and fall with the code | benches/bmr/trim_search.inc: code 0, the middle code, the top code only where the target lies past it, then codes read off the line through a code on each side, then the codes beside the two found, widened where the steps are not monotone, keeping the least \|Vref - vtarget\|; tests/trim_search.test on stand-ins that rise and fall, a target nearer the upper of two codes, a backward carry that needs the widened window, a tie, targets just inside and just past each end, and bad input; every trimmed bench uses it, and in the CI run of 50cc346 it kept the trim bench's nearest code at all fifteen corners | met |
 
 ## Third round (R19 to R23)
 
 | # | What it asks of the project | Test or run that shows it | State |
 |---|---|---|---|
-| R19 | M2's column VSD4 + VSG4C + VDS2C + VDS2 + V(ns) budgeted at 1.6 V at sf_rh_m40 and ff_rh_125, pc moved with the PMOS side (short mains, wide cascodes); the headroom table at every corner and crossing, and line at the crossings | PMOS mains W 4 um, L 1 um and cascodes W 8 um, L 0.5 um (design/bmr/sizes.tcl). benches/review/headroom.sp with bmr_headroom.tcl gives every device at least 35.6 mV into saturation at 1.6 V at the fifteen corners and the eight sf and fs crossings (M6 at ss_rl_m40), M2C 47.7 mV at sf_rh_m40; line reads 0.63 to 1.38 mV/V at those 23 corners (benches/review/crossings.toml on the tree of 4891eb6; docs/bmr.md) and 0.63 to 1.38 mV/V at the fifteen corners in the CI run of 50cc346. tests/headroom.test holds the script to logs with a margin just past and just inside 30 mV | met on the schematic; bmr:spec:line waits for the layout |
+| R19 | M2's column VSD4 + VSG4C + VDS2C + VDS2 + V(ns) budgeted at 1.6 V at sf_rh_m40 and ff_rh_125, pc moved with the PMOS side (short mains, wide cascodes); the headroom table at every corner and crossing, and line at the crossings | PMOS mains W 4 um, L 1 um and cascodes W 8 um, L 0.5 um (design/bmr/sizes.tcl). benches/review/headroom.sp with bmr_headroom.tcl gives every device at least 35.6 mV into saturation at 1.6 V at the fifteen corners and the eight sf and fs crossings (M6 at ss_rl_m40), M2C 47.7 mV at sf_rh_m40; line reads 0.70 to 1.17 mV/V at the eight crossings (benches/review/crossings.toml on a clean clone of 19ccd1b, docs/bmr.md, the crossings) and 0.63 to 1.38 mV/V at the fifteen corners in the CI run of 50cc346. The same run meets every row of op, line, startup, trim and psrr at the crossings, and of op and startup at 1.6 and 2.0 V at ss_rh_m40 and ff_rl_125, with op and startup trimmed at 1.8 V. tests/headroom.test holds the script to logs with a margin just past and just inside 30 mV | met on the schematic; bmr:spec:line waits for the layout |
 | R20 | M1C's drain on vg, its gate on nc, its source on M1's drain; M3C feeds nc; the headroom script flags V(nc) = V(vg) | design/bmr/bmr.spice wires M1C and RBN so, and tests/bmr.test holds it to sizes.tcl; bmr_headroom.tcl flags a corner where V(nc) and V(vg) lie within 1 mV (tests/headroom.test, 1.001 mV and -1.001 mV not flagged, 0.999 mV flagged); V(nc) - V(vg) runs from 31.6 mV (fs_rl_m40) to 153.3 mV (sf_rh_125) | met on the schematic |
 | R21 | the ladder_short patch from ns to VSS across the whole R; ns and the ladder's joints out of bmr_nets and the nodesets; all 450 trim_mc runs solving without them; the three ladder_short entries caught in CI | bmr_nets holds the ports, vg, pg, pc, nc, d1 and d2, and the nodeset vg, nc, d1 and d2 (benches/bmr/dut.inc); tests/bmr.test finds the ladder's nets in bmr.spice and fails a deck that probes or guides one of them (bmr-decks-name-no-ladder-net, bmr-ladder-net-in-nets-fails, bmr-ladder-net-in-nodeset-fails); all 450 trim_mc runs of the CI run of 50cc346 solved, none void. The fault itself needs the layout | met for the nets and the runs; open: brief:fault_ladder_short |
-| R22 | two resistor arrays for the bias resistors (rb; rbn_filter with vg a tap), or an open joint in resarray; LVS of the sub-cells and of the top | not built yet: the layout | open: brief:bmr_layout |
+| R22 | two resistor arrays for the bias resistors (rb; rbn_filter with vg a tap), or an open joint in resarray; LVS of the sub-cells and of the top | not built yet. Issue 18 draws RB as an array of its own and RBN with the filter's R as another, vg a tap, as sweep instances held to res_taps; their LVS in the top comes with the layout | open: brief:bmr_layout |
 | R23 | each extracted bench timed at tt_27 before the whole run, the total projected for 2 cores with faults; benches made cheaper, never run at fewer corners, samples, codes or faults | no layout yet. On the schematic the benches were made cheaper: the search runs the middle code first and then interpolates (6 to 8 ops where about twelve were), every bench drops its op plots between ops, startup steps at tramp / 1000 or 100 ns, and the trim bench stops on a core that holds no current; in the CI run of 61f86f9 on 2 cores the bmr sign-off took 29.4 minutes and the whole CI 34m44s (docs/budget.md) | met on the schematic; the extracted benches are not timed yet (brief:bmr_layout) |
 
 ## Second review (cases in the plan)
