@@ -145,6 +145,31 @@ The table leaves out the transistors that are not meant to saturate. The ladder'
 on in triode or off, MSI is off once the core runs, and MSS holds x at VSS in triode. The check
 of every op holds x within 50 mV of VSS.
 
+**A second look at two devices.** benches/review/headroom_check.sp prints the VDS of M6's and
+M2's first fingers from the node voltages beside the device's own figure, and VDSAT beside VGS -
+VTH, on a clean clone of 7f92df5:
+
+    signoff sim benches/review/crossings.toml headroom_check --corner ss_rl_m40,sf_rh_m40,tt_27 --samples 0 --schematic -j 3
+
+| corner | device | VDS from the nodes (mV) | VDS of the device (mV) | VDSAT (mV) | VGS - VTH (mV) | VDSAT / UT |
+|---|---|---|---|---|---|---|
+| ss_rl_m40 | M6 | 91.48 | 91.45 | 55.82 | -18.9 | 2.78 |
+| ss_rl_m40 | M2 | 107.13 | 107.10 | 70.57 | 40.5 | 3.51 |
+| sf_rh_m40 | M6 | 140.99 | 140.92 | 68.78 | 12.6 | 3.42 |
+| sf_rh_m40 | M2 | 158.56 | 158.51 | 89.44 | 71.8 | 4.45 |
+| tt_27 | M6 | 149.54 | 149.48 | 79.08 | -4.4 | 3.06 |
+| tt_27 | M2 | 160.58 | 160.54 | 105.67 | 93.0 | 4.09 |
+
+The two VDS figures agree within 0.07 mV, so the table reads each device's terminals with the
+right sign (a pfet's VSD as positive), and the two rows of ss_rl_m40 give the table's 35.64 and
+36.53 mV. At a few microamps these devices are in weak or moderate inversion, where VGS - VTH
+no longer gives VDSAT. The model puts it at 2.8 to 4.5 thermal voltages UT (kT/q, 20.1 mV
+at -40 C and 25.9 mV at 27 C), about where the rule of thumb for weak inversion asks 3 to 5.
+Judged by 4 UT instead, M6 at ss_rl_m40 keeps 11 mV rather than 35.6 mV. Its VSD of 91.5 mV is
+4.6 UT, where a current in weak inversion lies within 1.1 % of its saturated value, and M3 and
+M4, the other devices of its mirror, sit within 1.5 mV of its margin, so the copy's ratio loses
+less than that.
+
 ## The trim ladder
 
 With every device in saturation the core follows the beta-multiplier law at every code, and Vref
