@@ -203,16 +203,12 @@ proc standin_text {name {edits {}}} {
     return $text
 }
 
-# Runs the stand-in NAME with EDITS by `ngspice -b run.sp` in build/tests/GROUP/TAG, each key of
-# the dict INCS (a placeholder of the deck, such as TRIM_SEARCH) replaced with the path of the
-# project's file that it names. Returns {exit-status output deck-text}.
-proc standin_run {group tag name incs {edits {}}} {
-    set text [standin_text $name $edits]
-    set map {}
-    dict for {key path} $incs { lappend map $key [file join $::root $path] }
+# Writes TEXT to build/tests/GROUP/TAG/run.sp and runs `ngspice -b run.sp` there. Returns
+# {exit-status output}.
+proc deck_run {group tag text} {
     set dir [file join $::scratch $group $tag]
     file delete -force $dir
-    bricks::write_text [file join $dir run.sp] [string map $map $text]
+    bricks::write_text [file join $dir run.sp] $text
     set here [pwd]
     cd $dir
     try {
@@ -226,7 +222,36 @@ proc standin_run {group tag name incs {edits {}}} {
         if {[lindex $code 0] ne "CHILDSTATUS"} { error "ngspice did not run in $dir: $out" }
         set status [lindex $code 2]
     }
-    return [list $status $out $text]
+    list $status $out
+}
+
+# Runs the stand-in NAME with EDITS by `ngspice -b run.sp` in build/tests/GROUP/TAG, each key of
+# the dict INCS (a placeholder of the deck, such as TRIM_SEARCH) replaced with the path of the
+# project's file that it names. Returns {exit-status output deck-text}.
+proc standin_run {group tag name incs {edits {}}} {
+    set text [standin_text $name $edits]
+    set map {}
+    dict for {key path} $incs { lappend map $key [file join $::root $path] }
+    set text [string map $map $text]
+    return [list {*}[deck_run $group $tag $text] $text]
+}
+
+# The lines of benches/bmr/DECK after its include of dut.inc.
+proc bench_after_dut {deck} {
+    set bench [read_file [file join $::root benches bmr $deck]]
+    set inc ".include \$ROOT/benches/bmr/dut.inc\n"
+    set from [string first $inc $bench]
+    if {$from < 0} { error "$deck does not include dut.inc" }
+    string range $bench [expr {$from + [string length $inc]}] end
+}
+
+# The stand-in NAME with EDITS up to its include of TRIM_SEARCH, then DECK's own lines after its
+# include of dut.inc, in place of the stand-in's search and tail.
+proc standin_bench {name edits deck} {
+    set text [standin_text $name $edits]
+    set at [string first ".include TRIM_SEARCH\n" $text]
+    if {$at < 0} { error "$name.sp does not include TRIM_SEARCH" }
+    return "[string range $text 0 [expr {$at - 1}]][bench_after_dut $deck]"
 }
 
 # The sweep of the project: a dict NAME -> {kind KIND args {...}} in file order.

@@ -1,32 +1,11 @@
 # The op bench, benches/bmr/op.sp, on the rising stand-in of tests/trim_search.test
-# Sourced by tests/all.tcl inside Magic, with its helpers read_file, standin_text and root.
 
 # The bench's own lines after its include of dut.inc, on the stand-in with Vref moving 50 mV a
 # volt of supply, at a supply of VDD. Returns {exit-status output}.
 proc op_bench_run {tag vdd {edits {}}} {
     set edits [list "Vdd vdd 0 1.8" "Vdd vdd 0 {vdd}\n.param vdd=$vdd" \
         "Bout vref 0 V = 0.5 +" "Bout vref 0 V = 0.5 + 0.05*(v(vdd) - 1.8) +" {*}$edits]
-    set text [standin_text trim_standin_rise $edits]
-    set at [string first ".include TRIM_SEARCH\n" $text]
-    if {$at < 0} { error "trim_standin_rise.sp does not include TRIM_SEARCH" }
-    set bench [read_file [file join $::root benches bmr op.sp]]
-    set inc ".include \$ROOT/benches/bmr/dut.inc\n"
-    set from [string first $inc $bench]
-    if {$from < 0} { error "op.sp does not include dut.inc" }
-    set deck "[string range $text 0 [expr {$at - 1}]][string range $bench [expr {$from + [string length $inc]}] end]"
-    set dir [file join $::scratch op_bench $tag]
-    file delete -force $dir
-    bricks::write_text [file join $dir run.sp] $deck
-    set here [pwd]
-    cd $dir
-    try {
-        set rc [catch {exec ngspice -b run.sp 2>@1} out opts]
-    } finally {
-        cd $here
-    }
-    set status 0
-    if {$rc} { set status [lindex [dict get $opts -errorcode] 2] }
-    list $status $out
+    deck_run op_bench $tag [standin_bench trim_standin_rise $edits op.sp]
 }
 
 # Exit status, kept code, vref_trimmed_mv, itotal_ua and vref_mid_mv, "-" where none printed

@@ -154,24 +154,8 @@ test startup-no-ramp-voids {no su_tramp voids the run} -body {
 
 proc startup_supply_run {tag vdd} {
     set text [standin_text startup_supply_standin [list ".param vdd=1.8" ".param vdd=$vdd"]]
-    set bench [read_file [file join $::root benches bmr startup.sp]]
-    set inc ".include \$ROOT/benches/bmr/dut.inc\n"
-    set from [string first $inc $bench]
-    if {$from < 0} { error "startup.sp does not include dut.inc" }
-    set lines [string range $bench [expr {$from + [string length $inc]}] end]
-    set lines [string map [list ".end\n" ""] $lines]
-    set dir [file join $::scratch startup_bench $tag]
-    file delete -force $dir
-    bricks::write_text [file join $dir run.sp] [string map [list "STARTUP_BENCH\n" $lines] $text]
-    set here [pwd]
-    cd $dir
-    try {
-        set rc [catch {exec ngspice -b run.sp 2>@1} out opts]
-    } finally {
-        cd $here
-    }
-    set status 0
-    if {$rc} { set status [lindex [dict get $opts -errorcode] 2] }
+    set lines [string map [list ".end\n" ""] [bench_after_dut startup.sp]]
+    lassign [deck_run startup_bench $tag [string map [list "STARTUP_BENCH\n" $lines] $text]] status out
     set figures [list $status]
     if {![regexp -line {^trim_search: code (\d+),} $out -> code]} { set code - }
     lappend figures $code

@@ -1,30 +1,9 @@
 # The trim bench, benches/bmr/trim.sp, on the stand-ins of tests/trim_search.test
 # Sourced by tests/all.tcl inside Magic, with its helpers read_file, standin_text and root.
 
-# The bench's own lines after its include of dut.inc, on a stand-in in place of the stand-in's
-# search and tail. Returns {exit-status output}.
+# The bench on a stand-in. Returns {exit-status output}.
 proc trim_bench_run {tag name {edits {}}} {
-    set text [standin_text $name $edits]
-    set at [string first ".include TRIM_SEARCH\n" $text]
-    if {$at < 0} { error "$name.sp does not include TRIM_SEARCH" }
-    set bench [read_file [file join $::root benches bmr trim.sp]]
-    set inc ".include \$ROOT/benches/bmr/dut.inc\n"
-    set from [string first $inc $bench]
-    if {$from < 0} { error "trim.sp does not include dut.inc" }
-    set deck "[string range $text 0 [expr {$at - 1}]][string range $bench [expr {$from + [string length $inc]}] end]"
-    set dir [file join $::scratch trim_bench $tag]
-    file delete -force $dir
-    bricks::write_text [file join $dir run.sp] $deck
-    set here [pwd]
-    cd $dir
-    try {
-        set rc [catch {exec ngspice -b run.sp 2>@1} out opts]
-    } finally {
-        cd $here
-    }
-    set status 0
-    if {$rc} { set status [lindex [dict get $opts -errorcode] 2] }
-    list $status $out
+    deck_run trim_bench $tag [standin_bench $name $edits trim.sp]
 }
 
 # The kept code, vref_err_mv and step_mv of a run (each "-" where the run printed none), to 4
