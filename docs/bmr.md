@@ -477,7 +477,7 @@ the tc figure came out at 437 ppm/C (the CI run of b79c38f, the op's nodes print
 copy of its deck). With the check, gmin stepping finds the true point there and the figure is 84
 ppm/C.
 
-The last retry was a transient op of 1 ms in steps of 1 us until the crossings run below. At
+The last retry was a transient op of 1 ms in steps of 1 us until the crossings run. At
 code 115 of the fs_rh_m40 crossing the trim bench's op landed on a state of a fraction of a
 microamp, gmin stepping ran vg to -3.2 V, source stepping found the low state again, and the
 transient op ended with Vref at -0.127 V, which voided the run. A transient from a 1 us supply
