@@ -21,6 +21,9 @@ thread.
 | `make test` (429 tcltest cases) | | 100 s alone; 128 s beside another CI run |
 | `signoff run signoff/bmr.toml`, by check: spec / faults (the redesigned schematic with NMOS cascodes and the 7-bit ladder; op, trim, line, psrr, startup at 15 corners, tc at the five 27 C corners, trim_mc 30 samples at 15 corners, 40 samples of op for vref_sigma; the k_one and startup_open entries, two each) | 582 / 296 s (6 cores) | 1486 / 279 s |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with the redesigned reference | 17m10s (6 cores) | 34m44s |
+| `make test` (442 tcltest cases; the suite's own run time) | 44 s (6 cores) | 66 s |
+| `signoff run signoff/bmr.toml`, by check: spec / faults (as above, with op and startup trimming at 1.8 V and the op check's last retry of 100 us) | | 848 / 193 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, after the crossings review (issue 17) | 12m40s (4 cores) | 20m31s |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: tc at tt_27 / ss_rh_27; startup (both ramps) at tt_27 / ss_rh_m40; trim_mc, 30 samples at tt_27 | 4.1 / 4.7 s; 20.7 / 22.4 s (1 core); 17 s (2 cores) | |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: op / trim / line / psrr at tt_27; trim at ss_rh_m40 | 1.9 / 8.6 / 2.0 / 2.0 s; 19 s | |
 | `tclsh benches/review/bmr_line_study.tcl ff_rh_125 53` (9 variants, each all codes and two supplies) | about 4 min (1 core) | |
@@ -57,11 +60,20 @@ run of the same commit under `taskset -c 2-7` for the 6-core column, the two sta
 The 2-core test time of 128 s is read from that run's log, while the other run was busy; `make
 test` alone under `taskset -c 0,1` on the same clone afterwards took 100 s.
 
+The rows after the crossings review (442 tests, the bmr sign-off's checks, the whole CI of
+20m31s): the CI run of commit 40b5931 on a fresh clone under `taskset -c 0,1`, with only short
+runs on the other cores, and the CI run of 19ccd1b under `taskset -c 0-3` for the 4-core column.
+The 6-core test time is `make test` under `taskset -c 2-7` on the tree of 24107b3. In the
+2-core run the reference's runs took 1671 CPU-seconds for spec, 621 of them the trim bench (168
+at ss_rl_m40) and 658 trim_mc, about half of what each took in the CI run of 61f86f9, which
+shared the machine with another CI run.
+
 The plan's budget on 2 cores is 3 minutes for `make build`, 2 for the tests, 15 for the prims
-sign-off and 35 for the bmr sign-off with faults; all of CI under 60 minutes. The bmr sign-off
-takes 29.4 minutes of its 35 and the whole CI 34m44s. The tests take 100 s of their 120 alone,
-and 128 s beside another CI run, which is over the budget. The bmr sign-off's runs took 3976
-CPU-seconds in that run, 1262 of them the trim bench (366 at ss_rl_m40, whose top codes at -40 C
+sign-off and 35 for the bmr sign-off with faults; all of CI under 60 minutes. In the CI run of
+40b5931 the bmr sign-off took 17.4 minutes of its 35, the tests 66 s of their 120 and the whole
+CI 20m31s. In the CI run of 61f86f9, beside another CI run, the bmr sign-off took 29.4 minutes
+and the whole CI 34m44s, and the tests 128 s, over their budget (100 s alone). The bmr
+sign-off's runs took 3976 CPU-seconds in that run, 1262 of them the trim bench (366 at ss_rl_m40, whose top codes at -40 C
 need source stepping and then gmin stepping), 1054 trim_mc, 215 startup, 184 op with the 40
 samples of vref_sigma, and 1033 the four fault entries. Three changes brought the redesigned
 reference under its budget: a search that starts from the middle code and interpolates (6 to 8
