@@ -1,4 +1,4 @@
-# Draws a unit-resistor array into the current edit cell (parameters: see resarray_params):
+# Draws a unit-resistor array into the current edit cell (options: docs/prims.md):
 # N units of res_xhigh_po side by side as vertical strips, an end dummy beside each end unit,
 # at the pitch of the narrowest spacing between precision resistors (poly.2). Each unit is a
 # body of l - 0.16 um between two xpc contact heads of licon.1c + 2 x li.5 (Magic's rule for a

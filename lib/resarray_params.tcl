@@ -1,17 +1,4 @@
-# Reads and checks the parameters of a unit-resistor array, before anything is drawn or
-# written. Returns a dict of the checked values, the chain's nets and the ports.
-#   -w W          width of every unit: one the kit models for res_xhigh_po (0.35, 0.69,
-#                 1.41, 2.85 or 5.73 um)
-#   -l L          each unit's length as the kit's model takes it: the drawn body between the
-#                 two contact heads plus 0.16 um, as Magic extracts it (0.51 um or more,
-#                 for a body of at least 0.35 um)
-#   -units N      units in series (2 or more)
-#   -taps {K ..}  the joints brought out as ports T<K>: K units up from LO (1 to N-1)
-#   -dummy NET    the net of the two end dummies (both ends tied): B, LO, HI, or a port of
-#                 its own by that name
-#   -ring 0|1     a closed P-tap guard ring round it all; else a P-tap strip below. Either is
-#                 port B, the resistors' body.
-# Ports: HI LO T<K>... [NET] B. The chain runs from LO (unit 1) to HI (unit N).
+# Reads and checks the parameters of a unit-resistor array (docs/prims.md, its options)
 proc bricks::resarray_params {args} {
     set p [read_options resarray {-w -l -units -taps -dummy -ring} \
         {-taps {} -dummy B -ring 0} {-w -l -units} $args]

@@ -1,8 +1,4 @@
-# The tcltest suite of the primitive library. It runs inside Magic, so that tests can draw:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/all.tcl
-# (`make test`, from the repository's top). Scratch files go to build/tests/. The last line is
-# `N passed, M failed`, where a skipped test counts as failed (a test that cannot run is a
-# failure); Magic then ends with exit 1 if any failed.
+# The tcltest suite of the primitive library, run inside Magic by `make test`
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
@@ -751,6 +747,7 @@ foreach part $parts {
 # Summary: the Makefile looks for `N passed, 0 failed` in the last lines.
 
 set passed $tcltest::numTests(Passed)
+# A test that cannot run is a failure, so a skipped one counts as failed.
 set failed [expr {$tcltest::numTests(Failed) + $tcltest::numTests(Skipped)}]
 puts "run time [format %.1f [expr {([::tcl::clock::milliseconds] - $started) / 1000.0}]] s"
 puts "$passed passed, $failed failed"

@@ -39,9 +39,9 @@ test op-bench-at-2v0 {at 2.0 V: trimmed at 1.8 V to code 78, then Vref 10 mV hig
     op_bench_figures [op_bench_run v2p0 2.0]
 } -result {0 78 814.6875 20.0000 760.0000}
 
-test op-bench-off-band-at-supply-voids {a node off its band only at 1.6 V voids the run there} -body {
+test op-bench-off-band-at-supply-voids {a node off its band only at 1.6 V voids the run at the kept code} -body {
     set run [op_bench_run off_band 1.6 {"Rload vdd 0 100k" "Rload vdd 0 100k\nBprobe probe 0 V = v(vdd) < 1.7 ? -0.1 : 0.5"
         "set bmr_nets = ( vdd vref )" "set bmr_nets = ( vdd vref probe )"}]
-    list [lindex $run 0] [regexp -line {^op_check: probe at -0.1 V, .* at the corner's supply$} [lindex $run 1]] \
+    list [lindex $run 0] [regexp -line {^op_check: probe at -0.1 V, .* at code 78$} [lindex $run 1]] \
         [lrange [op_bench_figures $run] 2 end]
 } -result {1 1 {- - -}}

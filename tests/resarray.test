@@ -159,7 +159,7 @@ test res-drc-shortest-clean {an array at l = 0.51 um, with taps and a ring, pass
     res_drc_reasons t_res_drc_l0p51 {bricks::resarray -w 0.35 -l 0.51 -units 3 -taps 1 -ring 1}
 } -result {}
 
-# Heads and bodies drawn by hand, at 0.34 um and 0.35 um apart.
+# A lone body between two heads, drawn rectangle by rectangle, 0.34 um and 0.35 um long.
 foreach {body tag want} {0.34 0p34 1 0.35 0p35 0} {
     test res-drc-body-$tag "a res_xhigh_po body of $body um is [expr {$want ? {} : {not }}]a poly.1a error" -body {
         set reasons [res_drc_reasons t_res_drc_body_$tag [list apply {{body} {

@@ -1,11 +1,7 @@
-# The startup bench's measure, benches/bmr/startup_measure.inc, on the stand-in deck
-# tests/cases/startup_standin.sp: Vref a piecewise-linear source and a resistive load, without
-# kit models, run by `ngspice -b run.sp` in build/tests/startup_bench/TAG (each well under a
-# second). The figures a run must print are worked out here from the stand-in's waveform: the
-# last time it lies outside 1 % of Vop, found on its straight pieces, less the ramp; the measure
-# may read it late by one step of 10 ns, never early.
-# Sourced by tests/all.tcl inside Magic, with its helpers standin_run and read_file.
+# The startup bench's measure and the bench itself, on stand-in decks
 
+# tests/cases/startup_standin.sp: Vref a piecewise-linear source and a resistive load. The
+# figures a run must print are worked out here from its waveform.
 proc startup_run {tag {edits {}}} {
     standin_run startup_bench $tag startup_standin \
         {STARTUP_MEASURE benches/bmr/startup_measure.inc} $edits

@@ -1,10 +1,7 @@
-# The tc bench's temperature sweep, benches/bmr/tc_sweep.inc, on the stand-in deck
-# tests/cases/tc_standin.sp: a behavioural Vref(T) without kit models, run by `ngspice -b run.sp`
-# in build/tests/tc_bench/TAG (each well under a second). The figure a run must print is worked
-# out here from the stand-in's curve: the box method over -40 to 125 C in steps of 5 C and the
-# trimmed Vref at 27 C.
-# Sourced by tests/all.tcl inside Magic, with its helpers standin_run and read_file.
+# The tc bench's temperature sweep, benches/bmr/tc_sweep.inc, on a stand-in deck
 
+# tests/cases/tc_standin.sp: a behavioural Vref(T). The figure a run must print is worked out
+# here from its curve by the box method over -40 to 125 C in steps of 5 C.
 proc tc_run {tag {edits {}}} {
     standin_run tc_bench $tag tc_standin {TC_SWEEP benches/bmr/tc_sweep.inc} $edits
 }

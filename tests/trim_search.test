@@ -1,8 +1,4 @@
-# The trim search of the reference, benches/bmr/trim_search.inc (design review R18), on stand-in
-# decks tests/cases/trim_standin_*.sp: behavioural circuits without kit models, each run by
-# `ngspice -b run.sp` in build/tests/trim_search/TAG, one after another (each well under a
-# second). The code a run must keep is worked out here from the stand-in's weights and target.
-# Sourced by tests/all.tcl inside Magic, with its helper read_file and root, scratch and cases.
+# The trim search, benches/bmr/trim_search.inc (design review R18), on stand-in decks
 
 # Runs the stand-in NAME with EDITS (standin_run, tests/all.tcl) in build/tests/trim_search/TAG,
 # TRIM_SEARCH replaced with the path of the search. Returns {exit-status output deck-text}.
@@ -321,6 +317,28 @@ foreach {trim_tag trim_value} {0 0 11 11 half 7.5 word seven list {( 7 8 )}} {
             "trim_search: trim_bits is * but must be a whole number from 1 to 10"
     } -result {1 1 0}
 }
+
+test trim-search-vdd-unset {trim_vdd not set voids the run} -body {
+    trim_voided [trim_run vdd_unset trim_standin_rise {"set trim_vdd = 1.8" "* no trim_vdd"}] \
+        "trim_search: trim_vdd is not set*"
+} -result {1 1 0}
+
+foreach {trim_tag trim_value} {0 0 over 5.01 word high list {( 1.8 2 )}} {
+    test trim-search-vdd-$trim_tag "trim_vdd = $trim_value voids the run" -body {
+        trim_voided [trim_run vdd_$trim_tag trim_standin_rise [list "set trim_vdd = 1.8" "set trim_vdd = $trim_value"]] \
+            "trim_search: trim_vdd is * but must be a supply in volts*"
+    } -result {1 1 0}
+}
+
+# The rising stand-in with Vref 50 mV a volt of supply, on a supply of 1.6 V: trimmed at 1.8 V
+# to code 78 (804.6875 mV there), the last op at 1.6 V reads 794.6875 mV. Trimmed at 1.6 V the
+# search would keep code 80.
+test trim-search-trims-at-trim-vdd {on 1.6 V: code 78 kept at 1.8 V, Vref read at 1.6 V} -body {
+    lassign [trim_run supply_1v6 trim_standin_rise {"Vdd vdd 0 1.8" "Vdd vdd 0 1.6"
+        "Bout vref 0 V = 0.5 +" "Bout vref 0 V = 0.5 + 0.05*(v(vdd) - 1.8) +"}] status out
+    if {![regexp -line {^vref_after = (\S+)$} $out -> vref]} { set vref - }
+    list $status [regexp -inline -line {^code = .*$} $out] [expr {abs($vref - 0.7946875) < 1e-6}]
+} -result {0 {{code = 78}} 1}
 
 test trim-search-bits-source-missing {trim_bits = 8 with seven sources: no etrim7 voids the run} -body {
     trim_voided [trim_run bits_8 trim_standin_rise {"set trim_bits = 7" "set trim_bits = 8"}] \

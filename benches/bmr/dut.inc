@@ -23,6 +23,7 @@ VTGT vtgt 0 {vtarget}
 .control
 set num_threads=1
 set trim_bits = 7
+set trim_vdd = 1.8
 set bmr_nets = ( vdd vref ibias xdut.vg xdut.pg xdut.pc xdut.nc xdut.d1 xdut.d2 )
 set bmr_vss_nets = ( xdut.x )
 set bmr_equal_nets = ( vref xdut.vg )

@@ -1,20 +1,9 @@
 * op: supply current of the reference trimmed, and its Vref at the middle code untrimmed
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/bmr/dut.inc
-.control
-* Trimmed at 1.8 V as the specification says, then run at the corner's own supply
-setplot const
-let op_supply = @vdd[dc]
-alter vdd dc=1.8
-.endc
 .include $ROOT/benches/bmr/trim_search.inc
 .control
-if op_supply ne 1.8
-  alter vdd dc=$&op_supply
-  op
-  set oc_where = "at the corner's supply"
-.include $ROOT/benches/bmr/op_check.inc
-end
+* The search trims at 1.8 V and leaves the circuit at the corner's own supply.
 let vref_trimmed_mv = v(vref) * 1000
 print vref_trimmed_mv
 let itotal_ua = -i(vdd) * 1e6

@@ -13,20 +13,11 @@ let su_vop = 0
 let su_tramp = 0
 let su_stop = 0
 let su_tmax = 0
-* Trimmed at 1.8 V as the specification says, then run at the corner's own supply
-let su_supply = @vdd[dc]
-alter vdd dc=1.8
 .endc
 .include $ROOT/benches/bmr/trim_search.inc
 .control
+* Trimmed at 1.8 V, read at the corner's own supply by the search's last op
 let su_vop = trim_vref
-if su_supply ne 1.8
-  alter vdd dc=$&su_supply
-  op
-  set oc_where = "at the corner's supply"
-.include $ROOT/benches/bmr/op_check.inc
-  let su_vop = v(vref)
-end
 let su_tramp = v(tramp)
 let su_stop = su_tramp + 60e-6
 * A 1 ms ramp in steps of 20 ns took about 6 minutes. Steps of 100 ns read t_settle within

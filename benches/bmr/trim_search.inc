@@ -45,6 +45,26 @@ while ts_k < ts_bits
   end
   let ts_k = ts_k + 1
 end
+* The supply to trim at: the specification trims at 1.8 V whatever the corner's supply.
+if $?trim_vdd eq 0
+  echo "trim_search: trim_vdd is not set (the deck sets it before the include)"
+  quit 1
+end
+let ts_n = 0
+foreach ts_word $trim_vdd
+  let ts_n = ts_n + 1
+end
+let ts_trim_vdd = 0
+if ts_n eq 1
+  let ts_trim_vdd = $trim_vdd
+end
+if ts_trim_vdd <= 0 or ts_trim_vdd > 5
+  echo trim_search: trim_vdd is $trim_vdd but must be a supply in volts, above 0 and at most 5
+  quit 1
+end
+* The corner's own supply, restored for the last op at the kept code
+let ts_supply = @vdd[dc]
+alter vdd dc=$&ts_trim_vdd
 
 * ---- State. The results are made here, in the const plot; later lets update them there.
 let ts_top = 2^ts_bits - 1
@@ -92,6 +112,9 @@ let trim_err_mv = 0
 repeat 42
   * Only the const plot is kept from one pass to the next; each op's plot slows every later one.
   destroy all
+  if ts_phase eq 4
+    alter vdd dc=$&ts_supply
+  end
   * Sources at ts_code, MSB first: gain 1 (on vdd) for a high bit, 0 (on VSS) for a low one.
   let ts_rest = ts_code
   let ts_k = ts_bits - 1

@@ -68,15 +68,7 @@ tran 1u 2200u 0 1u
 $bands
 let n = length(v(vref))
 let vr = v(vref)
-let start = vecmin(abs(time - 100e-6))
-let first = 0
-let i = 0
-while i < n
-  if abs(time\[i\] - 100e-6) eq start
-    let first = vr\[i\]
-  end
-  let i = i + 1
-end
+meas tran first find v(vref) at=100u
 let line_dc = abs(vr\[n - 1\] - first) / 0.4 * 1000
 print line_dc
 "]]

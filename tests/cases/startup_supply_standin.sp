@@ -29,6 +29,7 @@ Rd2 d2 0 1meg
 .control
 set num_threads=1
 set trim_bits = 7
+set trim_vdd = 1.8
 set bmr_nets = ( vdd vref )
 set bmr_vss_nets = ( )
 set bmr_equal_nets = ( )

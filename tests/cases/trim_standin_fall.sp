@@ -15,6 +15,7 @@ VTGT vtgt 0 0.7480
 .control
 set num_threads=1
 set trim_bits = 7
+set trim_vdd = 1.8
 set bmr_nets = ( vdd vref )
 set bmr_vss_nets = ( )
 set bmr_equal_nets = ( )

@@ -16,6 +16,7 @@ Vprobe probe 0 0
 .control
 set num_threads=1
 set trim_bits = 7
+set trim_vdd = 1.8
 set bmr_nets = ( vdd vref probe )
 set bmr_vss_nets = ( )
 set bmr_equal_nets = ( )

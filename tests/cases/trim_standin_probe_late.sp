@@ -17,6 +17,7 @@ Bprobe probe 0 V = abs(v(vref) - 0.65234375) < 0.001 ? -0.1 : 0
 .control
 set num_threads=1
 set trim_bits = 7
+set trim_vdd = 1.8
 set bmr_nets = ( vdd vref probe )
 set bmr_vss_nets = ( )
 set bmr_equal_nets = ( )

@@ -293,8 +293,8 @@ corners. The project's own benches ran there on a clean clone of 19ccd1b, four a
     signoff sim benches/review/crossings.toml trim --corner $X --samples 0 --schematic -j 4
     signoff sim benches/review/crossings.toml psrr --corner $X --samples 0 --schematic -j 4
 
-At 1.6 and 2.0 V, op and startup trim at 1.8 V first, as the specification's "trimmed" says, so
-the Vref column there is the trimmed reference at the other supply.
+At 1.6 and 2.0 V the search trims at 1.8 V first, as the specification's "trimmed" says, so the
+Vref column there is the trimmed reference at the other supply.
 
 | corner | VDD (V) | trimmed code | Vref at VDD (mV) | itotal (uA) | vref_err (mV) | largest step (mV) | line (mV/V) | PSRR at 1 MHz (dB) | t_settle, 1 us / 1 ms ramp (us) | i_end, 1 us ramp (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -513,27 +513,28 @@ off the straight line through their outputs. After two codes in a row on one sid
 interval instead, so a bent ladder costs at most three ops a bit. Once the two codes are
 adjacent it runs the codes beside them, widening the window up to four codes a side while a step
 goes against the sense, and keeps the code of least |Vref - vtarget|, the lower of two equally
-near. A last op at the kept code leaves the circuit there for the bench that follows. In the CI
-run of 50cc346 the search took 6 to 8 ops in op.sp, where the bit-by-bit search before it took
-about twelve, and at each of the fifteen corners it kept the trim bench's nearest code.
-tests/trim_search.test runs it on stand-ins that rise and fall, a target nearer the upper of two
-codes, a backward step inside the window that widens it to the nearest code, a tie, one and ten
-bits, targets just inside and just past each end, and bad input. Like the bit-by-bit search, it
-can miss the nearest code on a ladder that steps back at several carries, where the codes it
-brackets lie across a backward step outside the window from the nearest one. At tt_27 every step
-of the present ladder rises (docs/analysis.md, Table 1).
+near. The search runs at trim_vdd (1.8 V), and a last op at the kept code, on the corner's own
+supply, leaves the circuit there for the bench that follows. In the CI run of 50cc346 the search
+took 6 to 8 ops in op.sp, where the bit-by-bit search before it took about twelve, and at each
+of the fifteen corners it kept the trim bench's nearest code. tests/trim_search.test runs it on
+stand-ins that rise and fall, a target nearer the upper of two codes, a backward step inside the
+window that widens it to the nearest code, a tie, one and ten bits, targets just inside and just
+past each end, and bad input. Like the bit-by-bit search, it can miss the nearest code on a
+ladder that steps back at several carries, where the codes it brackets lie across a backward
+step outside the window from the nearest one. At tt_27 every step of the present ladder rises
+(docs/analysis.md, Table 1).
 
 ## Benches and their rules
 
 | bench | what it does | figures |
 |---|---|---|
-| op.sp | trims at 1.8 V, then reads Vref and the supply current at the corner's supply; then an op at the middle code, untrimmed | vref_trimmed_mv, itotal_ua, vref_mid_mv |
+| op.sp | trims at 1.8 V, then reads Vref and the supply current at the corner's supply, where the search's last op leaves the circuit; then an op at the middle code, untrimmed | vref_trimmed_mv, itotal_ua, vref_mid_mv |
 | trim.sp | every code at reltol 1e-6, each op checked; it stops after eight codes in a row under 1 uA, printing no step | vref_err_mv at the code nearest vtarget, step_mv the largest step |
 | trim_mc.sp | the search on one mismatch sample a run, 30 samples at each corner | vref_err_mv |
 | line.sp | trims at 1.8 V, then ops at 1.6 and 2.0 V | line_mv_per_v |
 | psrr.sp | trims, then .ac with the supply's ac reaching the TRIM drive | psrr_1mhz_db, and the 100 kHz and 10 kHz figures for the datasheet |
 | tc.sp | trims at 27 C, then ops from -40 to 125 C | tc_ppm by the box method |
-| startup.sp | trims at 1.8 V, takes the band's centre from an op at the corner's supply, then a transient from the zero-current state with VDD ramped to that supply in 1 us and in 1 ms | t_settle_us, i_end_ua |
+| startup.sp | trims at 1.8 V, takes the band's centre from the search's last op, at the corner's supply, then a transient from the zero-current state with VDD ramped to that supply in 1 us and in 1 ms | t_settle_us, i_end_ua |
 
 Every deck includes benches/bmr/dut.inc, which loads IBIAS with an nfet diode and drives each
 TRIM bit with a VCVS from the VDD node (high) or on VSS (low), stepped with `alter` (design
@@ -545,13 +546,14 @@ step (early and late in the sweep), its stop after eight codes under 1 uA (seven
 it) and its bad input on stand-ins. A core that holds no current, the fault k_one, would
 otherwise cost source stepping at every one of 128 codes, about a minute a corner.
 
-The specification calls Vref trimmed at the code found with the supply at 1.8 V. op.sp and
-startup.sp therefore trim at 1.8 V whatever the corner's supply, and then run at that supply.
-At the locked corners, all at 1.8 V, this changes nothing (the CI run of 19ccd1b gives every
-figure of the CI run of 50cc346). It serves the review corners at 1.6 and 2.0 V.
-tests/op_bench.test and tests/startup_bench.test run both benches on stand-ins whose Vref moves
-50 mV a volt of supply, at 1.6, 1.8 and 2.0 V, where trimming at the corner's supply would keep
-another code or centre the band 10 mV off.
+The specification calls Vref trimmed at the code found with the supply at 1.8 V. The search
+therefore runs its ops at trim_vdd, which dut.inc sets to 1.8 V, whatever the corner's supply,
+and runs its last op at the kept code on the corner's own supply. Every trimmed bench follows
+from it, and at the locked corners, all at 1.8 V, nothing changes. It serves the review corners
+at 1.6 and 2.0 V. tests/trim_search.test runs the search on a stand-in whose Vref moves 50 mV a
+volt of supply, on 1.6 V, where trimming at that supply would keep code 80 in place of 78, and
+fails a trim_vdd that is missing, zero, over 5 V, a word or a list. tests/op_bench.test and
+tests/startup_bench.test run op.sp and startup.sp on such stand-ins at 1.6, 1.8 and 2.0 V.
 
 ## Loop gain (design review R8)
 

@@ -102,6 +102,23 @@ um nearer the diffusion. In the CI run on commit 1c835e7 signoff's faults check 
 patched copy, rebuilt with `make build`, failed drc, first on mirror_n_1to4_w0p42_l0p15_f2 with
 eight 'poly spacing to Diffusion < 0.075um (poly.4)' errors in Magic.
 
+## The resistor array's options
+
+bricks::resarray draws N units of res_xhigh_po in series, and bricks::resarray_params checks
+its options before anything is drawn or written.
+
+| option | what it sets | taken |
+|---|---|---|
+| -w W | width of every unit | a width that the kit models: 0.35, 0.69, 1.41, 2.85 or 5.73 um |
+| -l L | each unit's length as the kit's model takes it, the drawn body between the two contact heads plus 0.16 um, as Magic extracts it | 0.51 um or more (the shortest unit, below) |
+| -units N | units in series | 2 or more |
+| -taps {K ..} | joints brought out as ports T<K>, K units up from LO | 1 to N - 1, each once |
+| -dummy NET | the net of both end dummies | B, LO, HI, or a port of its own by that name |
+| -ring 0\|1 | a closed P-tap guard ring round the array, or else a P-tap strip below it, port B either way | 0 or 1 |
+
+The ports are HI, LO, the taps T<K> in order, the dummies' own port where it has one, and B.
+The chain runs from LO (unit 1) to HI (unit N).
+
 ## res_taps: worst |V(tap) / V(HI) - k / N| x 100 over the fifteen corners (limit 1%)
 
 HI on 1.8 V, LO, the body B and the dummies on 0 (benches/prims/res.sp); extraction "rc". An
@@ -139,8 +156,8 @@ between the contact heads is l - 0.16 um, and Magic's DRC holds that body to 0.3
 directions (poly.1a, "uhrpoly resistor width < 0.35um"). At l = 0.50 um the body would be 0.34
 um and the cell would fail DRC, so resarray_params refuses it and names 0.51 um as the shortest
 length. tests/resarray.test draws an array at 0.51 um with taps and a ring, which Magic's DRC
-passes, and a body drawn by hand at 0.34 um, which it fails, beside one at 0.35 um, which it
-passes.
+passes. It also draws a lone body of 0.34 um between two heads, rectangle by rectangle, which
+Magic's DRC fails, beside one of 0.35 um, which it passes.
 
 ## mim_ratio: worst |C(i) / C(j) / drawn ratio - 1| x 100 over the fifteen corners (limit 2%)
 
