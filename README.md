@@ -133,9 +133,8 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
     benches/review/ runs that records in the docs name (switch_ron.sp, ladder_switch_ron.sp,
                     bmr_startup.tcl, bmr_line_study.tcl, bmr_line_psrr_check.tcl,
                     bmr_table1_compare.tcl, bmr_loop_gain.tcl, bmr_headroom.tcl with
-                    headroom.sp and headroom_check.sp, tolerance.sp, and crossings.toml,
-                    which runs them and the benches at the sf and fs crossings and at 1.6
-                    and 2.0 V)
+                    headroom.sp, tolerance.sp, and crossings.toml, which runs them and the
+                    benches at the sf and fs crossings and at 1.6 and 2.0 V)
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share

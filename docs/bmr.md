@@ -145,11 +145,11 @@ The table leaves out the transistors that are not meant to saturate. The ladder'
 on in triode or off, MSI is off once the core runs, and MSS holds x at VSS in triode. The check
 of every op holds x within 50 mV of VSS.
 
-**A second look at two devices.** benches/review/headroom_check.sp prints the VDS of M6's and
-M2's first fingers from the node voltages beside the device's own figure, and VDSAT beside VGS -
-VTH, on a clean clone of 7f92df5:
+**A second look at two devices.** headroom.sp also prints the VDS of M6's and M2's first
+fingers from the node voltages beside the device's own figure, and VDSAT beside VGS - VTH. On a
+clean clone of 660c3e2:
 
-    signoff sim benches/review/crossings.toml headroom_check --corner ss_rl_m40,sf_rh_m40,tt_27 --samples 0 --schematic -j 3
+    signoff sim benches/review/crossings.toml headroom --corner ss_rl_m40,sf_rh_m40,tt_27 --samples 0 --schematic -j 3
 
 | corner | device | VDS from the nodes (mV) | VDS of the device (mV) | VDSAT (mV) | VGS - VTH (mV) | VDSAT / UT |
 |---|---|---|---|---|---|---|
@@ -294,7 +294,9 @@ corners. The project's own benches ran there on a clean clone of 19ccd1b, four a
     signoff sim benches/review/crossings.toml psrr --corner $X --samples 0 --schematic -j 4
 
 At 1.6 and 2.0 V the search trims at 1.8 V first, as the specification's "trimmed" says, so the
-Vref column there is the trimmed reference at the other supply.
+Vref column there is the trimmed reference at the other supply. On 19ccd1b op.sp and startup.sp
+did this themselves. Once the search took it over, op and startup at the four supply corners,
+rerun on a clean clone of 660c3e2, read every figure of the table again.
 
 | corner | VDD (V) | trimmed code | Vref at VDD (mV) | itotal (uA) | vref_err (mV) | largest step (mV) | line (mV/V) | PSRR at 1 MHz (dB) | t_settle, 1 us / 1 ms ramp (us) | i_end, 1 us ramp (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -410,10 +412,12 @@ margin of about seven.
 **A second simulation** (benches/review/bmr_line_psrr_check.tcl at tt_27, beside the logs of the
 CI run of abac847): a supply ramped from 1.6 to 2.0 V in 2 ms gives 0.833 mV/V from its flat
 ends against line.sp's 0.827 (within 0.1 mV/V), and a transient with a 10 mV, 1 MHz ripple on
-the supply gives 46.81 dB against psrr.sp's .ac figure of 46.81 dB (within 2 dB). A .dc sweep of
-the supply, which this check used before, no longer serves. Under signoff's compatibility mode
-every point of a .dc sweep of this circuit went to source stepping as if solved afresh (scratch
-runs with and without the mode), and one point at tt_27 left pg off its band.
+the supply gives 46.81 dB against psrr.sp's .ac figure of 46.81 dB (within 2 dB). On a clean
+clone of 660c3e2, after `signoff sim signoff/bmr.toml line` and `psrr` at tt_27, `tclsh
+benches/review/bmr_line_psrr_check.tcl --sim tt_27` gives the same figures. A .dc sweep of the
+supply, which this check used before, no longer serves. Under signoff's compatibility mode every
+point of a .dc sweep of this circuit went to source stepping as if solved afresh (scratch runs
+with and without the mode), and one point at tt_27 left pg off its band.
 
 ## Solving the operating point
 

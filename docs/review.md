@@ -37,7 +37,7 @@ docs/prims.md.
 
 | # | What it asks of the project | Test or run that shows it | State |
 |---|---|---|---|
-| R19 | M2's column VSD4 + VSG4C + VDS2C + VDS2 + V(ns) budgeted at 1.6 V at sf_rh_m40 and ff_rh_125, pc moved with the PMOS side (short mains, wide cascodes); the headroom table at every corner and crossing, and line at the crossings | PMOS mains W 4 um, L 1 um and cascodes W 8 um, L 0.5 um (design/bmr/sizes.tcl). benches/review/headroom.sp with bmr_headroom.tcl gives every device at least 35.6 mV into saturation at 1.6 V at the fifteen corners and the eight sf and fs crossings (M6 at ss_rl_m40), M2C 47.7 mV at sf_rh_m40; line reads 0.70 to 1.17 mV/V at the eight crossings (benches/review/crossings.toml on a clean clone of 19ccd1b, docs/bmr.md, the crossings) and 0.63 to 1.38 mV/V at the fifteen corners in the CI run of 50cc346. The same run meets every row of op, line, startup, trim and psrr at the crossings, and of op and startup at 1.6 and 2.0 V at ss_rh_m40 and ff_rl_125, with op and startup trimmed at 1.8 V. tests/headroom.test holds the script to logs with a margin just past and just inside 30 mV; benches/review/headroom_check.sp reads M6's and M2's VDS from the node voltages within 0.07 mV of the devices' own at three corners, and shows the model's VDSAT at 2.8 to 4.5 UT in weak and moderate inversion, so by a 4 UT rule M6 keeps 11 mV at ss_rl_m40 (docs/bmr.md) | met on the schematic; bmr:spec:line waits for the layout |
+| R19 | M2's column VSD4 + VSG4C + VDS2C + VDS2 + V(ns) budgeted at 1.6 V at sf_rh_m40 and ff_rh_125, pc moved with the PMOS side (short mains, wide cascodes); the headroom table at every corner and crossing, and line at the crossings | PMOS mains W 4 um, L 1 um and cascodes W 8 um, L 0.5 um (design/bmr/sizes.tcl). benches/review/headroom.sp with bmr_headroom.tcl gives every device at least 35.6 mV into saturation at 1.6 V at the fifteen corners and the eight sf and fs crossings (M6 at ss_rl_m40), M2C 47.7 mV at sf_rh_m40; line reads 0.70 to 1.17 mV/V at the eight crossings (benches/review/crossings.toml on a clean clone of 19ccd1b, docs/bmr.md, the crossings) and 0.63 to 1.38 mV/V at the fifteen corners in the CI run of 50cc346. The same run meets every row of op, line, startup, trim and psrr at the crossings, and of op and startup at 1.6 and 2.0 V at ss_rh_m40 and ff_rl_125, with op and startup trimmed at 1.8 V. tests/headroom.test holds the script to logs with a margin just past and just inside 30 mV; benches/review/headroom.sp also reads M6's and M2's VDS from the node voltages within 0.07 mV of the devices' own at three corners, and shows the model's VDSAT at 2.8 to 4.5 UT in weak and moderate inversion, so by a 4 UT rule M6 keeps 11 mV at ss_rl_m40 (docs/bmr.md) | met on the schematic; bmr:spec:line waits for the layout |
 | R20 | M1C's drain on vg, its gate on nc, its source on M1's drain; M3C feeds nc; the headroom script flags V(nc) = V(vg) | design/bmr/bmr.spice wires M1C and RBN so, and tests/bmr.test holds it to sizes.tcl; bmr_headroom.tcl flags a corner where V(nc) and V(vg) lie within 1 mV (tests/headroom.test, 1.001 mV and -1.001 mV not flagged, 0.999 mV flagged); V(nc) - V(vg) runs from 31.6 mV (fs_rl_m40) to 153.3 mV (sf_rh_125) | met on the schematic |
 | R21 | the ladder_short patch from ns to VSS across the whole R; ns and the ladder's joints out of bmr_nets and the nodesets; all 450 trim_mc runs solving without them; the three ladder_short entries caught in CI | bmr_nets holds the ports, vg, pg, pc, nc, d1 and d2, and the nodeset vg, nc, d1 and d2 (benches/bmr/dut.inc); tests/bmr.test finds the ladder's nets in bmr.spice and fails a deck that probes or guides one of them (bmr-decks-name-no-ladder-net, bmr-ladder-net-in-nets-fails, bmr-ladder-net-in-nodeset-fails); all 450 trim_mc runs of the CI run of 50cc346 solved, none void. The fault itself needs the layout | met for the nets and the runs; open: brief:fault_ladder_short |
 | R22 | two resistor arrays for the bias resistors (rb; rbn_filter with vg a tap), or an open joint in resarray; LVS of the sub-cells and of the top | not built yet. Issue 18 draws RB as an array of its own and RBN with the filter's R as another, vg a tap, as sweep instances held to res_taps; their LVS in the top comes with the layout | open: brief:bmr_layout |
