@@ -9,6 +9,7 @@ foreach f {
     diffpair_params diffpair_pattern diffpair_units diffpair_netlist diffpair
     resarray_params resarray_netlist resarray guarded
     mimarray_pattern mimarray_params mimarray_netlist mimarray
+    switchrow_params switchrow_netlist switchrow
     read_sweep build_cell
 } {
     source [file join $bricks::libdir $f.tcl]

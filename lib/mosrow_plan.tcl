@@ -4,7 +4,8 @@
 #           device NAME around a middle strip, outer strips on net `outer`. A unit whose two
 #           fingers or two outer strips differ gives `devs {LEFT RIGHT}` in place of dev, or
 #           `left NET right NET` in place of outer (a differential pair's middle unit,
-#           D f S f D, has A on one side of the shared tail and B on the other).
+#           D f S f D, has A on one side of the shared tail and B on the other). A unit
+#           of one finger, L f R, gives `fingers 1 dev NAME left NET right NET` and no middle.
 #   dummies 1 to add a dummy finger at each end of the row, tied to the net of the strip it
 #           shares with the end unit.
 #   breaks  unit boundaries (k: between unit k and k+1) where the diffusion is broken even
@@ -70,6 +71,13 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
                 error "bricks: row unit $k has no outer"
             }
         }
+        set count [expr {[dict exists $u fingers] ? [dict get $u fingers] : 2}]
+        if {$count == 1} {
+            lappend norm [dict create devs [lrange $devs 0 0] left $left right $right]
+            incr k
+            continue
+        }
+        if {$count != 2} { error "bricks: row unit $k: fingers must be 1 or 2, got '$count'" }
         if {![dict exists $u middle]} { error "bricks: row unit $k has no middle" }
         lappend norm [dict create devs $devs left $left middle [dict get $u middle] right $right]
         incr k
@@ -95,10 +103,12 @@ proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
         lassign [dict get $u devs] devl devr
         lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $devl dummy 0 unit $k]
         set x [expr {$x + $l}]
-        set strips [{*}$addstrip $strips $x [expr {$x+$sw}] [dict get $u middle] shared middle 0]
-        set x [expr {$x + $sw}]
-        lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $devr dummy 0 unit $k]
-        set x [expr {$x + $l}]
+        if {[llength [dict get $u devs]] == 2} {
+            set strips [{*}$addstrip $strips $x [expr {$x+$sw}] [dict get $u middle] shared middle 0]
+            set x [expr {$x + $sw}]
+            lappend fingers [dict create x1 $x x2 [expr {$x+$l}] dev $devr dummy 0 unit $k]
+            set x [expr {$x + $l}]
+        }
         if {$k == $n - 1} {
             set net [dict get $u right]
             if {$dummies} {

@@ -1,7 +1,4 @@
-# Reads a sweep file: one instance a line, `KIND NAME -option value ...`, # for comments.
-# Returns a dict NAME -> {kind KIND args {...}} in file order. A missing or empty file, a line
-# that is not a Tcl list, an unknown kind, a bad or repeated name or an odd option list stops
-# with an error naming the line.
+# Reads a sweep file, one instance a line: KIND NAME -option value ...
 proc bricks::read_sweep {path} {
     if {![file readable $path]} {
         error "bricks: sweep file '$path' is missing or unreadable"
@@ -9,7 +6,7 @@ proc bricks::read_sweep {path} {
     set f [open $path r]
     set text [read $f]
     close $f
-    set kinds {mirror diffpair resarray mimarray}
+    set kinds {mirror diffpair resarray mimarray switchrow}
     set cells [dict create]
     set n 0
     foreach line [split $text \n] {

@@ -62,3 +62,15 @@ mimarray mim_w5_l5_r2c3_1to1to1        -w 5  -l 5  -rows 2 -cols 3 -ratio {1 1 1
 mimarray mim_w6_l6_r4c4_1to1to2        -w 6  -l 6  -rows 4 -cols 4 -ratio {1 1 2}
 # The reference's 2 pF output filter: ten 10 x 10 um units, one group.
 mimarray mim_w10_l10_r2c5_2pf          -w 10 -l 10 -rows 2 -cols 5
+
+# Switch rows: devices side by side, each with a gate of its own, in one guard ring. The plain
+# form gives -count equal devices with nets D0.. G0.. S or those named; -devices lists each.
+switchrow switch_n_w0p42_l0p15_f1_c1  -type nmos -w 0.42 -l 0.15 -fingers 1 -count 1
+switchrow switch_n_w8_l2_f6_c2        -type nmos -w 8    -l 2    -fingers 6 -count 2
+switchrow switch_p_w0p42_l0p15_f1_c2  -type pmos -w 0.42 -l 0.15 -fingers 1 -count 2
+switchrow switch_p_w2_l0p5_f4_c3      -type pmos -w 2    -l 0.5  -fingers 4 -count 3
+# The reference's ladder switches, one a branch of the conductance ladder, and its start-up
+switchrow switch_n_w5_l0p15_f2_c7_ladder -type nmos -w 5 -l 0.15 -fingers 2 -count 7 -drains {B0 B1 B2 B3 B4 B5 B6} -gates {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6} -source VSS
+switchrow switch_n_startup -type nmos -devices {{name MSI w 0.42 l 1 fingers 1 drain VDD gate X source VG} {name MSS w 1 l 4 fingers 1 drain X gate VG source VSS}}
+# Unequal devices on two sources, with 3, 1 and 2 fingers
+switchrow switch_p_mixed -type pmos -devices {{name A w 1 l 0.5 fingers 3 drain OA gate GA source VDD} {name B w 4 l 1 fingers 1 drain OB gate GB source VDD} {name C w 2 l 0.15 fingers 2 drain OC gate GC source VB}}
