@@ -72,7 +72,9 @@ proc bricks::switchrow_params {args} {
         }
         if {$name in $names} { error "bricks: switchrow device name '$name' is given twice" }
         lappend names $name
-        set model [check_mos $type [dict get $d w] [dict get $d l]]
+        if {[catch {check_mos $type [dict get $d w] [dict get $d l]} model]} {
+            error "bricks: switchrow device $name: [regsub {^bricks: } $model {}]"
+        }
         set f [dict get $d fingers]
         if {![string is integer -strict $f] || $f < 1} {
             error "bricks: switchrow fingers of $name must be a whole number of 1 or more, got '$f'"
