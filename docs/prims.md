@@ -197,3 +197,57 @@ unit, did not: one wire a group in each column adds the same to every group, and
 array of 4 x 4 um units about 7% off; as many unshielded wires as the ratio still put a 1:4
 array of 5 x 5 um units about 4% off, for a lone wire beside the others takes more than a
 quarter of what a bundle of four does (2.8 fF against 8.0 fF a column).
+
+## The switch row
+
+bricks::switchrow draws MOS devices side by side, each a switch with a gate of its own, inside
+one closed guard ring. Each device is a row of fingers with shared diffusion on an island of
+its own, drawn by mosrow with its own poly strap and li gate bus above the diffusion. The
+islands stand 0.54 um apart, so that each bus can run on past its island's left end to a
+metal1 riser in the gap, as gate_connector does at a mirror's end. The riser stands m1.2 clear
+of the strips on both sides, and no drain riser comes near it. A net that is the source of any
+device has its metal2 rail below the row, every other net has its rail above, and each net has
+one rail, labelled as a port over its whole length. A net may thus serve as one device's drain
+and another's gate, as X does in the start-up. The ring is port B and the devices' only body
+tie: P-tap round NMOS, N-tap in an N-well round PMOS.
+
+A device of an even number of fingers is drawn as S D S units that share their source strips.
+An odd count ends in a unit of one finger, S D, which mosrow_plan now takes (`fingers 1`).
+Every cell drawn before is the same as before, rectangle for rectangle. A device of one finger
+gets a contact head on its gate in place of a strap. The devices need no dummies, since a
+switch is matched to nothing.
+
+| option | what it sets | taken |
+|---|---|---|
+| -type nmos\|pmos | the device type of every device | nmos or pmos |
+| -w W, -l L | each finger's width and gate length (plain form) | the kit's sizes, as check_mos holds them |
+| -fingers F | fingers of each device (plain form) | 1 or more |
+| -count N | the number of equal devices M0 to M(N-1) (plain form) | 1 or more |
+| -drains {..}, -gates {..} | a net for each device, D0.. and G0.. unless given | N nets, each once |
+| -source NET | the source of every device, S unless given | one net |
+| -devices {{..} ..} | in place of the five above, each device as a dict of name, w, l, fingers, drain, gate and source | one device or more, each name once |
+
+A net may not be B, which is the ring, and no device may have its drain and source on one net.
+The ports are the drains, then the gates, then the sources, each net once where it first
+comes, then B. The netlist has one line a device with m set to its fingers.
+
+The sweep holds seven switch rows. drc (KLayout and Magic), lvs and pex pass on all seven, and
+`make ringcheck` passes them, in `signoff run signoff/prims.toml` on the tree of commit 02b5347
+(run on 2026-12-26, SIGNOFF PASS). No bench judges a switch row. The size is that of the
+layout's bounding box after GDS output, which adds the P implant round an NMOS ring, as
+signoff's area figure takes it.
+
+| instance | devices | ports | size um | area um2 |
+|---|---|---|---|---|
+| switch_n_w0p42_l0p15_f1_c1 | one NMOS, W 0.42 um, L 0.15 um, one finger | D0 G0 S B | 3.29 x 3.66 | 12.0 |
+| switch_n_w8_l2_f6_c2 | two NMOS, W 8 um, L 2 um, six fingers each | D0 D1 G0 G1 S B | 32.49 x 12.24 | 397.7 |
+| switch_p_w0p42_l0p15_f1_c2 | two PMOS, W 0.42 um, L 0.15 um, one finger each | D0 D1 G0 G1 S B | 4.66 x 4.82 | 22.4 |
+| switch_p_w2_l0p5_f4_c3 | three PMOS, W 2 um, L 0.5 um, four fingers each | D0 D1 D2 G0 G1 G2 S B | 15.07 x 7.40 | 111.4 |
+| switch_n_w5_l0p15_f2_c7_ladder (the reference's ladder switches) | seven NMOS, W 5 um, L 0.15 um, two fingers each | B0 to B6, TRIM0 to TRIM6, VSS, B | 13.86 x 14.24 | 197.4 |
+| switch_n_startup (the reference's start-up) | MSI, W 0.42 um, L 1 um, and MSS, W 1 um, L 4 um, one finger each | VDD X VG VSS B | 9.25 x 4.74 | 43.8 |
+| switch_p_mixed | three PMOS of 3, 1 and 2 fingers and three sizes, on two sources | OA OB OC GA GB GC VDD VB B | 9.47 x 9.90 | 93.7 |
+
+tests/switchrow.test holds the ladder switches and the start-up to design/bmr/sizes.tcl (sw_w,
+sw_l, sw_fingers and trim_bits, su_w, su_l, su_sense_w and su_sense_l). It also draws rows of
+one, two and seven devices, devices of one and three fingers, and unequal widths in both
+orders, each clean in Magic's DRC, and runs the ring check on an NMOS and a PMOS row.
