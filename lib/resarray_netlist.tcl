@@ -1,24 +1,34 @@
 # The SPICE netlist of a unit-resistor array, from the same parameters as bricks::resarray:
-# one res_xhigh_po line a unit (the kit's model takes one w and one l), unit k between nodes
-# k-1 and k of the chain, and one line for each end dummy, both its ends on the dummy net.
-# Every body is B.
+# one res_xhigh_po line a unit (the kit's model takes one w and one l), unit k along the
+# serpentine as its chain joins it, then the two end dummies of every row and the fill of a
+# short last row, both ends of each on the dummy net. Every body is B.
 proc bricks::resarray_netlist {name args} {
     set p [resarray_params {*}$args]
     set model [dict get $p model]
-    set l [dict get $p l]
-    set nodes [dict get $p nodes]
+    set l [list l [format %g [dict get $p l]]]
     set d [dict get $p dummy]
     set devs {}
-    for {set k 1} {$k <= [dict get $p units]} {incr k} {
-        set pins [list [lindex $nodes [expr {$k-1}]] [lindex $nodes $k] B]
-        lappend devs [dict create name R$k pins $pins model $model params [list l [format %g $l]]]
+    set k 0
+    foreach pins [dict get $p pins] {
+        incr k
+        lappend devs [dict create name R$k pins [list {*}$pins B] model $model params $l]
     }
-    foreach end {1 2} {
-        lappend devs [dict create name RD$end pins [list $d $d B] model $model params [list l [format %g $l]]]
+    set rows [dict get $p rows]
+    set per [dict get $p per_row]
+    set dummies [expr {2*$rows + $rows*$per - [dict get $p units]}]
+    for {set k 1} {$k <= $dummies} {incr k} {
+        lappend devs [dict create name RD$k pins [list $d $d B] model $model params $l]
     }
     set taps [dict get $p taps]
-    set comment "$name: [dict get $p units] units of res_xhigh_po w=[dict get $p w] l=[format %g $l] in\
-        series from LO to HI, taps [expr {[llength $taps] ? [join $taps {, }] : {none}}],\
-        end dummies on [dict get $p dummy]\nwritten by bricks::resarray_netlist from its parameters"
+    set chains [dict get $p chains]
+    if {[llength $chains] == 1} {
+        set chained "in series from LO to HI"
+    } else {
+        set chained "in chains [join [lmap ch $chains {join $ch { }}] {, }]"
+    }
+    set folded [expr {$rows > 1 ? " in $rows rows of $per" : ""}]
+    set comment "$name: [dict get $p units] units of res_xhigh_po w=[dict get $p w] l=[format %g [dict get $p l]]\
+        $chained$folded, taps [expr {[llength $taps] ? [join $taps {, }] : {none}}],\
+        end dummies on $d\nwritten by bricks::resarray_netlist from its parameters"
     return [netlist $name [dict get $p ports] $devs $comment]
 }

@@ -51,12 +51,16 @@ namespace eval bricks {
         nwell.1     0.84
         nwell.2a    1.27
     }
-    # Metal3, via3, metal4 and the MiM capacitor (capm) over metal3: the bottom plate is
+    # Via2, metal3, via3, metal4 and the MiM capacitor (capm) over metal3: the bottom plate is
     # metal3, the top plate is reached by via3 (Magic's mimcc) from metal4. Magic draws a via3
     # or mimcc as its contact area, the via3.1 cut plus via3.4 on every side.
     array set rules {
+        via2.1a     0.20
+        via2.4      0.04
+        via2.4a     0.085
         met3.1      0.30
         met3.2      0.30
+        met3.4      0.065
         met3.3d     0.40
         met4.1      0.30
         met4.2      0.30

@@ -9,3 +9,14 @@ proc bricks::via1 {xc yc} {
     rect m2 [expr {$xc-$h-$e2}] [expr {$yc-$h}] [expr {$xc+$h+$e2}] [expr {$yc+$h}]
     rect via1 [expr {$xc-$h}] [expr {$yc-$h}] [expr {$xc+$h}] [expr {$yc+$h}]
 }
+
+# A via2 at (xc, yc), drawn as via1 is: the via2.1a cut plus via2.4 on every side, metal2 on
+# past it by via2.4a along x, metal3 round it to met3.4.
+proc bricks::via2 {xc yc} {
+    set h [expr {[rule via2.1a] / 2.0 + [rule via2.4]}]
+    set e2 [expr {[rule via2.4a] - [rule via2.4]}]
+    set e3 [expr {[rule met3.4] - [rule via2.4]}]
+    rect m2 [expr {$xc-$h-$e2}] [expr {$yc-$h}] [expr {$xc+$h+$e2}] [expr {$yc+$h}]
+    rect m3 [expr {$xc-$h-$e3}] [expr {$yc-$h-$e3}] [expr {$xc+$h+$e3}] [expr {$yc+$h+$e3}]
+    rect via2 [expr {$xc-$h}] [expr {$yc-$h}] [expr {$xc+$h}] [expr {$yc+$h}]
+}

@@ -37,18 +37,27 @@ diffpair pair_n_w4_l0p5_f8      -type nmos -w 4    -l 0.5  -fingers 8
 diffpair pair_p_w4_l0p5_f8      -type pmos -w 4    -l 0.5  -fingers 8
 
 # Unit-resistor arrays of res_xhigh_po (-l is each unit's length as the model takes it),
-# widths 0.35 to 5.73 um, 4 to 64 units. -taps lists the joints brought out as ports, counted
+# widths 0.35 to 5.73 um, 1 to 132 units. -taps lists the joints brought out as ports, counted
 # in units up from LO; -dummy names the net of the two end dummies; -ring 1 puts it inside a
 # P-tap guard ring, else a P-tap strip below ties the body.
 resarray res_w0p35_l2_u4_taps3         -w 0.35 -l 2  -units 4  -taps {1 2 3}
-# The sweep's longest chain: 64 narrow units, a tap every eighth. (The reference's ladder is
-# of 2.85 um units: design/bmr/sizes.tcl.)
+# The longest single row: 64 narrow units, a tap every eighth.
 resarray res_w0p35_l5_u64_taps7_ring   -w 0.35 -l 5  -units 64 -taps {8 16 24 32 40 48 56} -ring 1
 resarray res_w0p69_l5_u8_tap1_ring     -w 0.69 -l 5  -units 8  -taps {4} -ring 1 -dummy LO
 resarray res_w1p41_l10_u16_ring        -w 1.41 -l 10 -units 16 -ring 1
 resarray res_w1p41_l20_u6_taps5        -w 1.41 -l 20 -units 6  -taps {1 2 3 4 5} -dummy VD
 resarray res_w2p85_l4_u5               -w 2.85 -l 4  -units 5  -dummy HI
 resarray res_w5p73_l3_u4_tap1          -w 5.73 -l 3  -units 4  -taps {2}
+# Folded arrays: -rows folds the serpentine into rows of an odd number of units, and
+# -chains splits it into chains {UNITS LO_NET HI_NET}, an open joint between each two.
+resarray res_w1p41_l4_u14_taps4_rows3  -w 1.41 -l 4  -units 14 -taps {2 5 9 12} -rows 3 -dummy VD
+resarray res_w2p85_l3_u12_chains3_rows2 -w 2.85 -l 3 -units 12 -taps {2} -rows 2 -dummy BOTTOM -chains {{5 TOP MID} {3 MID BOTTOM} {4 TOP BOTTOM}}
+# The reference's ladder (design/bmr/sizes.tcl): the fixed part, one unit from NS to F and
+# four from F to VSS each, then branch k of 2^(6-k) units from NS to B<k>.
+resarray res_w0p35_l9p85_u132_ladder_rows3_ring -w 0.35 -l 9.85 -units 132 -rows 3 -ring 1 -chains {{1 NS F} {1 F VSS} {1 F VSS} {1 F VSS} {1 F VSS} {64 NS B0} {32 NS B1} {16 NS B2} {8 NS B3} {4 NS B4} {2 NS B5} {1 NS B6}}
+# The reference's RB, and RBN (LO to T1) with the output filter's R (T1 to HI)
+resarray res_w0p69_l12p16_u1_ring      -w 0.69 -l 12.16 -units 1 -ring 1
+resarray res_w0p69_l12p16_u9_tap1_rows3_ring -w 0.69 -l 12.16 -units 9 -taps {1} -rows 3 -ring 1
 
 # MiM capacitor arrays of cap_mim_m3_1: -rows x -cols units of -w x -l um inside a ring of
 # dummies; -ratio splits them into groups A, B, C about one centroid.
