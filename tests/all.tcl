@@ -598,7 +598,10 @@ test lists-bench-instantiates-each-cell-once {each kind's bench has one X line f
         set count [dict create]
         foreach line [spice_lines [file join $root benches prims $deck]] {
             if {![regexp -nocase {^X} $line]} continue
-            dict incr count [lindex $line end]
+            # The kit's own devices, such as a reference unit, are the bench's and no cell.
+            set cell [lindex [lsearch -all -inline -not $line *=*] end]
+            if {[string match sky130_fd_pr__* $cell]} continue
+            dict incr count $cell
         }
         dict for {name cell} [sweep_cells] {
             if {[dict get $cell kind] ne $kind} continue

@@ -5,8 +5,11 @@
 *   tap_err_pct = |V(T<k>) / V(HI) - k / N| x 100
 * where T<k> lies k of the N units up from LO. An array without trim taps has its inner
 * joints J1 to J(N-1) in their place: the layout labels each joint by the schematic's name.
+* An array of several chains has its nets driven so that every chain carries current, and
+* each labelled joint is held to the ratio that equal units give it. An array of one unit is
+* the upper half of a divider whose lower half is the kit's unit of the same size.
 * Prints once for every instance, after a line naming it.
-* Ports: HI LO T<k>... [dummy net] B.
+* Ports: HI LO T<k>... [dummy net] B, or the chains' nets in order.
 Vdd vdd 0 {vdd}
 
 * res_w0p35_l2_u4_taps3: 4 units, taps T1 T2 T3
@@ -23,6 +26,17 @@ Xr5 vdd 0 r5t1 r5t2 r5t3 r5t4 r5t5 0 0 res_w1p41_l20_u6_taps5
 Xr6 vdd 0 0 res_w2p85_l4_u5
 * res_w5p73_l3_u4_tap1: 4 units, taps T2
 Xr7 vdd 0 r7t2 0 res_w5p73_l3_u4_tap1
+* res_w1p41_l4_u14_taps4_rows3: 14 units in 3 rows, taps T2 T5 T9 T12
+Xr8 vdd 0 r8t2 r8t5 r8t9 r8t12 0 0 res_w1p41_l4_u14_taps4_rows3
+* res_w2p85_l3_u12_chains3_rows2: TOP to MID (5 units), MID to BOTTOM (3), TOP to BOTTOM (4)
+Xr9 vdd r9mid 0 r9t2 0 res_w2p85_l3_u12_chains3_rows2
+* res_w0p35_l9p85_u132_ladder_rows3_ring: NS on vdd, F free, VSS and B0 to B6 on 0
+Xr10 vdd r10f 0 0 0 0 0 0 0 0 0 res_w0p35_l9p85_u132_ladder_rows3_ring
+* res_w0p69_l12p16_u1_ring: one unit over the kit's unit of the same size
+Xr11 vdd r11 0 res_w0p69_l12p16_u1_ring
+Xlower11 r11 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=12.16
+* res_w0p69_l12p16_u9_tap1_rows3_ring: 9 units in 3 rows, tap T1
+Xr12 vdd 0 r12t1 0 res_w0p69_l12p16_u9_tap1_rows3_ring
 
 .control
 op
@@ -91,6 +105,61 @@ print tap_err_pct
 unlet tap_err_pct
 let tap_err_pct = abs(v(r7t2) / v(vdd) - 2 / 4) * 100
 echo instance res_w5p73_l3_u4_tap1
+print tap_err_pct
+unlet tap_err_pct
+let e = vector(4)
+let e[0] = abs(v(r8t2) / v(vdd) - 2 / 14) * 100
+let e[1] = abs(v(r8t5) / v(vdd) - 5 / 14) * 100
+let e[2] = abs(v(r8t9) / v(vdd) - 9 / 14) * 100
+let e[3] = abs(v(r8t12) / v(vdd) - 12 / 14) * 100
+let tap_err_pct = vecmax(e)
+echo instance res_w1p41_l4_u14_taps4_rows3
+print tap_err_pct
+unlet tap_err_pct
+* The first two chains are 8 units in series from TOP down to BOTTOM, MID at unit 5, so
+* their joint k sits at 1 - k / 8 of TOP; joint k of the third sits at 1 - (k - 8) / 4.
+let e = vector(10)
+let e[0] = abs(v(xr9.j1) / v(vdd) - (1 - 1 / 8)) * 100
+let e[1] = abs(v(r9t2) / v(vdd) - (1 - 2 / 8)) * 100
+let e[2] = abs(v(xr9.j3) / v(vdd) - (1 - 3 / 8)) * 100
+let e[3] = abs(v(xr9.j4) / v(vdd) - (1 - 4 / 8)) * 100
+let e[4] = abs(v(r9mid) / v(vdd) - (1 - 5 / 8)) * 100
+let e[5] = abs(v(xr9.j6) / v(vdd) - (1 - 6 / 8)) * 100
+let e[6] = abs(v(xr9.j7) / v(vdd) - (1 - 7 / 8)) * 100
+let e[7] = abs(v(xr9.j9) / v(vdd) - (1 - 1 / 4)) * 100
+let e[8] = abs(v(xr9.j10) / v(vdd) - (1 - 2 / 4)) * 100
+let e[9] = abs(v(xr9.j11) / v(vdd) - (1 - 3 / 4)) * 100
+let tap_err_pct = vecmax(e)
+echo instance res_w2p85_l3_u12_chains3_rows2
+print tap_err_pct
+unlet tap_err_pct
+* F has one unit above it and four in parallel below, a quarter unit: it sits at 1/5 of NS.
+* A branch of n units from NS, its first unit s along the serpentine, holds joint J<j> at
+* 1 - (j - s + 1) / n of NS. Branches of 64 down to 2 units start at units 6, 70, 102, 118,
+* 126 and 130; the last branch, one unit, has no joint.
+let e = vector(121)
+let e[0] = abs(v(r10f) / v(vdd) - 1 / 5) * 100
+let i = 1
+let s = 6
+foreach n 64 32 16 8 4 2
+  let j = s
+  while j < s + $n - 1
+    let e[i] = abs(v(xr10.j$&j) / v(vdd) - (1 - (j - s + 1) / $n)) * 100
+    let i = i + 1
+    let j = j + 1
+  end
+  let s = s + $n
+end
+let tap_err_pct = vecmax(e)
+echo instance res_w0p35_l9p85_u132_ladder_rows3_ring
+print tap_err_pct
+unlet tap_err_pct
+let tap_err_pct = abs(v(r11) / v(vdd) - 1 / 2) * 100
+echo instance res_w0p69_l12p16_u1_ring
+print tap_err_pct
+unlet tap_err_pct
+let tap_err_pct = abs(v(r12t1) / v(vdd) - 1 / 9) * 100
+echo instance res_w0p69_l12p16_u9_tap1_rows3_ring
 print tap_err_pct
 unlet tap_err_pct
 .endc
