@@ -10,6 +10,7 @@ foreach f {
     resarray_params resarray_netlist resarray guarded
     mimarray_pattern mimarray_params mimarray_netlist mimarray
     switchrow_params switchrow_netlist switchrow
+    ladder_params ladder_netlist ladder
     read_sweep build_cell
 } {
     source [file join $bricks::libdir $f.tcl]

@@ -17,7 +17,15 @@ proc bricks::build_cell {sweep name outdir} {
     load $name -silent
     set r [$kind {*}$opts]
     file mkdir $outdir
+    # Listed before the save, after which Magic no longer answers for the cell by name
+    set children [cellname list children $name]
     save [file join $outdir $name.mag]
+    # Sub-cells beside it, where Magic looks for them when it reads the cell
+    foreach child $children {
+        load $child -silent
+        save [file join $outdir $child.mag]
+    }
+    load $name -silent
     write_text [file join $outdir $name.spice] $spice
     return $r
 }

@@ -3,7 +3,7 @@
 # is no ring. A MiM array has no device on the substrate.
 proc bricks::guarded {kind args} {
     switch -- $kind {
-        mirror - diffpair - switchrow { return 1 }
+        mirror - diffpair - switchrow - ladder { return 1 }
         resarray { return [dict get [resarray_params {*}$args] ring] }
         mimarray { return 0 }
         default { error "bricks: no kind '$kind' to say whether it is guarded" }

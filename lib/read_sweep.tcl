@@ -6,7 +6,7 @@ proc bricks::read_sweep {path} {
     set f [open $path r]
     set text [read $f]
     close $f
-    set kinds {mirror diffpair resarray mimarray switchrow}
+    set kinds {mirror diffpair resarray mimarray switchrow ladder}
     set cells [dict create]
     set n 0
     foreach line [split $text \n] {

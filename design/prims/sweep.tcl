@@ -83,3 +83,7 @@ switchrow switch_n_w5_l0p15_f2_c7_ladder -type nmos -w 5 -l 0.15 -fingers 2 -cou
 switchrow switch_n_startup -type nmos -devices {{name MSI w 0.42 l 1 fingers 1 drain VDD gate X source VG} {name MSS w 1 l 4 fingers 1 drain X gate VG source VSS}}
 # Unequal devices on two sources, with 3, 1 and 2 fingers
 switchrow switch_p_mixed -type pmos -devices {{name A w 1 l 0.5 fingers 3 drain OA gate GA source VDD} {name B w 4 l 1 fingers 1 drain OB gate GB source VDD} {name C w 2 l 0.15 fingers 2 drain OC gate GC source VB}}
+
+# The reference's ladder test cell: the ladder array and its switch row below as sub-cells,
+# wired as the reference wires them, both rings on VSS (second review, case 3).
+ladder ladder_w0p35_l9p85_bits7 -ports {NS VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6} -body VSS -array {-w 0.35 -l 9.85 -units 132 -rows 3 -ring 1 -chains {{1 NS F} {1 F VSS} {1 F VSS} {1 F VSS} {1 F VSS} {64 NS B0} {32 NS B1} {16 NS B2} {8 NS B3} {4 NS B4} {2 NS B5} {1 NS B6}}} -switches {-type nmos -w 5 -l 0.15 -fingers 2 -count 7 -drains {B0 B1 B2 B3 B4 B5 B6} -gates {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6} -source VSS}

@@ -1,0 +1,87 @@
+# Draws a ladder test cell: a resistor array and its switch row as sub-cells, wired as the reference wires them
+# The switch row sits below the array, their left edges in line. Each net of both sub-cells
+# gets a metal3 strap from one's rail to the other's, a via2 at each end; each guard ring is
+# tied to the body net's rail of its own sub-cell by a via1 and a metal2 bar.
+proc bricks::ladder {args} {
+    set p [ladder_params {*}$args]
+    units internal
+    set top [cellname list self]
+    set body [dict get $p body]
+    set gap 1.0
+
+    load ${top}_array -silent
+    set ra [resarray {*}[dict get $p array_args]]
+    load ${top}_switches -silent
+    set rs [switchrow {*}[dict get $p switch_args]]
+    load $top -silent
+
+    lassign [dict get $ra bbox] ax1 ay1 ax2 ay2
+    lassign [dict get $rs bbox] sx1 sy1 sx2 sy2
+    set dx [expr {$ax1 - $sx1}]
+    set dy [expr {$ay1 - $gap - $sy2}]
+    foreach {cell x y} [list ${top}_array 0 0 ${top}_switches $dx $dy] {
+        box values [ongrid $x] [ongrid $y] [ongrid $x] [ongrid $y]
+        getcell $cell child 0 0
+    }
+    select clear
+    set shift {apply {{box dx dy} {
+        lassign $box x1 y1 x2 y2
+        list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }}}
+    set aports [dict get $ra ports]
+    set sports [dict create]
+    dict for {n v} [dict get $rs ports] {
+        dict set sports $n [list [lindex $v 0] [{*}$shift [lindex $v 1] $dx $dy]]
+    }
+
+    # Straps, the body net's first so that it lies next to the rings
+    set nets [concat [list $body] [lsearch -all -inline -not -exact [dict get $p shared] $body]]
+    set h3 [expr {[rule via2.1a] / 2.0 + [rule met3.4]}]
+    set pitch3 [expr {2*$h3 + [rule met3.2]}]
+    set x1 -1e9; set x2 1e9
+    foreach n $nets {
+        lassign [lindex [dict get $aports $n] 1] a1 - a2
+        lassign [lindex [dict get $sports $n] 1] s1 - s2
+        set x1 [expr {max($x1, $a1, $s1)}]
+        set x2 [expr {min($x2, $a2, $s2)}]
+    }
+    # Clear of the via1 pads at a rail's end
+    set margin 0.6
+    set x [expr {$x1 + $margin + $h3}]
+    if {$x + ([llength $nets] - 1) * $pitch3 + $h3 > $x2 - $margin} {
+        error "bricks: ladder: [llength $nets] straps do not fit over the rails ($x1 to $x2 um)"
+    }
+    foreach n $nets {
+        set ya [expr {([lindex [dict get $aports $n] 1 1] + [lindex [dict get $aports $n] 1 3]) / 2.0}]
+        set ys [expr {([lindex [dict get $sports $n] 1 1] + [lindex [dict get $sports $n] 1 3]) / 2.0}]
+        via2 $x $ya
+        via2 $x $ys
+        rect m3 [expr {$x - $h3}] [expr {min($ya, $ys) - $h3}] [expr {$x + $h3}] [expr {max($ya, $ys) + $h3}]
+        set x [expr {$x + $pitch3}]
+    }
+
+    # Rings to the body rail
+    foreach ports [list $aports $sports] {
+        lassign [lindex [dict get $ports B] 1] bx1 by1 bx2 by2
+        lassign [lindex [dict get $ports $body] 1] rx1 ry1 rx2 ry2
+        set xc [expr {($bx1 + $bx2) / 2.0}]
+        set yc [expr {($ry1 + $ry2) / 2.0}]
+        if {$yc < $by1 || $yc > $by2} { error "bricks: ladder: the $body rail does not meet its ring's side" }
+        via1 $xc $yc
+        rect m2 $xc $ry1 [expr {$rx1 + 0.3}] $ry2
+    }
+
+    # Ports on copies of their rails
+    set i 0
+    foreach n [dict get $p ports] {
+        incr i
+        set pb [expr {[dict exists $aports $n] ? [lindex [dict get $aports $n] 1] : [lindex [dict get $sports $n] 1]}]
+        rect m2 {*}$pb
+        portlabel $n m2 $pb $i
+        dict set portboxes $n [list m2 $pb]
+    }
+    set bbox [list [expr {min($ax1, $sx1 + $dx)}] [expr {min($ay1, $sy1 + $dy)}] \
+        [expr {max($ax2, $sx2 + $dx)}] [expr {max($ay2, $sy2 + $dy)}]]
+    return [dict create bbox $bbox ports $portboxes \
+        pattern "[dict get $ra pattern] / [dict get $rs pattern]" params $p]
+}
