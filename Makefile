@@ -10,6 +10,7 @@
 #   analysis   the hand analysis of the reference (analysis/bmr.tcl): prints its tables and
 #              writes them into docs/analysis.md
 #   kit_params the kit's figures that it reads (analysis/kit_params.tcl: 15 ngspice runs)
+#   render  a picture of one cell, CELL=NAME [WIDTH=pixels], in build/render/ (docs/prims.md)
 #   deps    installs with apt-get only what is missing
 #   clean   removes build/ and spec/
 
@@ -35,7 +36,7 @@ MAGS      := $(foreach c,$(CELLS),build/$(c)/$(c).mag)
 # Commands that the project runs, and the Debian package that gives each.
 APT_TOOLS := tclsh:tcl8.6 rsync:rsync patch:patch
 
-.PHONY: all build views check ringcheck test deps signoff pending clean analysis kit_params
+.PHONY: all build views check ringcheck test deps signoff pending clean analysis kit_params render
 all: deps
 	$(MAKE) build
 	$(MAKE) views
@@ -93,6 +94,19 @@ analysis:
 
 kit_params:
 	tclsh analysis/kit_params.tcl
+
+# Magic writes the GDS as signoff judges it, from build/CELL/CELL.mag; KLayout draws it.
+PYTHON_EXE ?= python3
+WIDTH      ?= 1200
+render:
+	@[ -n "$(CELL)" ] || { echo "make render: name the cell, CELL=NAME" >&2; exit 1; }
+	@$(MAKE) build/$(CELL)/$(CELL).mag
+	@mkdir -p build/render && rm -f build/render/$(CELL).gds
+	@printf 'load %s\ngds write %s\nquit -noprompt\n' $(CELL) $(abspath build/render/$(CELL).gds) \
+	  | (cd build/$(CELL) && $(MAGIC)) > build/render/$(CELL).log 2>&1 \
+	  && [ -s build/render/$(CELL).gds ] \
+	  || { echo "make render: Magic wrote no GDS of $(CELL) (build/render/$(CELL).log)" >&2; exit 1; }
+	@$(PYTHON_EXE) tools/render_layout.py build/render/$(CELL).gds build/render/$(CELL).png --width $(WIDTH)
 
 pending:
 	@echo "==== signoff/pending (figures and parts not met yet)"

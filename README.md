@@ -30,9 +30,10 @@ On a fresh machine with the tools below, from the project's root:
 
 `.ci/run` checks that the tools are on PATH and runs `make check`; it passes with an empty HOME.
 Other targets: `make build` (layouts and netlists only, one Magic process a cell, each in
-build/CELL/, side by side under `make -j`), `make ringcheck`, `make test`, `make clean`, and the
-reference's hand analysis: `make analysis` prints its tables and writes them into
-docs/analysis.md; `make kit_params` reruns the kit's characterisation that it reads.
+build/CELL/, side by side under `make -j`), `make ringcheck`, `make test`, `make render
+CELL=NAME` (a picture of one cell), `make clean`, and the reference's hand analysis: `make
+analysis` prints its tables and writes them into docs/analysis.md; `make kit_params` reruns the
+kit's characterisation that it reads.
 
 ## Tools it needs
 
@@ -122,7 +123,8 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
                     schematic)
     analysis/       the hand analysis (package-less Tcl, procs in procs/, one a file):
                     kit_params.tcl, kit_params.txt (generated), bmr.tcl
-    tools/          extract_table1.tcl (the paper's Table 1 into tests/fixtures/),
+    tools/          render_layout.py (a PNG of a layout, `make render CELL=NAME`),
+                    extract_table1.tcl (the paper's Table 1 into tests/fixtures/),
                     write_symbol.tcl (an xschem symbol from a .subckt's ports)
     views/          bmr.sym, the reference's xschem symbol, written by `make views` and
                     held equal to it by signoff's rebuilt check
@@ -135,10 +137,11 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
                     bmr_table1_compare.tcl, bmr_loop_gain.tcl, bmr_headroom.tcl with
                     headroom.sp, tolerance.sp, and crossings.toml, which runs them and the
                     benches at the sf and fs crossings and at 1.6 and 2.0 V)
-    benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
+    benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp, ladder.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share
-                    (sweep_params.tcl, overdrive_search.tcl)
+                    (sweep_params.tcl, overdrive_search.tcl); ladder_schematic.tcl, which
+                    copies the reference's ladder into ladder_schematic.inc
     signoff/        prims.toml, bmr.toml, the locked *.limits.toml copies, pending
     tests/          all.tcl (tcltest; it also runs every tests/*.test file), cases/ (inputs
                     written here), fixtures/ (files taken from elsewhere), faults/ (planted

@@ -197,3 +197,67 @@ unit, did not: one wire a group in each column adds the same to every group, and
 array of 4 x 4 um units about 7% off; as many unshielded wires as the ratio still put a 1:4
 array of 5 x 5 um units about 4% off, for a lone wire beside the others takes more than a
 quarter of what a bundle of four does (2.8 fF against 8.0 fF a column).
+
+## The ladder bench
+
+The reference's trim ladder is to be drawn as a folded resistor array and a switch row, and
+held with them in a test cell, ladder_w0p35_l9p85_bits7, wired as the reference will wire it.
+benches/prims/ladder.sp compares that cell with the schematic's own ladder. Both have NS held at
+0.1 V, near where ns sits in the reference (62 to 127 mV over the codes at tt_27), and both take
+the same TRIM bits from VDD. At codes 0, 1, 2, 4, 8, 16, 32, 63, 64 and 127 the bench reads
+R = V(NS) / I of each. The codes of one bit give every bit's weight alone, so that two swapped
+bits show as well as a wrong weight. It prints r_err_pct, the largest |R_dut / R_sch - 1| x 100
+over those codes, and both resistances at codes 0, 1, 63, 64 and 127 in kOhm for the datasheet.
+A code at which no current into NS can be read stops the run with an error, and no figure is
+printed. The bench is not in signoff/prims.toml yet, as the cell is not drawn.
+
+| port | what it is |
+|---|---|
+| NS | the top of the ladder, ns in the reference |
+| VSS | the bottom of the ladder, the switches' sources and the substrate |
+| TRIM0 to TRIM6 | the bits, VDD high; TRIMk switches branch k, of 2^(6-k) units, to VSS |
+
+The schematic's ladder, bmr_ladder_schematic with the same ports, is copied out of
+design/bmr/bmr.spice by benches/prims/ladder_schematic.tcl into ladder_schematic.inc, which the
+bench includes. `tclsh benches/prims/ladder_schematic.tcl` writes it again. The generator copies
+the lines of .subckt bmr and the subcircuits they use, and renames only ns to NS. A ladder line
+that is missing, given twice or unknown to it (an eighth branch, a sixth fixed unit), a device of
+bmr outside the ladder on one of its joints, or a subcircuit that the file does not define stops
+it, and nothing is written. tests/ladder_bench.test fails when the committed copy differs from
+what it writes.
+
+With ideal switches the ladder's conductance is (0.8 + code / 64) / R_u, with R_u = 72.44 kOhm,
+one unit at tt_27 (analysis/kit_params.txt). The schematic reads 90.549 kOhm at code 0, where
+no switch conducts and the hand figure is 90.549 kOhm, and 26.029 kOhm at code 127, 0.05 % above
+the hand figure of 26.016 kOhm, which is the seven switches' share. Stand-ins in place of the
+test cell read as follows at tt_27 (tests/ladder_bench.test). Each hand figure takes ideal
+switches, and the switch in series with branch 6 accounts for the difference.
+
+| stand-in | r_err_pct | hand figure |
+|---|---|---|
+| the schematic's ladder | 2.2e-10 | 0 |
+| XRF5 of two units, the fixed part 0.7778 units of conductance | 2.857 | 0.8 / 0.7778 - 1 = 2.857, at code 0 |
+| branch 6 of two units | 38.41 | 1.8 / 1.3 - 1 = 38.46, at code 64 |
+| the bits wired in reverse order | 120.56 | 1.8 / 0.8156 - 1 = 120.69, at code 64 |
+| branch 6's switch open | 124.87 | 1.8 / 0.8 - 1 = 125, at code 64 |
+| a cell without the port TRIM6, or no cell | ngspice stops | |
+| NS open inside the cell, or the source on NS gone | the run stops at code 0 | |
+
+One run takes 5.4 s on one core at tt_27, of which 4.9 s is ngspice reading the kit's `.lib`
+and 0.5 s the twenty ladders' ops.
+
+## Looking at a layout
+
+`make render CELL=NAME` builds the cell if it is missing, has Magic write its GDS into
+build/render/NAME.gds (the GDS that signoff judges a .mag as), and draws the top cell into
+build/render/NAME.png, 1200 pixels wide unless `WIDTH=` says otherwise. The drawing is
+tools/render_layout.py, run with the Python that holds KLayout's module:
+
+    $PYTHON_EXE tools/render_layout.py build/render/NAME.gds build/render/NAME.png --width 1200
+
+Each layer has a colour of its own: nwell, diff, tap, poly, the res_xhigh_po markers (urpm,
+rpm and poly.res), li, metal1 to metal4, the contacts and vias between them, and the MiM
+layer capm. Port labels are written in black. A GDS holding none of these layers, a width
+outside 100 to 8000 pixels, or a file with several top cells and no `--cell` fails. A cell
+that signoff lists can also be written by `signoff extract signoff/prims.toml NAME`, into
+build/extracted/NAME.gds.
