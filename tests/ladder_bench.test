@@ -70,6 +70,7 @@ foreach {tag body} {
     ns_open    {ladder_run ns_open [ladder_case ladder_standin_ns_open]}
     no_source  {ladder_run no_source [ladder_case ladder_standin_schematic] {"Vdut ns_dut" "Vheld ns_dut"}}
     no_cell    {ladder_run no_cell ""}
+    own_unit   {ladder_run own_unit [ladder_case ladder_standin_own_unit]}
 } {
     if {[catch $body err]} { set bg_failed(ladder_$tag) $err }
 }
@@ -203,6 +204,17 @@ test ladder-bench-hand {the schematic at codes 0 and 127 within 0.1 % of R_u / (
     }
     set out
 } -result {ok ok}
+
+# A cell that defines a bmr_unit of its own, two units in series, and holds one from NS to VSS:
+# the cell reads 2 R_u and the schematic still R_u / 0.8, each with its own unit.
+test ladder-bench-own-unit {a test cell's own bmr_unit and the schematic's do not take each other's place} -body {
+    set r_unit [dict get [analysis::read_kit_params [file join $root analysis kit_params.txt]] tt_27 r_unit]
+    lassign [ladder_figures own_unit] rc figures
+    set dut [dict get $figures r_dut_code0_kohm]
+    set sch [dict get $figures r_sch_code0_kohm]
+    list $rc [expr {abs($dut / (2 * $r_unit / 1000) - 1) < 1e-3 ? "ok" : "dut $dut kOhm"}] \
+        [expr {abs($sch / ($r_unit / 0.8 / 1000) - 1) < 1e-3 ? "ok" : "schematic $sch kOhm"}]
+} -result {0 ok ok}
 
 # XRF5 of two units: the fixed part is 1 + 1 / 3.5 units, 0.7778 in place of 0.8, and code 0,
 # with no switch on, reads 0.8 / 0.7778 - 1 = 2.857 %.

@@ -220,11 +220,13 @@ printed. The bench is not in signoff/prims.toml yet, as the cell is not drawn.
 The schematic's ladder, bmr_ladder_schematic with the same ports, is copied out of
 design/bmr/bmr.spice by benches/prims/ladder_schematic.tcl into ladder_schematic.inc, which the
 bench includes. `tclsh benches/prims/ladder_schematic.tcl` writes it again. The generator copies
-the lines of .subckt bmr and the subcircuits they use, and renames only ns to NS. A ladder line
-that is missing, given twice or unknown to it (an eighth branch, a sixth fixed unit), a device of
-bmr outside the ladder on one of its joints, or a subcircuit that the file does not define stops
-it, and nothing is written. tests/ladder_bench.test fails when the committed copy differs from
-what it writes.
+the lines of .subckt bmr and the subcircuits they use, and renames only ns to NS. The
+subcircuits are defined inside bmr_ladder_schematic, because ngspice keeps the first of two
+definitions of one name and ignores the other: a test cell whose netlist also defined a bmr_unit
+would otherwise be simulated with one of the two ladders' units. A ladder line that is missing,
+given twice or unknown to it (an eighth branch, a sixth fixed unit), a device of bmr outside the
+ladder on one of its joints, or a subcircuit that the file does not define stops it, and nothing
+is written. tests/ladder_bench.test fails when the committed copy differs from what it writes.
 
 With ideal switches the ladder's conductance is (0.8 + code / 64) / R_u, with R_u = 72.44 kOhm,
 one unit at tt_27 (analysis/kit_params.txt). The schematic reads 90.549 kOhm at code 0, where
@@ -240,11 +242,12 @@ switches, and the switch in series with branch 6 accounts for the difference.
 | branch 6 of two units | 38.41 | 1.8 / 1.3 - 1 = 38.46, at code 64 |
 | the bits wired in reverse order | 120.56 | 1.8 / 0.8156 - 1 = 120.69, at code 64 |
 | branch 6's switch open | 124.87 | 1.8 / 0.8 - 1 = 125, at code 64 |
+| a cell of one bmr_unit of its own, two units in series | 456.6 | R_dut 2 R_u = 144.88 kOhm at every code |
 | a cell without the port TRIM6, or no cell | ngspice stops | |
 | NS open inside the cell, or the source on NS gone | the run stops at code 0 | |
 
 One run takes 5.4 s on one core at tt_27, of which 4.9 s is ngspice reading the kit's `.lib`
-and 0.5 s the twenty ladders' ops.
+and 0.5 s the ten codes' ops on both ladders.
 
 ## Looking at a layout
 
