@@ -1,6 +1,4 @@
-# The sweep file as a generated file's header names it: relative to the project's root ROOT
-# when it lies inside it, else by its file name alone, so that no path of a machine is
-# written. Sourced by mirror_bias.tcl and pair_bias.tcl.
+# A source file as a generated header names it: relative to ROOT, else by its name alone
 proc sweep_name {sweep root} {
     set from [file normalize $sweep]
     if {[string first $root/ $from] == 0} {
