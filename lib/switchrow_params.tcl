@@ -46,7 +46,7 @@ proc bricks::switchrow_params {args} {
                 error "bricks: switchrow $what must name $count nets, one a device, got '$list'"
             }
             foreach net $list {
-                if {[llength [lsearch -all -exact $list $net]] > 1} {
+                if {[llength [lsearch -all -exact -nocase $list $net]] > 1} {
                     error "bricks: switchrow $what names '$net' twice"
                 }
             }
@@ -70,7 +70,9 @@ proc bricks::switchrow_params {args} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
             error "bricks: switchrow device name '$name' is no SPICE name"
         }
-        if {$name in $names} { error "bricks: switchrow device name '$name' is given twice" }
+        if {[lsearch -exact -nocase $names $name] >= 0} {
+            error "bricks: switchrow device name '$name' is given twice"
+        }
         lappend names $name
         if {[catch {check_mos $type [dict get $d w] [dict get $d l]} model]} {
             error "bricks: switchrow device $name: [regsub {^bricks: } $model {}]"
@@ -84,8 +86,9 @@ proc bricks::switchrow_params {args} {
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
                 error "bricks: switchrow $k of $name, '$net', is no port name"
             }
-            # B is the guard ring.
-            if {$net eq "B"} { error "bricks: switchrow $k of $name may not be B, the guard ring" }
+            if {[string equal -nocase $net B]} {
+                error "bricks: switchrow $k of $name may not be '$net', as B is the guard ring"
+            }
         }
         if {[dict get $d drain] eq [dict get $d source]} {
             error "bricks: switchrow device $name has its drain and source on one net, '[dict get $d source]'"
@@ -96,11 +99,18 @@ proc bricks::switchrow_params {args} {
     }
 
     # Ports: drains, then gates, then sources, each net once, then B
+    # SPICE and netgen fold case, so two names that differ only in case would be one net there
+    # and two in the layout.
     set ports {}
     foreach k {drain gate source} {
         foreach d $checked {
             set net [dict get $d $k]
-            if {$net ni $ports} { lappend ports $net }
+            if {$net in $ports} continue
+            set other [lsearch -inline -exact -nocase $ports $net]
+            if {$other ne ""} {
+                error "bricks: switchrow nets '$other' and '$net' differ only in case"
+            }
+            lappend ports $net
         }
     }
     lappend ports B

@@ -91,7 +91,10 @@ foreach {tag options message} [list \
     gate-repeated {-type nmos -w 1 -l 0.15 -fingers 2 -count 2 -gates {G G}} "*-gates names 'G' twice" \
     source-two   {-type nmos -w 1 -l 0.15 -fingers 2 -count 2 -source {S T}} "*-source must name one net*" \
     drain-on-source {-type nmos -w 1 -l 0.15 -fingers 2 -count 2 -drains {S D1}} "*M0 has its drain and source on one net, 'S'" \
-    net-b        {-type nmos -w 1 -l 0.15 -fingers 2 -count 1 -gates B} "*gate of M0 may not be B*" \
+    net-b        {-type nmos -w 1 -l 0.15 -fingers 2 -count 1 -gates B} "*gate of M0 may not be 'B', as B is the guard ring" \
+    net-b-lower  {-type nmos -w 1 -l 0.15 -fingers 2 -count 1 -source b} "*source of M0 may not be 'b', as B is the guard ring" \
+    drain-repeated-case {-type nmos -w 1 -l 0.15 -fingers 2 -count 2 -drains {OUT out}} "*-drains names 'OUT' twice" \
+    nets-differ-in-case {-type nmos -w 1 -l 0.15 -fingers 2 -count 1 -drains X -gates x} "*nets 'X' and 'x' differ only in case" \
     net-garbled  {-type nmos -w 1 -l 0.15 -fingers 2 -count 1 -source 2S} "*source of M0, '2S', is no port name" \
     type-missing {-w 1 -l 0.15 -fingers 2 -count 2} "*switchrow needs -type" \
     count-missing {-type nmos -w 1 -l 0.15 -fingers 2} "*switchrow needs -count (or -devices)" \
@@ -107,9 +110,10 @@ foreach {tag options message} [list \
     device-l-0p145 [sw_two l 0.145] "*device M1: L = 0.145 um is under*" \
     device-fingers-0 [sw_two fingers 0] "*fingers of M1 must be*got '0'" \
     device-name-repeated [sw_two name M0] "*device name 'M0' is given twice" \
+    device-name-repeated-case [sw_two name m0] "*device name 'm0' is given twice" \
     device-name-garbled [sw_two name 1M] "*device name '1M' is no SPICE name" \
     device-drain-on-source [sw_two drain S] "*M1 has its drain and source on one net, 'S'" \
-    device-gate-b [sw_two gate B] "*gate of M1 may not be B*" \
+    device-gate-b [sw_two gate B] "*gate of M1 may not be 'B'*" \
 ] {
     test sw-limit-$tag-fails "these options fail: $options" -body {
         sw_params {*}$options
