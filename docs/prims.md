@@ -232,7 +232,7 @@ The ports are the drains, then the gates, then the sources, each net once where 
 comes, then B. The netlist has one line a device with m set to its fingers.
 
 The sweep holds seven switch rows. drc (KLayout and Magic), lvs and pex pass on all seven, and
-`make ringcheck` passes them, in `signoff run signoff/prims.toml` on the tree of commit 02b5347
+`make ringcheck` passes them, in `signoff run signoff/prims.toml` on the tree of commit 2ab5c5e
 (run on 2026-12-26, SIGNOFF PASS). No bench judges a switch row. The size is that of the
 layout's bounding box after GDS output, which adds the P implant round an NMOS ring, as
 signoff's area figure takes it.
