@@ -39,19 +39,19 @@ proc bricks::resarray {args} {
         set r [expr {($k - 1) / $per}]
         set i [expr {($k - 1) % $per + 1}]
         set col [expr {$r % 2 ? $per + 1 - $i : $i}]
-        dict set place $k [list $r $col [expr {$i % 2 == 0}] $i]
+        dict set place $k [list $r $col [expr {$i % 2 == 0}]]
     }
     set starts [list 1 {*}[lmap k $open {expr {$k + 1}}]]
     set ends [list {*}$open $n]
 
-    # Reach points, {net channel side x}: the bottom of row r lies on channel r (side down,
-    # reached from the row above it), its top on channel r + 1 (side up).
+    # Reach points, {net channel side x}: the bottom of row r reaches down into channel r,
+    # its top up into channel r + 1.
     set reach {}
     set bars {}
     set links {}
     set chain 0
     for {set k 1} {$k <= $n} {incr k} {
-        lassign [dict get $place $k] r col entertop i
+        lassign [dict get $place $k] r col entertop
         set x [expr {$col * $pitch + $w/2.0}]
         if {$k in $starts} {
             set lo [lindex [dict get $p chains] $chain 1]

@@ -104,20 +104,42 @@ eight 'poly spacing to Diffusion < 0.075um (poly.4)' errors in Magic.
 
 ## The resistor array's options
 
-bricks::resarray draws N units of res_xhigh_po in series, and bricks::resarray_params checks
-its options before anything is drawn or written.
+bricks::resarray draws N units of res_xhigh_po as vertical strips along a serpentine, and
+bricks::resarray_params checks its options before anything is drawn or written. Unless folded,
+the units stand in one row. With -rows R the serpentine runs left to right in the first row
+and back in the next, each row with an end dummy at both ends. A folded row holds an odd
+number of units, so that every row ends at its top just below the first unit of the next row,
+and the two are joined by a short metal1 link at the row's end. Every other joint is a metal1
+bar between neighbours, as in one row, so no unit carries a lead that another lacks but for
+the links. Each row holds the same number of units, the smallest odd number that lets R rows
+hold N, and the last row's free places hold dummies. For example 132 units in 3 rows make rows
+of 45, the last of 42 and three dummies.
+
+Each port but B is a metal2 rail across the array, in the channel beside the heads it reaches.
+In a channel between two rows the rails reached from the row below lie under those reached
+from the row above, so that no two risers cross. A net with rails in several channels (or on
+both sides of one) has them joined by a metal3 strap of its own at the array's right side,
+with a via2 on each rail, and its label on the lowest rail.
+
+With -chains the serpentine is split into chains of the given unit counts, in order, with an
+open joint between each two. Each chain runs from its LO net to its HI net, and several chains
+may share a net. The reference's conductance ladder is one such array.
 
 | option | what it sets | taken |
 |---|---|---|
 | -w W | width of every unit | a width that the kit models: 0.35, 0.69, 1.41, 2.85 or 5.73 um |
 | -l L | each unit's length as the kit's model takes it, the drawn body between the two contact heads plus 0.16 um, as Magic extracts it | 0.51 um or more (the shortest unit, below) |
-| -units N | units in series | 2 or more |
-| -taps {K ..} | joints brought out as ports T<K>, K units up from LO | 1 to N - 1, each once |
-| -dummy NET | the net of both end dummies | B, LO, HI, or a port of its own by that name |
+| -units N | units in all | 1 or more |
+| -taps {K ..} | joints brought out as ports T<K>, K units along the serpentine from its start | 1 to N - 1, each once, never an open joint |
+| -dummy NET | the net of every dummy | B, a chain's net, or a port of its own by that name |
 | -ring 0\|1 | a closed P-tap guard ring round the array, or else a P-tap strip below it, port B either way | 0 or 1 |
+| -rows R | rows of the fold | 1 or more, as long as the last row holds a unit |
+| -chains {{N LO HI} ..} | chains of N units from net LO to net HI, in order | N of 1 or more, upper-case nets other than B, T<K> and J<K>, LO not HI, the counts adding up to -units |
 
-The ports are HI, LO, the taps T<K> in order, the dummies' own port where it has one, and B.
-The chain runs from LO (unit 1) to HI (unit N).
+Without -chains the array is one chain from LO (unit 1) to HI (unit N), and its ports are HI,
+LO, the taps T<K> in order, the dummies' own port where it has one, and B. With -chains the
+ports begin with the chains' nets in the order they first appear. A joint that is neither a
+tap nor open is labelled J<K> in the layout, as the netlist names it, for the benches to probe.
 
 ## res_taps: worst |V(tap) / V(HI) - k / N| x 100 over the fifteen corners (limit 1%)
 
@@ -131,8 +153,13 @@ array without trim taps is judged at its inner joints J1 to J(N-1), which the la
 | res_w0p69_l5_u8_tap1_ring | 8; T4 | 0.0117 | ff_rh_125 | 0.0116 | 134 |
 | res_w1p41_l10_u16_ring | 16; none (J1 to J15) | 0.0124 | ss_rl_125 | 0.0123 | 523 |
 | res_w1p41_l20_u6_taps5 | 6; T1 to T5 | 0.0130 | ss_rh_125 | 0.0130 | 395 |
-| res_w2p85_l4_u5 | 5; none (J1 to J4) | **0.0424** | ss_rl_125 | 0.0372 | 222 |
+| res_w2p85_l4_u5 | 5; none (J1 to J4) | 0.0424 | ss_rl_125 | 0.0372 | 222 |
 | res_w5p73_l3_u4_tap1 | 4; T2 | 0.0065 | ff_rh_125 | 0.0057 | 350 |
+| res_w1p41_l4_u14_taps4_rows3 | 14 in 3 rows; T2, T5, T9, T12 | 0.0129 | ss_rl_125 | 0.0125 | 389 |
+| res_w2p85_l3_u12_chains3_rows2 | 12 in 2 rows, 3 chains; T2 | **0.320** | ss_rl_125 | 0.272 | 549 |
+| res_w0p35_l9p85_u132_ladder_rows3_ring | 132 in 3 rows, 12 chains; F and 120 joints | 0.0632 | ss_rl_125 | 0.0533 | 1556 |
+| res_w0p69_l12p16_u1_ring | 1, over the kit's unit | 0.0100 | ss_rl_125 | 0.0067 | 84 |
+| res_w0p69_l12p16_u9_tap1_rows3_ring | 9 in 3 rows; T1 | 0.0064 | ss_rl_125 | 0.0062 | 332 |
 
 Most of the figure is the kit's own model, not the wiring: res_xhigh_po's body resistance
 falls with the voltage from its body to one end (a tanh of V(sub, r1)), so units further up
@@ -148,6 +175,24 @@ A second simulation holds the figure to a hand calculation (tests/passive_bench.
 schematics with the end unit doubled, the worst tap of a 4-unit array reads 15% and the worst
 joint of a 5-unit array 13.33%, which is 100 (N - 1) / (N (N + 1)), with the doubled unit at
 either end.
+
+The folded arrays were signed off by `signoff run signoff/prims.toml` on the tree that adds
+them, with verdict SIGNOFF PASS. drc, lvs and pex pass on all forty cells, and res_taps is met
+at all fifteen corners. The whole run took 145 s on two cores.
+
+An array of several chains is driven so that every chain carries current, and each labelled
+joint is held to the share that equal units give it. The ladder has NS on 1.8 V and VSS and B0
+to B6 on 0 V. F then sits at 1/5 of NS, because one unit lies above it and four in parallel
+below, and joint j of a branch of n units from NS sits at 1 - j / n. In
+res_w2p85_l3_u12_chains3_rows2 the first two chains are eight units in series from TOP to
+BOTTOM with MID at the fifth, and the third chain of four runs beside them. RB, a single unit,
+has no joint of its own, so the bench puts the kit's unit of the same size below it and holds
+the middle to 1/2.
+
+res_w2p85_l3_u12_chains3_rows2 reads ten times the others but is still far inside the limit.
+Its units are short and wide, about 2.1 kohm each, and TOP and BOTTOM each carry two chains'
+current along their rails and metal3 straps. Its schematic reads 0.011% (the stand-in run of tests/passive_bench.test at tt, 27 C),
+so the rest is wiring.
 
 ### The shortest unit
 
