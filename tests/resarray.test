@@ -370,3 +370,43 @@ test res-drc-folded-taps-clean {13 units in 3 rows, taps in each row and on a li
 test res-drc-chains-ring-clean {three chains sharing nets in 2 rows, in a ring, pass Magic's DRC} -body {
     res_drc_reasons t_res_drc_chains {bricks::resarray -w 0.69 -l 1 -units 8 -rows 2 -ring 1 -taps 1 -chains {{3 A C} {4 C D} {1 A D}}}
 } -result {}
+
+# ---------------------------------------------------------------------------------------------
+# The reference's three arrays in the sweep, held to design/bmr/sizes.tcl.
+
+if {[info procs analysis::read_sizes] eq ""} { source [file join $::root analysis analysis.tcl] }
+
+# The options of a sweep cell named in OPTS, as the sweep gives them. read_sizes gives every
+# size as a real number (1.0 units), so the sizes are compared as %g writes them.
+proc res_sweep_options {name opts} {
+    set args [dict get [sweep_cells] $name args]
+    lmap o $opts { dict get $args $o }
+}
+
+test res-sizes-ladder {the ladder: r_w, r_l, the fixed part and trim_bits branches, in a ring} -body {
+    set s [analysis::read_sizes [file join $root design bmr sizes.tcl]]
+    set bits [dict get $s trim_bits]
+    set chains [list [list [dict get $s r_fixed_series] NS F]]
+    for {set i 0} {$i < [dict get $s r_fixed_parallel]} {incr i} { lappend chains {1 F VSS} }
+    for {set k 0} {$k < $bits} {incr k} { lappend chains [list [expr {2 ** ($bits - 1 - $k)}] NS B$k] }
+    set units [expr {[dict get $s r_fixed_series] + [dict get $s r_fixed_parallel] + 2 ** $bits - 1}]
+    set want [list [dict get $s r_w] [dict get $s r_l] $units $chains 1]
+    set got [res_sweep_options res_w0p35_l9p85_u132_ladder_rows3_ring {-w -l -units -chains -ring}]
+    expr {$got eq $want ? "equal" : "sweep {$got} sizes {$want}"}
+} -result equal
+
+test res-sizes-rb {RB: rb_units bias units from LO to HI} -body {
+    set s [analysis::read_sizes [file join $root design bmr sizes.tcl]]
+    set want [lmap v [list bias_r_w bias_r_l rb_units] { format %g [dict get $s $v] }]
+    set got [res_sweep_options res_w0p69_l12p16_u1_ring {-w -l -units}]
+    expr {$got eq $want ? "equal" : "sweep {$got} sizes {$want}"}
+} -result equal
+
+test res-sizes-rbn-filter {RBN to tap T<rbn_units>, then the filter's units up to HI} -body {
+    set s [analysis::read_sizes [file join $root design bmr sizes.tcl]]
+    set rbn [dict get $s rbn_units]
+    set want [lmap v [list [dict get $s bias_r_w] [dict get $s bias_r_l] \
+        [expr {$rbn + [dict get $s filt_r_units]}] $rbn] { format %g $v }]
+    set got [res_sweep_options res_w0p69_l12p16_u9_tap1_rows3_ring {-w -l -units -taps}]
+    expr {$got eq $want ? "equal" : "sweep {$got} sizes {$want}"}
+} -result equal

@@ -12,7 +12,8 @@ Built now: the row of fingers with shared diffusion (lib/mosrow.tcl), the interd
 mirror with end dummies, optional cascode row and optional split sources (lib/mirror.tcl), the
 common-centroid differential pair, a cross-quad of two rows drawn as its own mirror image about
 its tail rail (lib/diffpair.tcl), the P-tap and N-tap guard rings (lib/guardring.tcl), the
-unit-resistor array of res_xhigh_po with end dummies and trim taps (lib/resarray.tcl), and the
+unit-resistor array of res_xhigh_po with end dummies and trim taps, folded into rows and split
+into chains (lib/resarray.tcl), and the
 MiM capacitor array of cap_mim_m3_1 units in groups about one centroid, in a ring of dummies,
 each group's top plate on shielded metal4 wires (lib/mimarray.tcl), over the sweep in
 design/prims/sweep.tcl. The guard rings are signed off inside every primitive instance that
