@@ -95,6 +95,8 @@ foreach {tag body} {
     res_first   {passive_run res_first res.sp resarray {res_w0p35_l2_u4_taps3 {double 1} res_w2p85_l4_u5 {double 1}}}
     res_last    {passive_run res_last res.sp resarray {res_w0p35_l2_u4_taps3 {double 4} res_w2p85_l4_u5 {double 5}}}
     res_none    {passive_run res_none res.sp resarray {} 0}
+    res_chain_first {passive_run res_chain_first res.sp resarray {res_w2p85_l3_u12_chains3_rows2 {double 1} res_w0p35_l9p85_u132_ladder_rows3_ring {double 1}}}
+    res_chain_last  {passive_run res_chain_last res.sp resarray {res_w2p85_l3_u12_chains3_rows2 {double 12} res_w0p35_l9p85_u132_ladder_rows3_ring {double 69}}}
     mim_clean   {passive_run mim_clean mim.sp mimarray}
     mim_first   {passive_run mim_first mim.sp mimarray {mim_w3_l3_r2c2_1to1 {add A} mim_w6_l6_r4c4_1to1to2 {add A}}}
     mim_last    {passive_run mim_last mim.sp mimarray {mim_w3_l3_r2c2_1to1 {add B} mim_w6_l6_r4c4_1to1to2 {add C}}}
@@ -121,6 +123,23 @@ test passivebench-res-first-unit-doubled {unit 1 doubled: 4 units read 15 % at T
 test passivebench-res-last-unit-doubled {unit N doubled: 4 units read 15 % at T3, 5 units 13.33 % at J4} -body {
     passive_check [passive_readings res_last tap_err_pct] [passive_want resarray 0.0 0.05 \
         {res_w0p35_l2_u4_taps3 15.0 res_w2p85_l4_u5 13.333}]
+} -result {}
+
+# Arrays of several chains. In res_w2p85_l3_u12_chains3_rows2 the first two chains are eight
+# units from TOP to BOTTOM: unit 1 doubled puts joint k at 1 - (k + 1) / 9 for 1 - k / 8, worst
+# at k = 1 by 7/72 = 9.722 %. Unit 12, the last of the third chain of four, doubled puts its
+# joint j at 1 - j / 5 for 1 - j / 4, worst at j = 3 by 15 %. In the ladder unit 1 doubled
+# puts F at 1/9 of NS for 1/5 (8.889 %), and unit 69, the last of the 64-unit branch, puts its
+# joint j at 1 - j / 65 for 1 - j / 64, worst at j = 63 by 63/4160 = 1.514 %.
+
+test passivebench-res-chain-first-unit-doubled {a chain's first unit doubled: 9.722 % in the chains, 8.889 % at F} -body {
+    passive_check [passive_readings res_chain_first tap_err_pct] [passive_want resarray 0.0 0.05 \
+        {res_w2p85_l3_u12_chains3_rows2 9.722 res_w0p35_l9p85_u132_ladder_rows3_ring 8.889}]
+} -result {}
+
+test passivebench-res-chain-last-unit-doubled {a chain's last unit doubled: 15 % in the chains, 1.514 % in the ladder} -body {
+    passive_check [passive_readings res_chain_last tap_err_pct] [passive_want resarray 0.0 0.05 \
+        {res_w2p85_l3_u12_chains3_rows2 15.0 res_w0p35_l9p85_u132_ladder_rows3_ring 1.514}]
 } -result {}
 
 test passivebench-res-no-cells-no-figure {res.sp without its cells: ngspice fails, no tap_err_pct} -body {

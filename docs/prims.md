@@ -175,6 +175,9 @@ A second simulation holds the figure to a hand calculation (tests/passive_bench.
 schematics with the end unit doubled, the worst tap of a 4-unit array reads 15% and the worst
 joint of a 5-unit array 13.33%, which is 100 (N - 1) / (N (N + 1)), with the doubled unit at
 either end.
+The same is done for arrays of several chains. With the first unit doubled, the three-chain
+array reads 9.72% and the ladder reads 8.89% at F, which now sits at 1/9 of NS. With the last
+unit of a chain doubled they read 15% and 1.51%.
 
 The folded arrays were signed off by `signoff run signoff/prims.toml` on the tree that adds
 them, with verdict SIGNOFF PASS. drc, lvs and pex pass on all forty cells, and res_taps is met
