@@ -181,7 +181,7 @@ unit of a chain doubled they read 15% and 1.51%.
 
 The folded arrays were signed off by `signoff run signoff/prims.toml` on the tree that adds
 them, with verdict SIGNOFF PASS. drc, lvs and pex pass on all forty cells, and res_taps is met
-at all fifteen corners. The whole run took 145 s on two cores.
+at all fifteen corners. The whole run took 124 s on two cores.
 
 An array of several chains is driven so that every chain carries current, and each labelled
 joint is held to the share that equal units give it. The ladder has NS on 1.8 V and VSS and B0
