@@ -5,7 +5,7 @@ namespace eval bricks {
 foreach f {
     rules number ongrid rect via portlabel netlabel netlist write_text check_mos read_options
     centroid_pattern pattern_units mosrow_plan mosrow gate_connector rail_link guardring
-    device_ring rail_ports tapstrip mirror_params mirror_netlist mirror
+    device_ring rail_ports tapstrip mirror_devices mirror_params mirror_netlist mirror
     diffpair_params diffpair_pattern diffpair_units diffpair_netlist diffpair
     resarray_params resarray_netlist resarray guarded
     mimarray_pattern mimarray_params mimarray_netlist mimarray

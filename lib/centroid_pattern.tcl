@@ -1,33 +1,45 @@
-# Derives the unit pattern of a 1:ratio pair of devices A and B around a common centroid.
-# A unit is two fingers that share a drain strip between source strips (S A D A S), so the
-# row's sources face each other and only like devices ever share a drain. The pattern is a
-# palindrome of `aunits` A units and ratio x aunits B units, with the A units spread evenly
-# over each half, so both devices have their centroid at the middle of the row. A palindrome
-# exists unless both counts are odd; then no common centroid can be drawn and it is an error.
-proc bricks::centroid_pattern {ratio aunits} {
-    if {![string is integer -strict $ratio] || $ratio < 1} {
-        error "bricks: ratio must be a whole number of 1 or more, got '$ratio'"
+# The unit pattern of devices A, B, C ... about one common centroid, from each device's units.
+# A unit is two fingers that share a drain strip between source strips (S A D A S), so only
+# like fingers ever share a drain. The pattern is a palindrome: its left half is dealt one slot
+# at a time to the device furthest behind its share of that half (the later letter on a tie),
+# which spreads each device evenly, and a device with an odd count takes the middle. Two
+# devices with odd counts leave no palindrome and no common centroid, which is an error.
+proc bricks::centroid_pattern {counts} {
+    if {[catch {llength $counts} n] || $n < 2 || $n > 8} {
+        error "bricks: unit counts '$counts' must list 2 to 8 devices"
     }
-    if {![string is integer -strict $aunits] || $aunits < 1} {
-        error "bricks: unit count must be a whole number of 1 or more, got '$aunits'"
+    set odd {}
+    set total 0
+    set k 0
+    foreach u $counts {
+        if {![string is integer -strict $u] || $u < 1} {
+            error "bricks: unit count must be a whole number of 1 or more, got '$u'"
+        }
+        if {$u % 2} { lappend odd $k }
+        incr total $u
+        incr k
     }
-    set a $aunits
-    set b [expr {$ratio * $a}]
-    if {$a % 2 == 1 && $b % 2 == 1} {
-        error "bricks: $a unit(s) of A and $b of B have no common centroid\
-            (both odd): give A a multiple of [expr {4}] fingers at ratio 1:$ratio"
+    set letters [lrange {A B C D E F G H} 0 [expr {$n - 1}]]
+    if {[llength $odd] > 1} {
+        set which [join [lmap k $odd {lindex $letters $k}] ", "]
+        error "bricks: units [join $counts :] of devices [join $letters {, }] have no common\
+            centroid: $which each have an odd count, and only one device can take the middle"
     }
-    set n [expr {$a + $b}]
-    set half [expr {$n / 2}]
-    set ah [expr {$a / 2}]
-    set left [lrepeat $half B]
-    for {set k 0} {$k < $ah} {incr k} {
-        set p [expr {int(floor(($k + 0.5) * $half / double($ah)))}]
-        lset left $p A
+    set half [expr {$total / 2}]
+    set left {}
+    set given [lrepeat $n 0]
+    for {set p 0} {$p < $half} {incr p} {
+        set best -1
+        set lag 0
+        for {set k 0} {$k < $n} {incr k} {
+            set want [expr {[lindex $counts $k] / 2}]
+            if {[lindex $given $k] >= $want} continue
+            set d [expr {double($p + 1) * $want / $half - [lindex $given $k]}]
+            if {$best < 0 || $d >= $lag - 1e-9} { set best $k; set lag $d }
+        }
+        lset given $best [expr {[lindex $given $best] + 1}]
+        lappend left [lindex $letters $best]
     }
-    set mid {}
-    if {$n % 2 == 1} {
-        set mid [expr {$a % 2 == 1 ? "A" : "B"}]
-    }
-    return [concat $left $mid [lreverse $left]]
+    set middle [expr {[llength $odd] ? [lindex $letters [lindex $odd 0]] : {}}]
+    return [concat $left $middle [lreverse $left]]
 }

@@ -1,43 +1,73 @@
-# Reads and checks the parameters of an interdigitated current mirror, before anything is
-# drawn or written. Returns a dict of the checked values, the unit pattern and the ports.
-#   -type nmos|pmos  -w W  -l L     one finger (checked against the kit by check_mos)
-#   -ratio N         the output carries N times the input current (1:N)
-#   -fingers F       fingers of the input device A (even: units are pairs); B has N x F
-#   -pattern P       optional finger pattern (one letter a finger); derived when not given
-#   -cascode 0|1     a cascode row above, gates on port VC; the main gates then go to IN
-#   -split 0|1       a source port for each device (SA, SB), the diffusion broken between them
-# Ports: IN OUT [VC] S|SA SB B, with B the guard ring, the only body tie.
+# Reads and checks a mirror's parameters before anything is drawn or written
 proc bricks::mirror_params {args} {
-    set p [read_options mirror {-type -w -l -ratio -fingers -pattern -cascode -split} \
+    set p [read_options mirror {-type -w -l -ratio -fingers -pattern -cascode -split \
+        -cascode_w -cascode_l -cascode_fingers -cascode_ratio} \
         {-ratio 1 -pattern "" -cascode 0 -split 0} {-type -w -l -fingers} $args]
     set type [dict get $p -type]
     set w [dict get $p -w]
     set l [dict get $p -l]
     set model [check_mos $type $w $l]
-    set ratio [dict get $p -ratio]
-    if {![string is integer -strict $ratio] || $ratio < 1} {
-        error "bricks: mirror ratio must be a whole number of 1 or more, got '$ratio'"
-    }
-    set f [dict get $p -fingers]
-    if {![string is integer -strict $f] || $f < 2 || $f % 2 != 0} {
-        error "bricks: mirror fingers must be an even number of 2 or more, got '$f'"
-    }
     foreach k {-cascode -split} {
         if {[dict get $p $k] ni {0 1}} {
             error "bricks: mirror $k must be 0 or 1, got '[dict get $p $k]'"
         }
     }
-    if {[dict get $p -pattern] eq ""} {
-        set units [centroid_pattern $ratio [expr {$f / 2}]]
-    } else {
-        set units [pattern_units [dict get $p -pattern] $ratio $f]
-    }
     set cascode [dict get $p -cascode]
     set split [dict get $p -split]
-    set ports {IN OUT}
+    lassign [mirror_devices mirror [dict get $p -ratio] [dict get $p -fingers]] ratio fingers
+    set letters [lrange {A B C D E F G H} 0 [expr {[llength $ratio] - 1}]]
+    set counts [lmap f $fingers {expr {$f / 2}}]
+    if {[dict get $p -pattern] eq ""} {
+        set units [centroid_pattern $counts]
+    } else {
+        set units [pattern_units [dict get $p -pattern] $fingers]
+    }
+
+    # Cascode row
+    set extra [lsearch -all -inline -glob [dict keys $p] -cascode_*]
+    if {!$cascode && [llength $extra]} {
+        error "bricks: mirror [join $extra {, }] given without -cascode 1"
+    }
+    set cw $w; set cl $l
+    if {[dict exists $p -cascode_w]} { set cw [dict get $p -cascode_w] }
+    if {[dict exists $p -cascode_l]} { set cl [dict get $p -cascode_l] }
+    set cascode_fingers $fingers
+    set cascode_units $units
+    set cascode_ratio $ratio
+    if {$cascode} {
+        check_mos $type $cw $cl
+        set cf [expr {[dict exists $p -cascode_fingers] ? [dict get $p -cascode_fingers] : [lindex $fingers 0]}]
+        set cr [expr {[dict exists $p -cascode_ratio] ? [dict get $p -cascode_ratio] : $ratio}]
+        lassign [mirror_devices "mirror cascode" $cr $cf] cascode_ratio cascode_fingers
+        if {[llength $cascode_ratio] != [llength $ratio]} {
+            error "bricks: mirror cascode ratio '$cr' has [llength $cascode_ratio] devices,\
+                the main row [llength $ratio]"
+        }
+        # A cascode row of the main row's fingers keeps its pattern, a given one included.
+        if {$cascode_fingers ne $fingers} {
+            set cascode_units [centroid_pattern [lmap f $cascode_fingers {expr {$f / 2}}]]
+        }
+    }
+
+    set outputs [lrange $letters 1 end]
+    set drains [dict create A IN]
+    if {[llength $outputs] == 1} {
+        dict set drains B OUT
+    } else {
+        set k 0
+        foreach d $outputs { dict set drains $d OUT[incr k] }
+    }
+    set ports [dict values $drains]
     if {$cascode} { lappend ports VC }
-    if {$split} { lappend ports SA SB } else { lappend ports S }
+    if {$split} {
+        lappend ports {*}[lmap d $letters {string cat S $d}]
+    } else {
+        lappend ports S
+    }
     lappend ports B
     return [dict create type $type model $model w [number $w W] l [number $l L] \
-        ratio $ratio fingers $f units $units cascode $cascode split $split ports $ports]
+        ratio $ratio fingers $fingers devices $letters drains $drains units $units \
+        cascode $cascode cascode_w [number $cw "cascode W"] cascode_l [number $cl "cascode L"] \
+        cascode_ratio $cascode_ratio cascode_fingers $cascode_fingers \
+        cascode_units $cascode_units split $split ports $ports]
 }

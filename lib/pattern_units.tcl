@@ -1,18 +1,16 @@
-# Reads a finger pattern given by the caller (for example BBAABB: one letter a finger, A the
-# input device, B the output) and returns it as units of two fingers. The pattern must pair up
-# into units of one device each (so that no drain strip is shared by A and B) and hold
-# ratio x as many B fingers as A fingers, and exactly the A fingers asked for; else an error.
-proc bricks::pattern_units {pattern ratio afingers} {
-    if {![regexp {^[AB]+$} $pattern]} {
-        error "bricks: pattern '$pattern' may hold only the letters A and B"
+# A finger pattern given by the caller (BBAABB: one letter a finger) as units of two fingers.
+# It may hold only the letters of the devices, each device exactly its fingers, and each pair
+# of fingers must be one device, as the pair shares a drain strip.
+proc bricks::pattern_units {pattern fingers} {
+    set letters [lrange {A B C D E F G H} 0 [expr {[llength $fingers] - 1}]]
+    if {![regexp "^\[[join $letters {}]\]+\$" $pattern]} {
+        error "bricks: pattern '$pattern' may hold only the letters [join $letters {, }]"
     }
-    set na [regexp -all {A} $pattern]
-    set nb [regexp -all {B} $pattern]
-    if {$na != $afingers} {
-        error "bricks: pattern '$pattern' has $na A fingers, not the $afingers asked for"
-    }
-    if {$nb != $ratio * $na} {
-        error "bricks: pattern '$pattern' has $na A and $nb B fingers, which is not 1:$ratio"
+    foreach d $letters f $fingers {
+        set got [regexp -all $d $pattern]
+        if {$got != $f} {
+            error "bricks: pattern '$pattern' has $got $d fingers, not the $f that the ratio asks"
+        }
     }
     if {[string length $pattern] % 2 != 0} {
         error "bricks: pattern '$pattern' has an odd number of fingers; units are pairs"

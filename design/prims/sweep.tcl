@@ -1,6 +1,6 @@
 # Every instance of the primitive size sweep: KIND NAME -option value ...
 # Read by lib/read_sweep.tcl; `make build` draws each in its own Magic process.
-# Mirrors: -fingers counts the input device A; the output B has ratio x as many.
+# Mirrors: -fingers counts the input device A, and each output has its ratio's share of them.
 
 # NMOS, from the smallest legal finger to W = 8 um, L = 4 um.
 mirror mirror_n_1to4_w0p42_l0p15_f2   -type nmos -w 0.42 -l 0.15 -ratio 4 -fingers 2
@@ -22,6 +22,17 @@ mirror mirror_p_casc_1to1_w2_l1_f4    -type pmos -w 2    -l 1    -ratio 1 -finge
 # The reference's M1 and M2: 1:4 NMOS with a source port for each device (M2's source is
 # the top of R), the diffusion broken between them.
 mirror mirror_n_split_1to4_w1_l4_f2   -type nmos -w 1    -l 4    -ratio 4 -fingers 2 -split 1
+
+# Several outputs, each with its own drain port (OUT1, OUT2 ...), about one centroid.
+mirror mirror_n_1to1to1_w2_l1_f4      -type nmos -w 2    -l 1    -ratio {1 1 1} -fingers 4
+mirror mirror_p_1to2to4_w1_l1_f2      -type pmos -w 1    -l 1    -ratio {1 2 4} -fingers 2
+mirror mirror_p_split_1to1to1_w2_l0p5_f4 -type pmos -w 2  -l 0.5  -ratio {1 1 1} -fingers 4 -split 1
+mirror mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5 -type nmos -w 1 -l 1 -ratio {1 2 4} -fingers 2 -cascode 1 -cascode_w 2 -cascode_l 0.5
+
+# The reference's PMOS mirror (M4 the input, M3 and M6) and NMOS core (M1, M2 and their
+# cascodes M1C, M2C), at the sizes of design/bmr/sizes.tcl.
+mirror mirror_p_casc_1to1to1_w4_l1_f4_casc_w8_l0p5 -type pmos -w 4 -l 1 -ratio {1 1 1} -fingers 4 -cascode 1 -cascode_w 8 -cascode_l 0.5
+mirror mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8 -type nmos -w 1 -l 4 -ratio 4 -fingers 2 -split 1 -cascode 1 -cascode_w 4 -cascode_l 1 -cascode_fingers 8 -cascode_ratio {1 1}
 
 # Differential pairs (cross-quad, two rows): -fingers counts each device's fingers, half of
 # them in each row. From the smallest legal finger to W = 8 um, L = 2 um, 2 to 16 fingers a
