@@ -1,13 +1,4 @@
-* mirror: ratio error of every mirror instance of the sweep, both drains at one voltage
-*
-* Each mirror takes into IN the input current of benches/prims/mirror_bias.inc (a 0.2 V
-* overdrive of its input device at tt, 27 C); a voltage-controlled source holds OUT at V(IN),
-* and 0 V sources in series read Iin and Iout. Sources and bodies sit on the rail (VSS for
-* NMOS, VDD for PMOS); a cascoded mirror gets its cascode bias vc_NAME from the same file; a
-* split-source mirror has both sources on VSS.
-* Prints once for every instance, after a line naming it:
-*   ratio_err_pct = |Iout / (ratio x Iin) - 1| x 100
-* Ports: IN OUT S B; cascoded IN OUT VC S B; split IN OUT SA SB B.
+* mirror: ratio error of every mirror instance of the sweep, every drain at V(IN)
 .include $ROOT/benches/prims/mirror_bias.inc
 Vdd vdd 0 {vdd}
 
@@ -86,6 +77,52 @@ Is1 s1x s1i {iin_mirror_n_split_1to4_w1_l4_f2}
 Es1 s1h 0 s1i 0 1
 Vs1o s1h s1o 0
 
+* mirror_n_1to1to1_w2_l1_f4
+Xn6 n6i n6o1 n6o2 0 0 mirror_n_1to1to1_w2_l1_f4
+Vn6i vdd n6x 0
+In6 n6x n6i {iin_mirror_n_1to1to1_w2_l1_f4}
+En6 n6h 0 n6i 0 1
+Vn6o1 n6h n6o1 0
+Vn6o2 n6h n6o2 0
+* mirror_p_1to2to4_w1_l1_f2
+Xp5 p5i p5o1 p5o2 vdd vdd mirror_p_1to2to4_w1_l1_f2
+Vp5i p5i p5x 0
+Ip5 p5x 0 {iin_mirror_p_1to2to4_w1_l1_f2}
+Ep5 p5h 0 p5i 0 1
+Vp5o1 p5o1 p5h 0
+Vp5o2 p5o2 p5h 0
+* mirror_p_split_1to1to1_w2_l0p5_f4
+Xs2 s2i s2o1 s2o2 vdd vdd vdd vdd mirror_p_split_1to1to1_w2_l0p5_f4
+Vs2i s2i s2x 0
+Is2 s2x 0 {iin_mirror_p_split_1to1to1_w2_l0p5_f4}
+Es2 s2h 0 s2i 0 1
+Vs2o1 s2o1 s2h 0
+Vs2o2 s2o2 s2h 0
+* mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5
+Xc3 c3i c3o1 c3o2 c3g 0 0 mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5
+Vc3g c3g 0 {vc_mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5}
+Vc3i vdd c3x 0
+Ic3 c3x c3i {iin_mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5}
+Ec3 c3h 0 c3i 0 1
+Vc3o1 c3h c3o1 0
+Vc3o2 c3h c3o2 0
+* mirror_p_casc_1to1to1_w4_l1_f4_casc_w8_l0p5
+Xc4 c4i c4o1 c4o2 c4g vdd vdd mirror_p_casc_1to1to1_w4_l1_f4_casc_w8_l0p5
+Vc4g c4g 0 {vc_mirror_p_casc_1to1to1_w4_l1_f4_casc_w8_l0p5}
+Vc4i c4i c4x 0
+Ic4 c4x 0 {iin_mirror_p_casc_1to1to1_w4_l1_f4_casc_w8_l0p5}
+Ec4 c4h 0 c4i 0 1
+Vc4o1 c4o1 c4h 0
+Vc4o2 c4o2 c4h 0
+* mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8
+Xc5 c5i c5o c5g 0 0 0 mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8
+Vc5g c5g 0 {vc_mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8}
+Vc5i vdd c5x 0
+Ic5 c5x c5i {iin_mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8}
+Ec5 c5h 0 c5i 0 1
+Vc5o c5h c5o 0
+
+* Largest error over each instance's outputs
 .control
 op
 let err = abs(i(Vn1o) / (4 * i(Vn1i)) - 1) * 100
@@ -123,6 +160,44 @@ echo instance mirror_p_casc_1to1_w2_l1_f4
 echo ratio_err_pct = $&err
 let err = abs(i(Vs1o) / (4 * i(Vs1i)) - 1) * 100
 echo instance mirror_n_split_1to4_w1_l4_f2
+echo ratio_err_pct = $&err
+let err = abs(i(Vn6o1) / (1 * i(Vn6i)) - 1) * 100
+let other = abs(i(Vn6o2) / (1 * i(Vn6i)) - 1) * 100
+if other > err
+  let err = other
+end
+echo instance mirror_n_1to1to1_w2_l1_f4
+echo ratio_err_pct = $&err
+let err = abs(i(Vp5o1) / (2 * i(Vp5i)) - 1) * 100
+let other = abs(i(Vp5o2) / (4 * i(Vp5i)) - 1) * 100
+if other > err
+  let err = other
+end
+echo instance mirror_p_1to2to4_w1_l1_f2
+echo ratio_err_pct = $&err
+let err = abs(i(Vs2o1) / (1 * i(Vs2i)) - 1) * 100
+let other = abs(i(Vs2o2) / (1 * i(Vs2i)) - 1) * 100
+if other > err
+  let err = other
+end
+echo instance mirror_p_split_1to1to1_w2_l0p5_f4
+echo ratio_err_pct = $&err
+let err = abs(i(Vc3o1) / (2 * i(Vc3i)) - 1) * 100
+let other = abs(i(Vc3o2) / (4 * i(Vc3i)) - 1) * 100
+if other > err
+  let err = other
+end
+echo instance mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5
+echo ratio_err_pct = $&err
+let err = abs(i(Vc4o1) / (1 * i(Vc4i)) - 1) * 100
+let other = abs(i(Vc4o2) / (1 * i(Vc4i)) - 1) * 100
+if other > err
+  let err = other
+end
+echo instance mirror_p_casc_1to1to1_w4_l1_f4_casc_w8_l0p5
+echo ratio_err_pct = $&err
+let err = abs(i(Vc5o) / (4 * i(Vc5i)) - 1) * 100
+echo instance mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8
 echo ratio_err_pct = $&err
 .endc
 .end

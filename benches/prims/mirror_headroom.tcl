@@ -1,0 +1,65 @@
+# Least |vds| - |vdsat| of every device of each cascoded mirror at the kit's corners
+# tt, ss and ff at -40, 27 and 125 C: the mirror's own netlist, set up as in mirror.sp.
+# Returns a dict name -> {margin device corner}. Needs ngspice and $PDK_ROOT.
+proc mirror_headroom {cells bias gates vdd dir} {
+    if {[dict size $gates] == 0} { return [dict create] }
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    file mkdir $dir
+    set circuit "Vdd vdd 0 $vdd\n"
+    set control ""
+    set k 0
+    dict for {name vc} $gates {
+        set args [dict get $cells $name args]
+        set p [bricks::mirror_params {*}$args]
+        set nmos [expr {[dict get $p type] eq "nmos"}]
+        set rail [expr {$nmos ? 0 : "vdd"}]
+        bricks::write_text [file join $dir $name.spice] [bricks::mirror_netlist $name {*}$args]
+        append circuit ".include $name.spice\n"
+        # IN, the outputs held at V(IN), VC, the sources and the body on the rail
+        set nodes [list i$k]
+        foreach port [lrange [dict get $p ports] 1 end] {
+            switch -glob -- $port {
+                OUT* { lappend nodes o$k$port; append circuit "E$k$port o$k$port 0 i$k 0 1\n" }
+                VC { lappend nodes g$k; append circuit "V${k}g g$k 0 $vc\n" }
+                default { lappend nodes $rail }
+            }
+        }
+        append circuit "X$k [join $nodes] $name\n"
+        set i [lindex [dict get $bias $name] 0]
+        append circuit [expr {$nmos ? "I$k vdd i$k $i\n" : "I$k i$k 0 $i\n"}]
+        set model [dict get $p model]
+        foreach d [dict get $p devices] {
+            foreach dev [list $d C$d] {
+                set m "@m.x$k.x[string tolower $dev].m$model"
+                append control "let margin = abs($m\[vds\]) - abs($m\[vdsat\])\n"
+                append control "echo margin $name $dev \$&margin\n"
+            }
+        }
+        incr k
+    }
+    set found [dict create]
+    foreach process {tt ss ff} {
+        foreach temp {-40 27 125} {
+            set corner ${process}_[string map {- m} $temp]
+            set deck "* mirror headroom at $corner\n.lib $lib $process\n.temp $temp\n$circuit"
+            append deck ".control\nset num_threads=1\nop\n$control.endc\n.end\n"
+            bricks::write_text [file join $dir headroom_$corner.sp] $deck
+            set here [pwd]
+            cd $dir
+            try { set log [exec ngspice -b headroom_$corner.sp 2>@1] } finally { cd $here }
+            if {[regexp -line {^.*(Error|error:).*$} $log bad]} { error "ngspice at $corner: $bad" }
+            set seen 0
+            foreach line [split $log \n] {
+                if {![regexp {^margin (\S+) (\S+) (\S+)} $line -> name dev v]} continue
+                if {![string is double -strict $v]} { error "garbled margin at $corner: $line" }
+                incr seen
+                if {![dict exists $found $name] || $v < [lindex [dict get $found $name] 0]} {
+                    dict set found $name [list $v $dev $corner]
+                }
+            }
+            if {$seen == 0} { error "ngspice gave no margin at $corner:\n$log" }
+        }
+    }
+    return $found
+}
