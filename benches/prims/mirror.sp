@@ -98,6 +98,14 @@ Is2 s2x 0 {iin_mirror_p_split_1to1to1_w2_l0p5_f4}
 Es2 s2h 0 s2i 0 1
 Vs2o1 s2o1 s2h 0
 Vs2o2 s2o2 s2h 0
+* mirror_p_casc_1to2to4_w2_l1_f2
+Xc6 c6i c6o1 c6o2 c6g vdd vdd mirror_p_casc_1to2to4_w2_l1_f2
+Vc6g c6g 0 {vc_mirror_p_casc_1to2to4_w2_l1_f2}
+Vc6i c6i c6x 0
+Ic6 c6x 0 {iin_mirror_p_casc_1to2to4_w2_l1_f2}
+Ec6 c6h 0 c6i 0 1
+Vc6o1 c6o1 c6h 0
+Vc6o2 c6o2 c6h 0
 * mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5
 Xc3 c3i c3o1 c3o2 c3g 0 0 mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5
 Vc3g c3g 0 {vc_mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5}
@@ -181,6 +189,13 @@ if other > err
   let err = other
 end
 echo instance mirror_p_split_1to1to1_w2_l0p5_f4
+echo ratio_err_pct = $&err
+let err = abs(i(Vc6o1) / (2 * i(Vc6i)) - 1) * 100
+let other = abs(i(Vc6o2) / (4 * i(Vc6i)) - 1) * 100
+if other > err
+  let err = other
+end
+echo instance mirror_p_casc_1to2to4_w2_l1_f2
 echo ratio_err_pct = $&err
 let err = abs(i(Vc3o1) / (2 * i(Vc3i)) - 1) * 100
 let other = abs(i(Vc3o2) / (4 * i(Vc3i)) - 1) * 100

@@ -39,27 +39,42 @@ proc mirror_headroom {cells bias gates vdd dir} {
         incr k
     }
     set found [dict create]
+    set f [open $lib r]; set kit [read $f]; close $f
     foreach process {tt ss ff} {
+        # The kit's section written out with whole paths: ngspice reads it in 0.3 s, where
+        # `.lib` takes about 5 s.
+        if {![regexp -lineanchor "^\\.lib $process\n(.*?)^\\.endl $process" $kit -> section]} {
+            error "no section $process in $lib"
+        }
+        set section [regsub -all -line {^\.include (\S+)} $section \
+            ".include [file dirname $lib]/\\1"]
         foreach temp {-40 27 125} {
             set corner ${process}_[string map {- m} $temp]
-            set deck "* mirror headroom at $corner\n.lib $lib $process\n.temp $temp\n$circuit"
+            set deck "* mirror headroom at $corner\n$section.temp $temp\n$circuit"
             append deck ".control\nset num_threads=1\nop\n$control.endc\n.end\n"
             bricks::write_text [file join $dir headroom_$corner.sp] $deck
             set here [pwd]
             cd $dir
             try { set log [exec ngspice -b headroom_$corner.sp 2>@1] } finally { cd $here }
             if {[regexp -line {^.*(Error|error:).*$} $log bad]} { error "ngspice at $corner: $bad" }
-            set seen 0
-            foreach line [split $log \n] {
-                if {![regexp {^margin (\S+) (\S+) (\S+)} $line -> name dev v]} continue
-                if {![string is double -strict $v]} { error "garbled margin at $corner: $line" }
-                incr seen
-                if {![dict exists $found $name] || $v < [lindex [dict get $found $name] 0]} {
-                    dict set found $name [list $v $dev $corner]
-                }
-            }
-            if {$seen == 0} { error "ngspice gave no margin at $corner:\n$log" }
+            set found [headroom_least $found $log $corner]
         }
     }
+    return $found
+}
+
+# The least margin of each mirror so far, with what a corner's log adds. A log without a
+# margin, or with a garbled one, stops it.
+proc headroom_least {found log corner} {
+    set seen 0
+    foreach line [split $log \n] {
+        if {![regexp {^margin (\S+) (\S+) (\S+)} $line -> name dev v]} continue
+        if {![string is double -strict $v]} { error "garbled margin at $corner: $line" }
+        incr seen
+        if {![dict exists $found $name] || $v < [lindex [dict get $found $name] 0]} {
+            dict set found $name [list $v $dev $corner]
+        }
+    }
+    if {$seen == 0} { error "ngspice gave no margin at $corner:\n$log" }
     return $found
 }

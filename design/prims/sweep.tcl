@@ -27,6 +27,7 @@ mirror mirror_n_split_1to4_w1_l4_f2   -type nmos -w 1    -l 4    -ratio 4 -finge
 mirror mirror_n_1to1to1_w2_l1_f4      -type nmos -w 2    -l 1    -ratio {1 1 1} -fingers 4
 mirror mirror_p_1to2to4_w1_l1_f2      -type pmos -w 1    -l 1    -ratio {1 2 4} -fingers 2
 mirror mirror_p_split_1to1to1_w2_l0p5_f4 -type pmos -w 2  -l 0.5  -ratio {1 1 1} -fingers 4 -split 1
+mirror mirror_p_casc_1to2to4_w2_l1_f2 -type pmos -w 2 -l 1 -ratio {1 2 4} -fingers 2 -cascode 1
 mirror mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5 -type nmos -w 1 -l 1 -ratio {1 2 4} -fingers 2 -cascode 1 -cascode_w 2 -cascode_l 0.5
 
 # The reference's PMOS mirror (M4 the input, M3 and M6) and NMOS core (M1, M2 and their
