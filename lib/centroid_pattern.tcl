@@ -1,9 +1,7 @@
 # The unit pattern of devices A, B, C ... about one common centroid, from each device's units.
-# A unit is two fingers that share a drain strip between source strips (S A D A S), so only
-# like fingers ever share a drain. The pattern is a palindrome: its left half is dealt one slot
-# at a time to the device furthest behind its share of that half (the later letter on a tie),
-# which spreads each device evenly, and a device with an odd count takes the middle. Two
-# devices with odd counts leave no palindrome and no common centroid, which is an error.
+# A unit is two fingers that share a drain, and the pattern is a palindrome whose left half is
+# dealt one unit at a time to the device furthest behind its share, the later letter on a tie.
+# A device with an odd count takes the middle, so two such devices have no common centroid.
 proc bricks::centroid_pattern {counts} {
     if {[catch {llength $counts} n] || $n < 2 || $n > 8} {
         error "bricks: unit counts '$counts' must list 2 to 8 devices"

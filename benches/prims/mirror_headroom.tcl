@@ -1,6 +1,4 @@
-# Least |vds| - |vdsat| of every device of each cascoded mirror at the kit's corners
-# tt, ss and ff at -40, 27 and 125 C: the mirror's own netlist, set up as in mirror.sp.
-# Returns a dict name -> {margin device corner}. Needs ngspice and $PDK_ROOT.
+# Least |vds| - |vdsat| of each cascoded mirror's devices at tt, ss and ff, -40 to 125 C
 proc mirror_headroom {cells bias gates vdd dir} {
     if {[dict size $gates] == 0} { return [dict create] }
     if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
@@ -16,7 +14,7 @@ proc mirror_headroom {cells bias gates vdd dir} {
         set rail [expr {$nmos ? 0 : "vdd"}]
         bricks::write_text [file join $dir $name.spice] [bricks::mirror_netlist $name {*}$args]
         append circuit ".include $name.spice\n"
-        # IN, the outputs held at V(IN), VC, the sources and the body on the rail
+        # Set up as in mirror.sp
         set nodes [list i$k]
         foreach port [lrange [dict get $p ports] 1 end] {
             switch -glob -- $port {

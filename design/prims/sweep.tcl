@@ -1,8 +1,7 @@
 # Every instance of the primitive size sweep: KIND NAME -option value ...
-# Read by lib/read_sweep.tcl; `make build` draws each in its own Magic process.
-# Mirrors: -fingers counts the input device A, and each output has its ratio's share of them.
 
-# NMOS, from the smallest legal finger to W = 8 um, L = 4 um.
+# Mirrors, NMOS, from the smallest legal finger to W = 8 um, L = 4 um. -fingers counts the
+# input device A, and each output has its ratio's share of them.
 mirror mirror_n_1to4_w0p42_l0p15_f2   -type nmos -w 0.42 -l 0.15 -ratio 4 -fingers 2
 mirror mirror_n_1to1_w1_l0p5_f4       -type nmos -w 1    -l 0.5  -ratio 1 -fingers 4
 mirror mirror_n_1to2_w2_l1_f4         -type nmos -w 2    -l 1    -ratio 2 -fingers 4

@@ -9,15 +9,15 @@ digital logic, with a folded-cascode OTA as its neighbour; see docs/review.md fo
 and signoff/pending for what is not.
 
 Built now: the row of fingers with shared diffusion (lib/mosrow.tcl), the interdigitated current
-mirror with end dummies, optional cascode row and optional split sources (lib/mirror.tcl), the
-common-centroid differential pair, a cross-quad of two rows drawn as its own mirror image about
-its tail rail (lib/diffpair.tcl), the P-tap and N-tap guard rings (lib/guardring.tcl), the
-unit-resistor array of res_xhigh_po with end dummies and trim taps (lib/resarray.tcl), and the
-MiM capacitor array of cap_mim_m3_1 units in groups about one centroid, in a ring of dummies,
-each group's top plate on shielded metal4 wires (lib/mimarray.tcl), over the sweep in
-design/prims/sweep.tcl. The guard rings are signed off inside every primitive instance that
-draws one, not as cells of their own: signoff's LVS rejects a cell with no device ("the
-schematic holds no device").
+mirror with end dummies, one or more outputs, an optional cascode row of its own size and
+optional split sources (lib/mirror.tcl), the common-centroid differential pair, a cross-quad of
+two rows drawn as its own mirror image about its tail rail (lib/diffpair.tcl), the P-tap and
+N-tap guard rings (lib/guardring.tcl), the unit-resistor array of res_xhigh_po with end dummies
+and trim taps (lib/resarray.tcl), and the MiM capacitor array of cap_mim_m3_1 units in groups
+about one centroid, in a ring of dummies, each group's top plate on shielded metal4 wires
+(lib/mimarray.tcl), over the sweep in design/prims/sweep.tcl. The guard rings are signed off
+inside every primitive instance that draws one, not as cells of their own: signoff's LVS rejects
+a cell with no device ("the schematic holds no device").
 
 ## Set-up and the two commands
 
@@ -138,7 +138,9 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share
-                    (sweep_params.tcl, overdrive_search.tcl)
+                    (sweep_params.tcl, overdrive_search.tcl); mirror_bias.tcl also sets
+                    each cascode gate (cascode_gate.tcl) and checks every cascoded mirror
+                    saturated at tt, ss and ff from -40 to 125 C (mirror_headroom.tcl)
     signoff/        prims.toml, bmr.toml, the locked *.limits.toml copies, pending
     tests/          all.tcl (tcltest; it also runs every tests/*.test file), cases/ (inputs
                     written here), fixtures/ (files taken from elsewhere), faults/ (planted

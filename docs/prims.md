@@ -15,10 +15,72 @@ build/signoff/prims/spec/res/ and spec/mim/), verdict SIGNOFF PASS: drc, lvs and
 all thirty-five cells, every one extracted with wire resistance ("rc"), and res_taps and
 mim_ratio are met at all fifteen corners.
 
+## The mirror's options
+
+bricks::mirror draws one input device A and one or more outputs B, C, D ... in a row of
+fingers with shared diffusion about one common centroid, with a dummy finger at each end.
+bricks::mirror_params checks its options before anything is drawn or written.
+
+| option | what it sets | taken |
+|---|---|---|
+| -type nmos\|pmos | the kit's nfet_01v8 or pfet_01v8 | nmos or pmos |
+| -w W, -l L | every finger of the main row | on the 5 nm grid, W from 0.42 um and L from 0.15 um |
+| -ratio R | N for 1:N, or a list of the devices' shares, A first ({1 1 1}, {1 2 4}) | whole numbers of 1 or more, 2 to 8 devices |
+| -fingers F | fingers of A; device k has F x R(k) / R(A) | even, 2 or more, and every device's count whole and even |
+| -pattern P | the main row's fingers, one letter a finger, in place of the derived pattern | each device's fingers exactly, a pair of fingers one device |
+| -cascode 0\|1 | a cascode row above, gates on VC, main gates on IN | 0 or 1 |
+| -cascode_w, -cascode_l | every finger of the cascode row (default the main row's) | as -w and -l |
+| -cascode_fingers, -cascode_ratio | fingers of cascode A and the cascodes' shares (default those of the main row) | as -fingers and -ratio, with as many devices as the main row |
+| -split 0\|1 | a source port for each device, the diffusion broken between them | 0 or 1 |
+
+The first entry of a ratio need not be 1. With {2 1} and 4 fingers of A, B has 2 fingers and
+carries half the input current. A ratio of one entry is the single number, so {4} is 1:4. Any
+cascode option without -cascode 1 is refused.
+
+The ports, in this order:
+
+| port | net |
+|---|---|
+| IN | drain of A (of cascode A with a cascode), and every main gate |
+| OUT, or OUT1, OUT2 ... | drain of B, or of B, C ... with several outputs |
+| VC | the cascode gates, with -cascode 1 |
+| S, or SA, SB ... | the sources, one port for each device with -split 1 |
+| B | the guard ring, the devices' only body tie |
+
+Main device k's drain is the inner net X<k>, under cascode k's source.
+
+The pattern is a palindrome of units of two fingers that share a drain. Its left half is dealt
+one unit at a time to the device furthest behind its share of that half, the later letter on a
+tie, and a device with an odd number of units takes the middle. So at most one device may have
+an odd number of units, or no common centroid exists and the proc says which devices are odd.
+For two devices this gives the same patterns as before several outputs were added, and every
+earlier instance of the sweep draws as it did. For example 1:2:4 with 2 fingers of A gives
+D CC BB CC AA CC BB CC D.
+
+The cascode row derives its own pattern from its own counts. Where both rows have one pattern
+and one gate length, their fingers line up. The main row's diffusion then breaks where the
+cascode row's does, and both rows reach one set of X rails between them, as before. Otherwise
+the strips of the two rows would meet on metal1 between the rows, so each row gets its own set
+of X rails, and each pair is joined by a metal1 column beside the rows, right of the VC riser.
+
 ## mirror_ratio: worst |Iout / (ratio x Iin) - 1| over the fifteen corners (limit 1%)
 
 Input current for an overdrive of 0.2 V of the input device at tt, 27 C
-(benches/prims/mirror_bias.inc); both drains at one voltage; extraction "rc".
+(benches/prims/mirror_bias.inc); every drain at V(IN); extraction "rc". Sources and bodies sit
+on the rail, VSS for NMOS and VDD for PMOS, split sources included. An instance with several
+outputs is judged by the largest error among them. A cascode gate sits at the voltage
+that leaves 0.35 V across main device A under cascode A at tt, 27 C, found with cascode A's own
+size. mirror_bias.tcl then runs each cascoded mirror's netlist at tt, ss and ff at -40, 27 and
+125 C and writes nothing unless every device stays in saturation. It writes the least margin
+into mirror_bias.inc, which is 53 mV (main device A of the reference's PMOS mirror at ss, -40 C).
+
+The first twelve rows were measured before several outputs came, in the runs named at the top
+of this page. The seven instances below them were added
+with several outputs and the cascode row's own sizes, and their figures are from
+`signoff run signoff/prims.toml` on commit 373d2b4 (verdict SIGNOFF PASS, 42 cells). That run
+read the first twelve rows again to three decimals, except mirror_p_casc_1to1_w2_l1_f4 at
+0.022 %. Its cascode gate moved from 0.260 to 0.179 V, as the generator now finds it with the
+cascode's source 0.35 V off the rail, body effect included.
 
 | instance | pattern | worst ratio_err_pct | at |
 |---|---|---|---|
@@ -27,13 +89,20 @@ Input current for an overdrive of 0.2 V of the input device at tt, 27 C
 | mirror_n_1to2_w2_l1_f4 | DBBAABBBBAABBD | 0.050 | ff_rh_m40 |
 | mirror_n_1to1_w2_l0p5_f16 | DBBAABBAABBAABBAAAABBAABBAABBAABBD | 0.187 | ff_rh_m40 |
 | mirror_n_1to2_w8_l4_f2 | DBBAABBD | 0.115 | ff_rh_m40 |
-| mirror_p_1to2_w0p42_l0p15_f2 | DBBAABBD | **0.237** | ff_rh_m40 |
+| mirror_p_1to2_w0p42_l0p15_f2 | DBBAABBD | 0.237 | ff_rh_m40 |
 | mirror_p_1to4_w4_l2_f2 | DBBBBAABBBBD | 0.003 | ff_rh_m40 |
 | mirror_p_1to1_w8_l4_f4 | DBBAAAABBD | 0.025 | ff_rh_m40 |
 | mirror_p_1to1_w1_l0p5_f8 | DBBAABBAAAABBAABBD | 0.017 | ff_rh_m40 |
 | mirror_n_casc_1to1_w2_l0p5_f4 | DBBAAAABBD | 0.071 | ff_rh_m40 |
 | mirror_p_casc_1to1_w2_l1_f4 | DBBAAAABBD | 0.023 | ff_rh_m40 |
 | mirror_n_split_1to4_w1_l4_f2 | DBBBBAABBBBD | 0.022 | ff_rh_m40 |
+| mirror_n_1to1to1_w2_l1_f4 | DCCBBAAAABBCCD | 0.072 | ff_rh_m40 |
+| mirror_p_1to2to4_w1_l1_f2 | DCCBBCCAACCBBCCD | 0.017 | ff_rh_m40 |
+| mirror_p_split_1to1to1_w2_l0p5_f4 | DCCBBAAAABBCCD | 0.347 | ff_rh_m40 |
+| mirror_p_casc_1to2to4_w2_l1_f2 | DCCBBCCAACCBBCCD | 0.070 | ff_rh_m40 |
+| mirror_n_casc_1to2to4_w1_l1_f2_casc_w2_l0p5 | DCCBBCCAACCBBCCD | 0.063 | ff_rh_m40 |
+| mirror_p_casc_1to1to1_w4_l1_f4_casc_w8_l0p5 | DCCBBAAAABBCCD | 0.030 | ff_rh_m40 |
+| mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8 | DBBBBAABBBBD, cascodes DBBAABBAAAABBAABBD | **0.764** | ss_rh_125 |
 
 The error is all wiring resistance: the same bench on a "c" extraction (no wire resistance,
 `signoff sim` at tt_27 on a copy of the configuration) gives under 1e-5 %. Magic extracts each
@@ -43,13 +112,25 @@ dummies (always of the output device) saw half the source drop of the others, an
 mirror_p_1to2_w0p42_l0p15_f2 read 1.23% at tt_27. A strip shared by two units now has a
 contact column for each finger, and the worst reads 0.21% at tt_27 and 0.237% over all corners.
 
-## mirror_sigma (stretch): mirror_n_split_1to4_w1_l4_f2, 30 mismatch samples
+The reference's NMOS core is the worst. Its cascodes M1C and M2C are equal while M2 carries four
+times M1's current, so M2C needs more gate drive and M2's drain sits lower. On the schematic at
+tt, 27 C, V(XA) is 0.349 V and V(XB) 0.298 V, and the error is already 0.57 %. The extracted run
+reads 0.587 % at tt_27 and 0.764 % at ss_rh_125, so the wiring adds little.
+
+## mirror_sigma (stretch): the reference's NMOS core, 30 mismatch samples
+
+The row's about text names "the mirror that the reference uses". It was measured on
+mirror_n_split_1to4_w1_l4_f2, the core as it stood before the cascodes came. benches/prims/mirror_mc.sp
+now measures mirror_n_casc_split_1to4_w1_l4_f2_casc_1to1_w4_l1_f8, which holds M1, M2 and their
+cascodes at the reference's sizes. Its main devices are those of the earlier instance, and the
+cascodes add a little mismatch of their own.
 
 | run | corner | sigma of (Iout / (4 Iin) - 1) x 100 |
 |---|---|---|
 | `signoff run signoff/prims.toml` (the CI run of issue 2) | tt_m40 | 1.49% |
 | `signoff sim signoff/prims.toml mirror_mc --samples 30 --corner tt_27` | tt_27 | 1.32% |
 | `signoff run signoff/prims.toml` (the sign-off run of issue 4) | tt_27 | 1.32% |
+| `signoff run signoff/prims.toml` on commit 373d2b4, the NMOS core with its cascodes | tt_27 | 1.41% |
 
 The lock's stretch rows with samples now name their corner, tt_27, as its heading does
 (corners = ["tt_27"]); the run of issue 2 took signoff's first typical corner, tt_m40, before
