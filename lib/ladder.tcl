@@ -1,7 +1,4 @@
-# Draws a ladder test cell: a resistor array and its switch row as sub-cells, wired as the reference wires them
-# The switch row sits below the array, their left edges in line. Each net of both sub-cells
-# gets a metal3 strap from one's rail to the other's, a via2 at each end; each guard ring is
-# tied to the body net's rail of its own sub-cell by a via1 and a metal2 bar.
+# Ladder test cell: a resistor array and its switch row as sub-cells, wired together
 proc bricks::ladder {args} {
     set p [ladder_params {*}$args]
     units internal
@@ -15,6 +12,7 @@ proc bricks::ladder {args} {
     set rs [switchrow {*}[dict get $p switch_args]]
     load $top -silent
 
+    # Switch row below the array, left edges in line
     lassign [dict get $ra bbox] ax1 ay1 ax2 ay2
     lassign [dict get $rs bbox] sx1 sy1 sx2 sy2
     set dx [expr {$ax1 - $sx1}]
@@ -34,7 +32,7 @@ proc bricks::ladder {args} {
         dict set sports $n [list [lindex $v 0] [{*}$shift [lindex $v 1] $dx $dy]]
     }
 
-    # Straps, the body net's first so that it lies next to the rings
+    # A metal3 strap a shared net, the body net's first
     set nets [concat [list $body] [lsearch -all -inline -not -exact [dict get $p shared] $body]]
     set h3 [expr {[rule via2.1a] / 2.0 + [rule met3.4]}]
     set pitch3 [expr {2*$h3 + [rule met3.2]}]
@@ -60,7 +58,7 @@ proc bricks::ladder {args} {
         set x [expr {$x + $pitch3}]
     }
 
-    # Rings to the body rail
+    # Each ring to its own sub-cell's body rail
     foreach ports [list $aports $sports] {
         lassign [lindex [dict get $ports B] 1] bx1 by1 bx2 by2
         lassign [lindex [dict get $ports $body] 1] rx1 ry1 rx2 ry2

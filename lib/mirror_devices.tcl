@@ -1,5 +1,4 @@
-# A ratio (N for 1:N, or a list, A first) and A's fingers as every device's ratio and fingers.
-# The first entry may be any whole number: {2 1} halves the input current.
+# Every device's share and fingers from a mirror's ratio and A's fingers
 proc bricks::mirror_devices {what ratio fingers} {
     if {[catch {llength $ratio} n] || $n < 1 || $n > 8} {
         error "bricks: $what ratio '$ratio' must be a whole number or a list of 2 to 8 of them"

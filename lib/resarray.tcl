@@ -1,11 +1,4 @@
-# Draws a unit-resistor array into the current edit cell (docs/prims.md, its options).
-# Units of res_xhigh_po stand as vertical strips in rows, at the pitch of poly.2, with an end
-# dummy at both ends of every row. The serpentine runs left to right in even rows and back in
-# odd ones; inside a row metal1 bars join the units at top and bottom in turn, and a folded
-# row ends at its top just below the next row's first unit, joined by a short metal1 link.
-# Every port but B is a metal2 rail in the channel beside the row ends it reaches, several
-# rails of one net joined by a metal3 strap at the array's right side.
-# Returns a dict: bbox, ports (name -> {layer box}), pattern, params.
+# Unit-resistor array of res_xhigh_po folded into rows (docs/prims.md, the resistor array)
 proc bricks::resarray {args} {
     set p [resarray_params {*}$args]
     units internal

@@ -1,8 +1,4 @@
 # A row of MOS switches, each device an island of its own, in one guard ring
-# Every device is a mosrow of its own fingers with its own poly strap and li bus above the
-# diffusion. The islands stand apart so that each bus can run on past its island's left end to
-# a metal1 riser in the gap (gate_connector), clear of every drain riser. Source nets have their
-# metal2 rails below the row, all other nets above it, each net once.
 proc bricks::switchrow {args} {
     set p [switchrow_params {*}$args]
     units internal
@@ -19,10 +15,11 @@ proc bricks::switchrow {args} {
     # 0.1 um of air before the rails.
     set below [expr {[rule poly.8] + 0.10}]
     set above [expr {$pcd + $c + [rule licon.8a] + 0.10}]
-    # A riser and m1.2 on both sides of it
+    # Islands stand apart: each gate bus runs on past its island's left end to a metal1 riser in
+    # the gap (gate_connector), clear of every drain riser, with m1.2 on both sides of it.
     set gap [expr {max([rule difftap.3], 2*($half + [rule m1.2]))}]
 
-    # Rails below
+    # Source rails below the row, every other net's above it
     set sources {}
     foreach d $devices { lappend sources [dict get $d source] }
     set low {}; set high {}

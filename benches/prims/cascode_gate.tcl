@@ -1,5 +1,4 @@
-# Gate voltage of each cascode device at its current, its source vds from the rail
-# (tt, 27 C, one op run). Returns a dict name -> gate voltage from ground.
+# Gate voltage of each cascode device at its current, tt, 27 C
 proc cascode_gate {devices vds vdd dir} {
     if {[dict size $devices] == 0} { return [dict create] }
     if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }

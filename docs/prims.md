@@ -15,6 +15,13 @@ build/signoff/prims/spec/res/ and spec/mim/), verdict SIGNOFF PASS: drc, lvs and
 all thirty-five cells, every one extracted with wire resistance ("rc"), and res_taps and
 mim_ratio are met at all fifteen corners.
 
+The reference's sub-cells (issue 18): from `signoff run signoff/prims.toml` on commit 9f29aa1,
+verdict SIGNOFF PASS. drc, lvs and pex pass on all fifty-five cells, mirror_ratio, pair_offset,
+res_taps, mim_ratio and the project's row ladder_r are met at all fifteen corners, and both
+planted faults are caught. The new cells are seven mirrors of several outputs or a cascode row
+of its own size, five folded or chained resistor arrays, seven switch rows and the ladder test
+cell. `make ringcheck` passes all forty-one guarded cells.
+
 ## The mirror's options
 
 bricks::mirror draws one input device A and one or more outputs B, C, D ... in a row of
@@ -392,7 +399,7 @@ R = V(NS) / I of each. The codes of one bit give every bit's weight alone, so th
 bits show as well as a wrong weight. It prints r_err_pct, the largest |R_dut / R_sch - 1| x 100
 over those codes, and both resistances at codes 0, 1, 63, 64 and 127 in kOhm for the datasheet.
 A code at which no current into NS can be read stops the run with an error, and no figure is
-printed. The bench is not in signoff/prims.toml yet, as the cell is not drawn.
+printed.
 
 | port | what it is |
 |---|---|
@@ -431,6 +438,32 @@ switches, and the switch in series with branch 6 accounts for the difference.
 
 One run takes 5.4 s on one core at tt_27, of which 4.9 s is ngspice reading the kit's `.lib`
 and 0.5 s the ten codes' ops on both ladders.
+
+## The ladder test cell
+
+ladder_w0p35_l9p85_bits7 (lib/ladder.tcl) holds the reference's ladder array,
+res_w0p35_l9p85_u132_ladder_rows3_ring, and its switch row, switch_n_w5_l0p15_f2_c7_ladder, as
+sub-cells of one cell, with the very options of those two sweep instances (tests/ladder.test
+holds them equal). The switch row sits below the array, and each net that both hold (B0 to B6
+and VSS) runs on a metal3 strap from the one's metal2 rail to the other's, as the reference's
+top will wire them. Each guard ring is tied to its own sub-cell's VSS rail, so the substrate is
+VSS, and the cell's ports are NS, VSS and TRIM0 to TRIM6. Magic writes the sub-cells beside the
+cell, and signoff flattens it for drc and lvs and extracts it with "rc" for the bench.
+
+No row of the specification names this figure, so signoff/prims.toml holds it to a row of the
+project's own, ladder_r, at the 1 % of res_taps. It is met at every corner. The drawn ladder
+reads higher than the schematic's at every code, most at code 127, where all seven branches
+conduct in parallel and the leads and straps weigh most against the ladder's own 26 kOhm.
+
+| corners | r_err_pct | R at code 0, kOhm (drawn, schematic) | R at code 127, kOhm (drawn, schematic) |
+|---|---|---|---|
+| tt_27 | 0.201 | 90.622, 90.549 | 26.082, 26.029 |
+| ss_rh and ff_rh, every temperature | 0.175 | 104.20, 104.12 (27 C) | 29.983, 29.931 (27 C) |
+| ss_rl and ff_rl, every temperature | 0.237 | 77.048, 76.973 (27 C) | 22.183, 22.130 (27 C) |
+| worst | 0.237 | | ff_rl_m40 |
+
+The figures are from `signoff run signoff/prims.toml` on commit 9f29aa1. The cell measures
+2006 um2, the array 1556 um2 and the switch row 197 um2 of it.
 
 ## Looking at a layout
 
