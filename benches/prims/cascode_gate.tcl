@@ -20,13 +20,7 @@ proc cascode_gate {devices vds vdd dir} {
         incr k
     }
     append deck $control ".endc\n.end\n"
-    file mkdir $dir
-    bricks::write_text [file join $dir cascode.sp] $deck
-    # In its own folder: ngspice writes its model check (bsim4v5.out) where it runs.
-    set here [pwd]
-    cd $dir
-    try { set log [exec ngspice -b cascode.sp 2>@1] } finally { cd $here }
-    if {[regexp -line {^.*(Error|error:).*$} $log bad]} { error "ngspice: $bad" }
+    set log [ngspice_run $dir cascode.sp $deck]
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp {^gate (\S+) (\S+)} $line -> name v]} {

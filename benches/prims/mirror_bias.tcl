@@ -10,6 +10,7 @@ set vov [expr {$argc > 2 ? [bricks::number [lindex $argv 2] overdrive] : 0.2}]
 set vds_main 0.35
 set vdd 1.8
 source [file join $here sweep_params.tcl]
+source [file join $here ngspice_run.tcl]
 source [file join $here sweep_name.tcl]
 source [file join $here overdrive_search.tcl]
 source [file join $here cascode_gate.tcl]

@@ -50,11 +50,7 @@ proc mirror_headroom {cells bias gates vdd dir} {
             set corner ${process}_[string map {- m} $temp]
             set deck "* mirror headroom at $corner\n$section.temp $temp\n$circuit"
             append deck ".control\nset num_threads=1\nop\n$control.endc\n.end\n"
-            bricks::write_text [file join $dir headroom_$corner.sp] $deck
-            set here [pwd]
-            cd $dir
-            try { set log [exec ngspice -b headroom_$corner.sp 2>@1] } finally { cd $here }
-            if {[regexp -line {^.*(Error|error:).*$} $log bad]} { error "ngspice at $corner: $bad" }
+            set log [ngspice_run $dir headroom_$corner.sp $deck]
             set found [headroom_least $found $log $corner]
         }
     }

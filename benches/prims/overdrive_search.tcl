@@ -41,13 +41,7 @@ proc overdrive_search {devices vov dir} {
         incr k
     }
     append deck $control ".endc\n.end\n"
-    file mkdir $dir
-    bricks::write_text [file join $dir bias.sp] $deck
-    # In its own folder: ngspice writes its model check (bsim4v5.out) where it runs.
-    set here [pwd]
-    cd $dir
-    try { set log [exec ngspice -b bias.sp 2>@1] } finally { cd $here }
-    if {[regexp -line {^.*(Error|error:).*$} $log bad]} { error "ngspice: $bad" }
+    set log [ngspice_run $dir bias.sp $deck]
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp {^nohit (\S+)} $line -> name]} { error "no $vov V overdrive found for $name" }

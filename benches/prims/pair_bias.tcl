@@ -21,6 +21,7 @@ set vtail 0.25
 set vload 0.6
 set vdd 1.8
 source [file join $here sweep_params.tcl]
+source [file join $here ngspice_run.tcl]
 source [file join $here sweep_name.tcl]
 source [file join $here overdrive_search.tcl]
 

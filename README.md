@@ -142,9 +142,10 @@ the sign-off ends SIGNOFF OPEN. docs/bmr.md gives the circuit, its figures and w
     benches/prims/  mirror.sp, mirror_mc.sp, pair.sp, pair_mc.sp, res.sp, mim.sp, ladder.sp;
                     mirror_bias.tcl and pair_bias.tcl, which write mirror_bias.inc and
                     pair_bias.inc with the sweep reader and search they share
-                    (sweep_params.tcl, overdrive_search.tcl); mirror_bias.tcl also sets
-                    each cascode gate (cascode_gate.tcl) and checks every cascoded mirror
-                    saturated at tt, ss and ff from -40 to 125 C (mirror_headroom.tcl);
+                    (sweep_params.tcl, overdrive_search.tcl, ngspice_run.tcl);
+                    mirror_bias.tcl also sets each cascode gate (cascode_gate.tcl) and checks
+                    every cascoded mirror saturated at tt, ss and ff from -40 to 125 C
+                    (mirror_headroom.tcl);
                     ladder_schematic.tcl, which copies the reference's ladder into
                     ladder_schematic.inc
     signoff/        prims.toml, bmr.toml, the locked *.limits.toml copies, pending
