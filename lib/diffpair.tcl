@@ -30,9 +30,9 @@ proc bricks::diffpair {args} {
     set type [dict get $p type]
     set w [dict get $p w]; set l [dict get $p l]
     set pcd [expr {$type eq "nmos" ? [rule licon.14] : [rule licon.9]}]
-    # Metal2 rails as in the mirror (wider than a via1 pad, m2.2 and more apart); the tail,
-    # which carries both currents, twice as wide.
-    set rw 0.30
+    # The tail, which carries both currents, twice as wide as the other rails
+    variable rail_width
+    set rw $rail_width
     set gap 0.20
     set tw [expr {2 * $rw}]
     # Between a row and its nearest rail: a strap or a contact head (pcd + contact + licon.8a)

@@ -13,10 +13,10 @@ proc bricks::mirror {args} {
     set units [dict get $p units]
     set cascode_units [dict get $p cascode_units]
     set pcd [expr {$type eq "nmos" ? [rule licon.14] : [rule licon.9]}]
-    # Metal2 rails: wider than a via1 pad (via.1a + 2 x m2.4 = 0.26) to keep their resistance
-    # low, m2.2 and more apart.
-    set rw 0.30
-    set rp 0.50
+    variable rail_width
+    variable rail_pitch
+    set rw $rail_width
+    set rp $rail_pitch
     # Below a row: the dummy gate heads (pcd + contact + licon.8a); above: strap and bus; each
     # with 0.1 um of air before the rails, which are on metal2 and need no rule from them.
     set below [expr {$pcd + [rule licon.1] + [rule licon.8a] + 0.10}]
@@ -111,7 +111,8 @@ proc bricks::mirror {args} {
         set lower [expr {($a + $b) / 2.0}]
         lassign [dict get $rails X${d}_cascode] a b
         set higher [expr {($a + $b) / 2.0}]
-        rect m1 [expr {$x - $half}] [expr {$lower - $pad}] [expr {$x + $half}] [expr {$higher + $pad}]
+        rect m1 [expr {$x - $half}] [expr {$lower - $pad}] \
+            [expr {$x + $half}] [expr {$higher + $pad}]
         via1 $x $lower
         via1 $x $higher
     }
@@ -120,10 +121,10 @@ proc bricks::mirror {args} {
     set ports [dict get $p ports]
     set ring [device_ring $type [list $xl $ybot $xr $ytop] $ports]
     set portboxes [rail_ports $ports $rails $xl $xr $ring]
-    set pattern D[join [lmap u $units {string repeat $u 2}] ""]D
+    set pattern [pattern_text $units]
     set result [dict create bbox [dict get $ring bbox] ports $portboxes pattern $pattern params $p]
     if {$cascode} {
-        dict set result cascode_pattern D[join [lmap u $cascode_units {string repeat $u 2}] ""]D
+        dict set result cascode_pattern [pattern_text $cascode_units]
     }
     return $result
 }

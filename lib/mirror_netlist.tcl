@@ -20,13 +20,12 @@ proc bricks::mirror_netlist {name args} {
                 params [concat $geo m $f]]
         }
     }
-    set pattern [join [lmap u [dict get $p units] {string repeat $u 2}] ""]
     set comment "$name: [dict get $p type] mirror [join [dict get $p ratio] :],\
-        W=[dict get $p w] L=[dict get $p l], finger pattern D${pattern}D"
+        W=[dict get $p w] L=[dict get $p l], finger pattern [pattern_text [dict get $p units]]"
     if {$cascode} {
-        set cp [join [lmap u [dict get $p cascode_units] {string repeat $u 2}] ""]
         append comment "\ncascode W=[dict get $p cascode_w] L=[dict get $p cascode_l]\
-            [join [dict get $p cascode_ratio] :], finger pattern D${cp}D"
+            [join [dict get $p cascode_ratio] :],\
+            finger pattern [pattern_text [dict get $p cascode_units]]"
     }
     append comment "\nwritten by bricks::mirror_netlist from its parameters"
     return [netlist $name [dict get $p ports] $devs $comment]

@@ -28,19 +28,21 @@ proc bricks::mirror_params {args} {
     if {!$cascode && [llength $extra]} {
         error "bricks: mirror [join $extra {, }] given without -cascode 1"
     }
-    set cw $w; set cl $l
-    if {[dict exists $p -cascode_w]} { set cw [dict get $p -cascode_w] }
-    if {[dict exists $p -cascode_l]} { set cl [dict get $p -cascode_l] }
+    set cascode_w $w; set cascode_l $l
+    if {[dict exists $p -cascode_w]} { set cascode_w [dict get $p -cascode_w] }
+    if {[dict exists $p -cascode_l]} { set cascode_l [dict get $p -cascode_l] }
     set cascode_fingers $fingers
     set cascode_units $units
     set cascode_ratio $ratio
     if {$cascode} {
-        check_mos $type $cw $cl
-        set cf [expr {[dict exists $p -cascode_fingers] ? [dict get $p -cascode_fingers] : [lindex $fingers 0]}]
-        set cr [expr {[dict exists $p -cascode_ratio] ? [dict get $p -cascode_ratio] : $ratio}]
-        lassign [mirror_devices "mirror cascode" $cr $cf] cascode_ratio cascode_fingers
+        check_mos $type $cascode_w $cascode_l
+        set given_fingers [lindex $fingers 0]
+        if {[dict exists $p -cascode_fingers]} { set given_fingers [dict get $p -cascode_fingers] }
+        set given_ratio $ratio
+        if {[dict exists $p -cascode_ratio]} { set given_ratio [dict get $p -cascode_ratio] }
+        lassign [mirror_devices "mirror cascode" $given_ratio $given_fingers] cascode_ratio cascode_fingers
         if {[llength $cascode_ratio] != [llength $ratio]} {
-            error "bricks: mirror cascode ratio '$cr' has [llength $cascode_ratio] devices,\
+            error "bricks: mirror cascode ratio '$given_ratio' has [llength $cascode_ratio] devices,\
                 the main row [llength $ratio]"
         }
         # A cascode row of the main row's fingers keeps its pattern, a given one included.
@@ -67,7 +69,7 @@ proc bricks::mirror_params {args} {
     lappend ports B
     return [dict create type $type model $model w [number $w W] l [number $l L] \
         ratio $ratio fingers $fingers devices $letters drains $drains units $units \
-        cascode $cascode cascode_w [number $cw "cascode W"] cascode_l [number $cl "cascode L"] \
+        cascode $cascode cascode_w [number $cascode_w "cascode W"] cascode_l [number $cascode_l "cascode L"] \
         cascode_ratio $cascode_ratio cascode_fingers $cascode_fingers \
         cascode_units $cascode_units split $split ports $ports]
 }

@@ -1,27 +1,12 @@
-# Plans a row of fingers with shared diffusion, without drawing: where each finger, strip and
-# diffusion island lies along x. Used by mosrow to draw and by callers to place rails.
-#   units   list of dicts {dev NAME outer NET middle NET}: a unit is S f D f S, two fingers of
-#           device NAME around a middle strip, outer strips on net `outer`. A unit whose two
-#           fingers or two outer strips differ gives `devs {LEFT RIGHT}` in place of dev, or
-#           `left NET right NET` in place of outer (a differential pair's middle unit,
-#           D f S f D, has A on one side of the shared tail and B on the other). A unit
-#           of one finger, L f R, gives `fingers 1 dev NAME left NET right NET` and no middle.
-#   dummies 1 to add a dummy finger at each end of the row, tied to the net of the strip it
-#           shares with the end unit.
-#   breaks  unit boundaries (k: between unit k and k+1) where the diffusion is broken even
-#           though the facing strips are on one net (to align rows that are stacked).
-# Adjacent units share their facing strip when both are on one net and no break is asked for;
-# otherwise the diffusion is broken (difftap.3). Strip widths come from the contact rules:
-# a shared strip is licon.11 + licon.1 + licon.11, an end strip licon.11 + licon.1 + licon.5c.
-# A strip shared by two units carries the current of two fingers of different units, so it
-# gets a contact column for each (licon.11 off each gate, ct.2 apart): every active finger
-# then reaches its outer strip through one contact of its own, as at the row's ends, and no
-# finger's source sees more contact resistance than another's.
+# Plans a row of fingers with shared diffusion along x, without drawing (docs/prims.md, the row)
 proc bricks::mosrow_plan {l units dummies {breaks {}} {x0 0.0}} {
     if {[llength $units] == 0} { error "bricks: a row needs at least one unit" }
     set l [number $l "L"]
     set c [rule licon.1]
     set g [rule licon.11]
+    # Strips: shared, at an end, and shared by two units. The last carries two fingers of
+    # different units, so it gets a contact column for each, and no finger's source sees more
+    # contact resistance than another's.
     set sw [expr {2*$g + $c}]
     set ew [expr {$g + $c + [rule licon.5c]}]
     set dw [expr {2*$g + 2*$c + [rule ct.2]}]

@@ -22,8 +22,10 @@ proc bricks::resarray {args} {
     set row [expr {$nc*$c + ($nc-1)*[rule ct.2]}]
     # Risers are as wide as a via1's metal1 pad.
     set rw [expr {[rule via.1a] + 2*[rule via.4a]}]
-    set railw 0.30
-    set railp 0.50
+    variable rail_width
+    variable rail_pitch
+    set railw $rail_width
+    set railp $rail_pitch
     set gap 0.30
 
     # Place of unit k: its row, its column, and whether it enters at its top

@@ -1,7 +1,4 @@
-# The SPICE netlist of a unit-resistor array, from the same parameters as bricks::resarray:
-# one res_xhigh_po line a unit (the kit's model takes one w and one l), unit k along the
-# serpentine as its chain joins it, then the two end dummies of every row and the fill of a
-# short last row, both ends of each on the dummy net. Every body is B.
+# A unit-resistor array's netlist: a line a unit along the serpentine, then the dummies
 proc bricks::resarray_netlist {name args} {
     set p [resarray_params {*}$args]
     set model [dict get $p model]

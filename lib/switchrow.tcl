@@ -8,9 +8,10 @@ proc bricks::switchrow {args} {
     set pcd [expr {$type eq "nmos" ? [rule licon.14] : [rule licon.9]}]
     set c [rule licon.1]
     set half [expr {[rule via.1a]/2.0 + [rule via.4a]}]
-    # Rails as the mirror's
-    set rw 0.30
-    set rp 0.50
+    variable rail_width
+    variable rail_pitch
+    set rw $rail_width
+    set rp $rail_pitch
     # Below a row only the gates' endcaps, above it the straps or contact heads, each with
     # 0.1 um of air before the rails.
     set below [expr {[rule poly.8] + 0.10}]

@@ -250,6 +250,17 @@ proc standin_bench {name edits deck} {
     return "[string range $text 0 [expr {$at - 1}]][bench_after_dut $deck]"
 }
 
+# Magic's DRC reasons for the whole of the cell loaded last, sub-cells included
+proc drc_reasons {} {
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set reasons {}
+    foreach {why boxes} [drc listall why] { lappend reasons $why }
+    return $reasons
+}
+
 # The sweep of the project: a dict NAME -> {kind KIND args {...}} in file order.
 proc sweep_cells {} {
     return [bricks::read_sweep [file join $::root design prims sweep.tcl]]

@@ -72,6 +72,21 @@ test ladder-missing-switches-fails {a ladder without -switches fails} -body {
     lad_error -ports {NS VSS TRIM0} -body VSS -array $lad_array
 } -result {bricks: ladder needs -switches}
 
+test ladder-pmos-switches-fail {PMOS switches, whose N-tap ring cannot share the array's body net, fail} -body {
+    lad_error -ports {NS VSS TRIM0} -body VSS -array $lad_array \
+        -switches {-type pmos -w 1 -l 0.15 -fingers 2 -count 1 -drains {B0} -gates {TRIM0} -source VSS}
+} -match glob -result {bricks: ladder: the switches must be nmos*not pmos}
+
+test ladder-array-without-ring-fails {an array with a tap strip in place of a ring fails} -body {
+    lad_error -ports {NS VSS TRIM0} -body VSS -switches $lad_switches \
+        -array {-w 0.35 -l 2 -units 4 -ring 0 -chains {{1 NS F} {1 F VSS} {2 NS B0}}}
+} -result {bricks: ladder: the array needs -ring 1, as its ring is tied to the body net}
+
+test ladder-nets-differing-in-case-fail {an array net B0 beside a switch net b0 fails} -body {
+    lad_error -ports {NS VSS TRIM0} -body VSS -array $lad_array \
+        -switches {-type nmos -w 1 -l 0.15 -fingers 2 -count 1 -drains {b0} -gates {TRIM0} -source VSS}
+} -result {bricks: ladder: array net 'B0' and switch net 'b0' differ only in case}
+
 test ladder-bad-array-fails {the array's own checks hold inside a ladder} -body {
     lad_error -ports {NS VSS TRIM0} -body VSS -switches $lad_switches \
         -array {-w 0.36 -l 2 -units 4 -chains {{1 NS F} {1 F VSS} {2 NS B0}}}
@@ -104,15 +119,18 @@ test ladder-build-writes-sub-cells {build_cell writes the cell, its two sub-cell
     lsort [lmap f [glob -directory [file join $dir out] *] {file tail $f}]
 } -result {lt_small.mag lt_small.spice lt_small_array.mag lt_small_switches.mag}
 
-test ladder-small-drc-clean {Magic's DRC finds nothing in the small ladder} -body {
-    load lt_small
-    select top cell
-    drc check
-    drc catchup
-    set n [drc list count total]
-    select clear
-    set n
-} -result 0
+# A Magic of its own reads the cell from its file, as signoff does, sub-cells from beside it.
+test ladder-small-drc-clean {Magic's DRC finds nothing in the small ladder read from its file} -body {
+    set dir [file join $::scratch ladder_small]
+    bricks::write_text [file join $dir drc.tcl] [join [list \
+        "load [file join $dir out lt_small.mag] -silent" \
+        {puts "children [lsort [cellname list children lt_small]]"} \
+        "select top cell" "drc on" "drc check" "drc catchup" \
+        {puts "errors [drc list count total]"} "quit -noprompt"] \n]
+    set log [exec magic -dnull -noconsole \
+        -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc [file join $dir drc.tcl] 2>@1]
+    regexp -all -inline -line {^(?:children|errors) .*$} $log
+} -result {{children lt_small_array lt_small_switches} {errors 0}}
 
 test ladder-small-ringcheck-passes {the ring check passes the small ladder through its sub-cells} -body {
     set mag [file join $::scratch ladder_small out lt_small.mag]

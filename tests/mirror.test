@@ -81,10 +81,11 @@ test mirror-netlist-first-entry-not-one {ratio {2 1}: A has -fingers, B half as 
     "XA IN IN S B $nfet W=1 L=1 m=4" \
     "XB OUT IN S B $nfet W=1 L=1 m=2"]]
 
-test mirror-netlist-one-entry-is-one-to-n {ratio {4} is the single number 4, 1:4} -body {
-    expr {[bricks::mirror_netlist m14 -type nmos -w 1 -l 1 -ratio {4} -fingers 2] eq
-          [bricks::mirror_netlist m14 -type nmos -w 1 -l 1 -ratio 4 -fingers 2]}
-} -result 1
+test mirror-netlist-one-entry-is-one-to-n {ratio {4}, the single number 4: A 2 fingers, B 8} -body {
+    device_lines [bricks::mirror_netlist m14 -type nmos -w 1 -l 1 -ratio {4} -fingers 2]
+} -result [lsort [list \
+    "XA IN IN S B $nfet W=1 L=1 m=2" \
+    "XB OUT IN S B $nfet W=1 L=1 m=8"]]
 
 test mirror-netlist-cascode-sizes-ports {the reference's PMOS mirror: ports IN OUT1 OUT2 VC S B} -body {
     subckt_ports [bricks::mirror_netlist mp -type pmos -w 4 -l 1 -ratio {1 1 1} -fingers 4 \

@@ -336,13 +336,7 @@ proc res_drc_reasons {cell script} {
     }
     load $cell -silent
     uplevel #0 $script
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set reasons {}
-    foreach {why boxes} [drc listall why] { lappend reasons $why }
-    return $reasons
+    drc_reasons
 }
 
 test res-drc-shortest-clean {an array at l = 0.51 um, with taps and a ring, passes Magic's DRC} -body {
@@ -370,6 +364,17 @@ test res-drc-folded-taps-clean {13 units in 3 rows, taps in each row and on a li
 test res-drc-chains-ring-clean {three chains sharing nets in 2 rows, in a ring, pass Magic's DRC} -body {
     res_drc_reasons t_res_drc_chains {bricks::resarray -w 0.69 -l 1 -units 8 -rows 2 -ring 1 -taps 1 -chains {{3 A C} {4 C D} {1 A D}}}
 } -result {}
+
+# A chain that ends on a row's last unit: its HI riser and the next chain's LO riser stand in
+# one column and one channel, on different nets.
+test res-drc-chain-ends-at-row-end-clean {chains of 3 and 3 in rows of 3 pass Magic's DRC} -body {
+    res_drc_reasons t_res_drc_row_end {bricks::resarray -w 0.35 -l 2 -units 6 -rows 2 -chains {{3 A C} {3 D E}}}
+} -result {}
+
+test res-netlist-chain-ends-at-row-end {chains of 3 and 3 in rows of 3: A to C, then D to E} -body {
+    lmap line [device_lines [bricks::resarray_netlist t -w 0.35 -l 2 -units 6 -rows 2 \
+        -chains {{3 A C} {3 D E}}]] { lrange $line 0 3 }
+} -result {{XR1 A J1 B} {XR2 J1 J2 B} {XR3 J2 C B} {XR4 D J4 B} {XR5 J4 J5 B} {XR6 J5 E B} {XRD1 B B B} {XRD2 B B B} {XRD3 B B B} {XRD4 B B B}}
 
 # ---------------------------------------------------------------------------------------------
 # The reference's three arrays in the sweep, held to design/bmr/sizes.tcl.

@@ -176,13 +176,7 @@ test sw-build-one-device-one-finger {one device of one finger: ports D0 G0 S B} 
 # Magic's DRC reasons for the cell at PATH
 proc sw_drc {path} {
     load $path -silent
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set reasons {}
-    foreach {why boxes} [drc listall why] { lappend reasons $why }
-    return $reasons
+    drc_reasons
 }
 
 test sw-drc-clean {every drawn row passes Magic's DRC} -body {

@@ -2,7 +2,7 @@
 .include $ROOT/benches/prims/ladder_schematic.inc
 Vdd vdd 0 {vdd}
 
-* NS held at 0.1 V, where ns sits in the reference (62 to 127 mV over the codes at tt_27)
+* NS at 0.1 V: about 2.5 uA a branch across R at the middle code, as in the reference
 Vdut ns_dut 0 0.1
 Vsch ns_sch 0 0.1
 Xdut ns_dut 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 ladder_w0p35_l9p85_bits7

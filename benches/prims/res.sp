@@ -1,15 +1,4 @@
 * res: tap error of every resistor array instance of the sweep, no mismatch
-*
-* Each array's HI is on vdd, its LO, body B and dummy net on 0; one operating point. Each
-* printed figure is the largest, over the array's trim taps T<k>, of
-*   tap_err_pct = |V(T<k>) / V(HI) - k / N| x 100
-* where T<k> lies k of the N units up from LO. An array without trim taps has its inner
-* joints J1 to J(N-1) in their place: the layout labels each joint by the schematic's name.
-* An array of several chains has its nets driven so that every chain carries current, and
-* each labelled joint is held to the ratio that equal units give it. An array of one unit is
-* the upper half of a divider whose lower half is the kit's unit of the same size.
-* Prints once for every instance, after a line naming it.
-* Ports: HI LO T<k>... [dummy net] B, or the chains' nets in order.
 Vdd vdd 0 {vdd}
 
 * res_w0p35_l2_u4_taps3: 4 units, taps T1 T2 T3

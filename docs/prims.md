@@ -22,6 +22,24 @@ planted faults are caught. The new cells are seven mirrors of several outputs or
 of its own size, five folded or chained resistor arrays, seven switch rows and the ladder test
 cell. `make ringcheck` passes all forty-one guarded cells.
 
+## The row of fingers
+
+bricks::mosrow_plan places a row of fingers with shared diffusion along x, and bricks::mosrow
+draws it. Every transistor primitive is built on them. A row is a list of units, each a dict.
+
+| unit | fingers | keys |
+|---|---|---|
+| S f D f S | two fingers of one device round a middle strip | dev NAME, outer NET, middle NET |
+| D f S f D of a pair | two devices' fingers round a shared tail | devs {LEFT RIGHT}, left NET, right NET, middle NET |
+| L f R | one finger | fingers 1, dev NAME, left NET, right NET |
+
+Neighbouring units share their facing strip when both are on one net, unless a break is asked
+for there (stacked rows line up so), and otherwise the diffusion is broken by difftap.3. With
+dummies, a dummy finger stands at each end, tied to the net of the strip it shares with the end
+unit. A strip is licon.11 + licon.1 + licon.11 wide where shared and licon.11 + licon.1 +
+licon.5c at an end. A strip shared by two units has a contact column for each of its two
+fingers, so every finger reaches its outer strip through one contact of its own.
+
 ## The mirror's options
 
 bricks::mirror draws one input device A and one or more outputs B, C, D ... in a row of
@@ -72,8 +90,9 @@ of X rails, and each pair is joined by a metal1 column beside the rows, right of
 
 ## mirror_ratio: worst |Iout / (ratio x Iin) - 1| over the fifteen corners (limit 1%)
 
-Input current for an overdrive of 0.2 V of the input device at tt, 27 C
-(benches/prims/mirror_bias.inc); every drain at V(IN); extraction "rc". Sources and bodies sit
+Each mirror takes the input current that gives its input device an overdrive of 0.2 V at tt,
+27 C (benches/prims/mirror_bias.inc). Every drain is held at V(IN), and the cell is extracted
+with "rc". Sources and bodies sit
 on the rail, VSS for NMOS and VDD for PMOS, split sources included. An instance with several
 outputs is judged by the largest error among them. A cascode gate sits at the voltage
 that leaves 0.35 V across main device A under cascode A at tt, 27 C, found with cascode A's own
@@ -349,7 +368,8 @@ tie: P-tap round NMOS, N-tap in an N-well round PMOS.
 
 A device of an even number of fingers is drawn as S D S units that share their source strips.
 An odd count ends in a unit of one finger, S D, which mosrow_plan now takes (`fingers 1`).
-Every cell drawn before is the same as before, rectangle for rectangle. A device of one finger
+Every cell drawn before draws as before: the sweep's earlier cells, built before and after this
+change, gave the same .mag files but for their timestamps. A device of one finger
 gets a contact head on its gate in place of a strap. The devices need no dummies, since a
 switch is matched to nothing.
 
@@ -393,7 +413,8 @@ orders, each clean in Magic's DRC, and runs the ring check on an NMOS and a PMOS
 The reference's trim ladder is to be drawn as a folded resistor array and a switch row, and
 held with them in a test cell, ladder_w0p35_l9p85_bits7, wired as the reference will wire it.
 benches/prims/ladder.sp compares that cell with the schematic's own ladder. Both have NS held at
-0.1 V, near where ns sits in the reference (62 to 127 mV over the codes at tt_27), and both take
+0.1 V, about the drop across R in the reference (the budget's 2.5 uA a branch, design review
+R9, across about 41 kOhm at the middle code), and both take
 the same TRIM bits from VDD. At codes 0, 1, 2, 4, 8, 16, 32, 63, 64 and 127 the bench reads
 R = V(NS) / I of each. The codes of one bit give every bit's weight alone, so that two swapped
 bits show as well as a wrong weight. It prints r_err_pct, the largest |R_dut / R_sch - 1| x 100
@@ -435,9 +456,6 @@ switches, and the switch in series with branch 6 accounts for the difference.
 | a cell of one bmr_unit of its own, two units in series | 456.6 | R_dut 2 R_u = 144.88 kOhm at every code |
 | a cell without the port TRIM6, or no cell | ngspice stops | |
 | NS open inside the cell, or the source on NS gone | the run stops at code 0 | |
-
-One run takes 5.4 s on one core at tt_27, of which 4.9 s is ngspice reading the kit's `.lib`
-and 0.5 s the ten codes' ops on both ladders.
 
 ## The ladder test cell
 
