@@ -1,29 +1,4 @@
-# Draws a common-centroid differential pair into the current edit cell (parameters: see
-# diffpair_params). Two rows of fingers with shared diffusion form a cross-quad: the lower row
-# holds A's fingers on the left and B's on the right, the upper row B's on the left and A's on
-# the right, each row with a dummy at both ends (tied to the strip beside it). Every finger has
-# the tail T on one side and its own drain on the other (diffpair_units).
-#
-# The cell is drawn as its own mirror image about the tail rail, with A and B exchanged (rails
-# listed from the top down):
-#
-#     GB_t  DA_t  DB_t        outer rails above: GB, then the far and the near drain
-#     upper row  B | A        B's strap above, A's below
-#     GA_in  T  GB_in         inner rails: the tail in the middle, a gate rail on each side
-#     lower row  A | B        A's strap below, B's above
-#     DA_b  DB_b  GA_b        outer rails below: the near and the far drain, then GA
-#
-# Each dummy is tied on the side away from its neighbour's strap. Each source strip of the
-# lower row and the one above it in the upper row (of the other device) meet in one metal1
-# column on the tail rail, so at every point of the tail A and B draw their current through
-# the same metal: the tail's wiring is the same for both. Each device's drains reach one near
-# and one far rail, and each gate one outer and one inner rail. Gate buses leave at the ends
-# of their rows (gate_connector); four metal1 links (rail_link), A's on the left and B's on
-# the right, join each net's two rails, and are of equal length in pairs. So every layer
-# carries the same length of A's drain and gate wiring as of B's. A guard ring (P-tap for
-# NMOS, N-tap in an N-well for PMOS) closes round it all as port B.
-# Returns a dict: bbox, ports (name -> {layer box}), pattern, params, and fingers (for each
-# active finger: dev, row, x and y of its centre).
+# Common-centroid differential pair, a cross-quad of two rows (docs/prims.md, the pair's layout)
 proc bricks::diffpair {args} {
     set p [diffpair_params {*}$args]
     units internal

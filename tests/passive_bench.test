@@ -1,9 +1,4 @@
-# The benches of the passive arrays (benches/prims/res.sp, row res_taps, and mim.sp, row
-# mim_ratio): each array of the sweep read once, in order; errors planted in stand-in cells read
-# back with the size that a hand calculation gives, wherever in the array they sit; the
-# capacitance that mim.sp reports held to the kit's typical unit capacitance, written out
-# below; a deck whose cells are missing gives no figure. Sourced by tests/all.tcl inside Magic, with its
-# helpers (read_file, sweep_cells, bg_start, bg_wait) and root, scratch and cases.
+# The benches of the passive arrays, res.sp and mim.sp, on the sweep and on stand-ins
 
 # The harness: runs DECK of benches/prims as signoff would at tt, 27 C, 1.8 V, in
 # build/tests/passivebench/TAG: {vdd} filled in, the kit's tt models and .temp 27 added after

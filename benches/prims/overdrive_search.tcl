@@ -1,14 +1,4 @@
-# Finds, for each device, the drain current that gives it an overdrive |Vgs| - |vth| of vov (the
-# kit's model, diode-connected, tt, 27 C, 1.8 V): one ngspice run sweeps each gate in 2 mV steps
-# (NMOS 0.3 to 1.6 V, PMOS |Vgs| 0.3 to 1.6 V) and interpolates linearly at the first step that
-# reaches vov. Sourced by mirror_bias.tcl and pair_bias.tcl.
-#   devices  a dict name -> parameters (as sweep_params gives them): type nmos|pmos, model,
-#            w, l and fingers of the device searched (m = fingers)
-#   vov      the overdrive in V
-#   dir      the folder for the deck, bias.sp
-# Returns a dict name -> {current |vgs|}, in the order of devices. Needs ngspice and $PDK_ROOT.
-# An overdrive not reached within the gate sweep, an ngspice error, or a missing or garbled
-# result stops it with an error.
+# The drain current that gives each device an overdrive |Vgs| - |vth| of vov, tt, 27 C
 proc overdrive_search {devices vov dir} {
     set vdd 1.8
     if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
@@ -22,7 +12,7 @@ proc overdrive_search {devices vov dir} {
         set model [dict get $p model]
         set geo "W=[dict get $p w] L=[dict get $p l] m=[dict get $p fingers]"
         set dev "@m.x$k.m$model"
-        # The gate is swept on both kinds of device; nmos by Vg, pmos by Vgp (down from vdd).
+        # Gate swept in 2 mV steps, |Vgs| 0.3 to 1.6 V; nmos by Vg, pmos by Vgp (down from vdd).
         if {[dict get $p type] eq "nmos"} {
             append deck "V$k gn d$k 0\nX$k d$k gn 0 0 $model $geo\n"
             append control "save $dev\[vth\] i(v$k) v(gn)\ndc Vg 0.3 1.6 0.002\n"

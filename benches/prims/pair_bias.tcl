@@ -1,15 +1,4 @@
-# Finds, for every differential pair of the sweep, the current per side that gives one side's
-# device an overdrive of 0.15 V (|Vgs| - |vth| of the kit's model, W, L, m = fingers,
-# diode-connected, tt, 27 C; the search is overdrive_search.tcl's, shared with mirror_bias.tcl).
-# Writes benches/prims/pair_bias.inc, which pair.sp and pair_mc.sp include, with for each pair:
-#   itail_NAME  the tail current, twice that current
-#   vcm_NAME    the input common mode: NMOS |Vgs| + 0.25 V, PMOS 1.8 - 0.25 - |Vgs|, so that the
-#               tail sits near 0.25 V from its rail (lower, by the body effect)
-#   rload_NAME  each load resistor: 0.6 V / (itail / 2), 0.6 V across it at balance
-#   tclsh benches/prims/pair_bias.tcl [sweep [out [overdrive]]]
-# Needs ngspice and $PDK_ROOT. A device whose overdrive never reaches the target within the
-# gate sweep, a missing or garbled sweep, a sweep with no pair, or an ngspice error stops it,
-# writing nothing.
+# Tail current, input common mode and load resistors of every pair: writes pair_bias.inc
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require bricks

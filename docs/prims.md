@@ -15,8 +15,8 @@ build/signoff/prims/spec/res/ and spec/mim/), verdict SIGNOFF PASS: drc, lvs and
 all thirty-five cells, every one extracted with wire resistance ("rc"), and res_taps and
 mim_ratio are met at all fifteen corners.
 
-The reference's sub-cells (issue 18): from `signoff run signoff/prims.toml` on commit 9f29aa1,
-verdict SIGNOFF PASS. drc, lvs and pex pass on all fifty-five cells, mirror_ratio, pair_offset,
+The reference's sub-cells (issue 18): from the CI run of 8e540b6 (`HOME=$(mktemp -d) bash
+.ci/run` on a fresh clone, on two cores), verdict SIGNOFF PASS. drc, lvs and pex pass on all fifty-five cells, mirror_ratio, pair_offset,
 res_taps, mim_ratio and the project's row ladder_r are met at all fifteen corners, and both
 planted faults are caught. The new cells are seven mirrors of several outputs or a cascode row
 of its own size, five folded or chained resistor arrays, seven switch rows and the ladder test
@@ -101,12 +101,12 @@ size. mirror_bias.tcl then runs each cascoded mirror's netlist at tt, ss and ff 
 into mirror_bias.inc, which is 53 mV (main device A of the reference's PMOS mirror at ss, -40 C).
 
 The first twelve rows were measured before several outputs came, in the runs named at the top
-of this page. The seven instances below them were added
-with several outputs and the cascode row's own sizes, and their figures are from
-`signoff run signoff/prims.toml` on commit 373d2b4 (verdict SIGNOFF PASS, 42 cells). That run
-read the first twelve rows again to three decimals, except mirror_p_casc_1to1_w2_l1_f4 at
-0.022 %. Its cascode gate moved from 0.260 to 0.179 V, as the generator now finds it with the
-cascode's source 0.35 V off the rail, body effect included.
+of this page. The seven instances below them came with several outputs and the cascode row's
+own sizes, and their figures are from the CI run of 8e540b6. That run read the first twelve
+rows again to three decimals, except mirror_p_casc_1to1_w2_l1_f4 at 0.022 %. Its cascode gate
+moved from 0.260 to 0.179 V, as the generator now finds it with the cascode's source 0.35 V
+off the rail, body effect included. Where ss or ff at one temperature read alike with the
+resistors high and low, the table names the corner that signoff's table names.
 
 | instance | pattern | worst ratio_err_pct | at |
 |---|---|---|---|
@@ -156,11 +156,35 @@ cascodes add a little mismatch of their own.
 | `signoff run signoff/prims.toml` (the CI run of issue 2) | tt_m40 | 1.49% |
 | `signoff sim signoff/prims.toml mirror_mc --samples 30 --corner tt_27` | tt_27 | 1.32% |
 | `signoff run signoff/prims.toml` (the sign-off run of issue 4) | tt_27 | 1.32% |
-| `signoff run signoff/prims.toml` on commit 373d2b4, the NMOS core with its cascodes | tt_27 | 1.41% |
+| the CI run of 8e540b6, the NMOS core with its cascodes | tt_27 | 1.41% |
 
 The lock's stretch rows with samples now name their corner, tt_27, as its heading does
 (corners = ["tt_27"]); the run of issue 2 took signoff's first typical corner, tt_m40, before
 that, and signoff now takes the row at tt_27.
+
+## The differential pair's layout
+
+bricks::diffpair draws two rows of fingers with shared diffusion as a cross-quad. The lower row
+holds A's fingers on the left and B's on the right, the upper row B's on the left and A's on the
+right, each row with a dummy at both ends tied to the strip beside it. Every finger has the
+tail T on one side and its own drain on the other. The cell is its own mirror image about the
+tail rail, with A and B exchanged. Its rails, from the top down:
+
+| rails | what they hold |
+|---|---|
+| GB_t, DA_t, DB_t | outer rails above: GB, then the far and the near drain |
+| upper row, B and A | B's strap above, A's below |
+| GA_in, T, GB_in | inner rails: the tail in the middle, a gate rail on each side |
+| lower row, A and B | A's strap below, B's above |
+| DA_b, DB_b, GA_b | outer rails below: the near and the far drain, then GA |
+
+Each source strip of the lower row and the one above it in the upper row, of the other device,
+meet in one metal1 column on the tail rail, so A and B draw their current through the same
+metal at every point of the tail. Each device's drains reach one near and one far rail, and
+each gate one outer and one inner rail. Gate buses leave at the ends of their rows, and four
+metal1 links of equal length in pairs, A's on the left and B's on the right, join each net's
+two rails. Every layer thus carries as much of A's drain and gate wiring as of B's. A guard ring
+closes round it all as port B.
 
 ## pair_offset: worst |systematic input offset| over the fifteen corners (limit 0.5 mV)
 
@@ -286,9 +310,8 @@ The same is done for arrays of several chains. With the first unit doubled, the 
 array reads 9.72% and the ladder reads 8.89% at F, which now sits at 1/9 of NS. With the last
 unit of a chain doubled they read 15% and 1.51%.
 
-The folded arrays were signed off by `signoff run signoff/prims.toml` on the tree that adds
-them, with verdict SIGNOFF PASS. drc, lvs and pex pass on all forty cells, and res_taps is met
-at all fifteen corners. The whole run took 124 s on two cores.
+The folded arrays' figures are from the CI run of 8e540b6 (SIGNOFF PASS): drc, lvs and pex
+pass on all five, and res_taps is met at all fifteen corners.
 
 An array of several chains is driven so that every chain carries current, and each labelled
 joint is held to the share that equal units give it. The ladder has NS on 1.8 V and VSS and B0
@@ -388,8 +411,7 @@ The ports are the drains, then the gates, then the sources, each net once where 
 comes, then B. The netlist has one line a device with m set to its fingers.
 
 The sweep holds seven switch rows. drc (KLayout and Magic), lvs and pex pass on all seven, and
-`make ringcheck` passes them, in `signoff run signoff/prims.toml` on the tree of commit 2ab5c5e
-(run on 2026-12-26, SIGNOFF PASS). No bench judges a switch row. The size is that of the
+`make ringcheck` passes them, in the CI run of 8e540b6 (SIGNOFF PASS). No bench judges a switch row. The size is that of the
 layout's bounding box after GDS output, which adds the P implant round an NMOS ring, as
 signoff's area figure takes it.
 
@@ -478,9 +500,8 @@ conduct in parallel and the leads and straps weigh most against the ladder's own
 | tt_27 | 0.201 | 90.622, 90.549 | 26.082, 26.029 |
 | ss_rh and ff_rh, every temperature | 0.175 | 104.20, 104.12 (27 C) | 29.983, 29.931 (27 C) |
 | ss_rl and ff_rl, every temperature | 0.237 | 77.048, 76.973 (27 C) | 22.183, 22.130 (27 C) |
-| worst | 0.237 | | ff_rl_m40 |
 
-The figures are from `signoff run signoff/prims.toml` on commit 9f29aa1. The cell measures
+The figures are from the CI run of 8e540b6, whose worst is 0.237 % at ff_rl_m40. The cell measures
 2006 um2, the array 1556 um2 and the switch row 197 um2 of it.
 
 ## Looking at a layout

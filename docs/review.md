@@ -18,7 +18,7 @@ docs/prims.md.
 | R7 | the 1:4 pattern derived from K, never given apart from it; build = "make build" for k_one; a start-up that cannot hold a K = 1 core above 1 uA | the mirror derives its finger pattern from its ratio (lib/centroid_pattern.tcl; tests/all.tcl checks 1:1, 1:2 and 1:4, and tests/mirror.test patterns of two to four devices in both rows); tests/faults/k_one.patch sets K = 1 in sizes.tcl and bmr.spice, and the entries k_one_itotal and k_one_vref_err, build = "make build", are caught in every `signoff run signoff/bmr.toml`; the K = 1 copy draws 0.017 to 0.058 uA in an op at the fifteen corners (docs/bmr.md) | met on the schematic; the entries move to the extracted rows with the layout (brief:fault_k_one) |
 | R8 | loop gain measured two ways outside sign-off, as schematic-level comparisons | the hand analysis gives equation (11), 0.667 at K = 4 and 1 at K = 1 (tests/analysis.test, analysis-loop-gain-k4 and analysis-k1-no-current); benches/review/bmr_loop_gain.tcl measures the schematic two ways outside sign-off: equation (10) with the op's gm, 0.654 to 0.730 (0.578 to 0.646 with M2's body effect), and a copy of bmr.spice that it writes with M2's gate split, 0.564 to 0.628, at tt_27, ss_rh_m40 and ff_rh_125 (docs/bmr.md); both are schematic-level comparisons, not pass marks | met on the schematic |
 | R9 | about 2.5 uA a branch at tt_27; a table of trimmed current at every corner; ss at -40 C above 1 uA | the CI run of 50cc346: the schematic draws 3.40 uA (ss_rh_m40) to 9.94 uA (ff_rh_125) trimmed, three branches (M1, M2, the IBIAS copy; both sides' cascodes bias themselves, the start-up has no static branch); the hand analysis predicted 3.53 to 10.16 uA (docs/analysis.md, docs/bmr.md) | met on the schematic; bmr:spec:itotal waits for the layout |
-| R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | the schematic's ladder: a conductance ladder of 132 units of res_xhigh_po (W 0.35 um, L 9.85 um, 72.4 kOhm at tt_27), a fixed part of 51.2 LSB and seven switched branches of 1 to 64 LSB, each switch two fingers of 5 um by 0.15 um (75.9 Ohm at tt_27, 0.10 % of a unit, benches/review/ladder_switch_ron.sp); the trim bench steps all 128 codes at every corner: the largest step is 3.73 mV (ss_rl_125), the trimmed codes 20 to 101 (the CI run of 50cc346, docs/bmr.md). The ladder is drawn as one folded array of twelve chains, res_w0p35_l9p85_u132_ladder_rows3_ring, and its seven switches as the switch row switch_n_w5_l0p15_f2_c7_ladder. The test cell ladder_w0p35_l9p85_bits7 holds both as sub-cells, wired as the reference will wire them, and is extracted with "rc". Its resistance from NS to VSS lies within 0.175 to 0.237 % of the schematic's ladder at ten codes at every corner (benches/prims/ladder.sp, the project's row ladder_r, 1 %; `signoff run signoff/prims.toml` on 9f29aa1, docs/prims.md) | met on the schematic and in the drawn ladder |
+| R10 | about 7 trim bits (or thermometer MSBs), switch Ron scaled with its segment or negligible, every code stepped at every corner | the schematic's ladder: a conductance ladder of 132 units of res_xhigh_po (W 0.35 um, L 9.85 um, 72.4 kOhm at tt_27), a fixed part of 51.2 LSB and seven switched branches of 1 to 64 LSB, each switch two fingers of 5 um by 0.15 um (75.9 Ohm at tt_27, 0.10 % of a unit, benches/review/ladder_switch_ron.sp); the trim bench steps all 128 codes at every corner: the largest step is 3.73 mV (ss_rl_125), the trimmed codes 20 to 101 (the CI run of 50cc346, docs/bmr.md). The ladder is drawn as one folded array of twelve chains, res_w0p35_l9p85_u132_ladder_rows3_ring, and its seven switches as the switch row switch_n_w5_l0p15_f2_c7_ladder. The test cell ladder_w0p35_l9p85_bits7 holds both as sub-cells, wired as the reference will wire them, and is extracted with "rc". Its resistance from NS to VSS lies within 0.175 to 0.237 % of the schematic's ladder at ten codes at every corner (benches/prims/ladder.sp, the project's row ladder_r, 1 %; the CI run of 8e540b6, docs/prims.md) | met on the schematic and in the drawn ladder |
 | R11 | an LSB of about 5 to 6 mV at the steepest corner | the trim bench's largest step over every code is 3.73 mV and the least of the corners' largest 1.22 mV, and the trimmed error lies within -0.50 and +0.96 mV at every corner (the CI run of 50cc346, docs/bmr.md). Under mismatch (benches/bmr/trim_mc.sp, 30 samples a corner, all 450 runs solved) mean +/- 3 sigma lies within -2.49 and +2.65 mV, sigma 0.86 mV at most (ss_rl_125). Three other ladders were tried with trim_mc and not kept (docs/bmr.md, the trim ladder) | met on the schematic; bmr:spec:vref_err_mc waits for the layout |
 | R12 | the schematic, layout and next-release work split into issues of a day or so | issues 3 and 4 each take one step of the plan's order of work | not built yet for the reference's issues |
 | R13 | parasitics "rc" on every cell with MOS devices, "c" on the passive arrays; [[rebuilt]] holds LEF and symbol only | the case did not arise: Magic's resistance extraction runs on every resistor and MiM array of the sweep (seven and eight cells, 3 to 4 s for all in `signoff run --only pex`, 2026-12-25), so signoff/prims.toml gives every cell "rc" (thirty-five then, fifty-five with the sub-cells of issue 18), as the specification's heading asks ("after extraction with wire resistance"), and pex passes on each; res_taps and mim_ratio are met with it. With "c" on the arrays (an earlier run of the same tree) the figures moved by under 0.03% (docs/prims.md). "c" stays the fallback for an array on which rc fails, with a 'tool:' row. The ladder test cell, resistors and MOS switches together in one hierarchy, passes pex with "rc" as well, and its bench reads the wiring's share of R (docs/prims.md, the ladder test cell). [[rebuilt]] in signoff/bmr.toml holds the reference's xschem symbol (views/bmr.sym, written by `make views`); LEF comes with the layout, and the datasheet is not written yet | met for the primitives and the symbol; open: brief:lef, brief:datasheet |
@@ -40,7 +40,7 @@ docs/prims.md.
 | R19 | M2's column VSD4 + VSG4C + VDS2C + VDS2 + V(ns) budgeted at 1.6 V at sf_rh_m40 and ff_rh_125, pc moved with the PMOS side (short mains, wide cascodes); the headroom table at every corner and crossing, and line at the crossings | PMOS mains W 4 um, L 1 um and cascodes W 8 um, L 0.5 um (design/bmr/sizes.tcl). benches/review/headroom.sp with bmr_headroom.tcl gives every device at least 35.6 mV into saturation at 1.6 V at the fifteen corners and the eight sf and fs crossings (M6 at ss_rl_m40), M2C 47.7 mV at sf_rh_m40; line reads 0.70 to 1.17 mV/V at the eight crossings (benches/review/crossings.toml on a clean clone of 19ccd1b, docs/bmr.md, the crossings) and 0.63 to 1.38 mV/V at the fifteen corners in the CI run of 50cc346. The same run meets every row of op, line, startup, trim and psrr at the crossings, and of op and startup at 1.6 and 2.0 V at ss_rh_m40 and ff_rl_125, with op and startup trimmed at 1.8 V. tests/headroom.test holds the script to logs with a margin just past and just inside 30 mV; benches/review/headroom.sp also reads M6's and M2's VDS from the node voltages within 0.07 mV of the devices' own at three corners, and shows the model's VDSAT at 2.8 to 4.5 UT in weak and moderate inversion, so by a 4 UT rule M6 keeps 11 mV at ss_rl_m40 (docs/bmr.md) | met on the schematic; bmr:spec:line waits for the layout |
 | R20 | M1C's drain on vg, its gate on nc, its source on M1's drain; M3C feeds nc; the headroom script flags V(nc) = V(vg) | design/bmr/bmr.spice wires M1C and RBN so, and tests/bmr.test holds it to sizes.tcl; bmr_headroom.tcl flags a corner where V(nc) and V(vg) lie within 1 mV (tests/headroom.test, 1.001 mV and -1.001 mV not flagged, 0.999 mV flagged); V(nc) - V(vg) runs from 31.6 mV (fs_rl_m40) to 153.3 mV (sf_rh_125) | met on the schematic |
 | R21 | the ladder_short patch from ns to VSS across the whole R; ns and the ladder's joints out of bmr_nets and the nodesets; all 450 trim_mc runs solving without them; the three ladder_short entries caught in CI | bmr_nets holds the ports, vg, pg, pc, nc, d1 and d2, and the nodeset vg, nc, d1 and d2 (benches/bmr/dut.inc); tests/bmr.test finds the ladder's nets in bmr.spice and fails a deck that probes or guides one of them (bmr-decks-name-no-ladder-net, bmr-ladder-net-in-nets-fails, bmr-ladder-net-in-nodeset-fails); all 450 trim_mc runs of the CI run of 50cc346 solved, none void. The fault itself needs the layout | met for the nets and the runs; open: brief:fault_ladder_short |
-| R22 | two resistor arrays for the bias resistors (rb; rbn_filter with vg a tap), or an open joint in resarray; LVS of the sub-cells and of the top | RB is the array res_w0p69_l12p16_u1_ring, and RBN with the filter's R the array res_w0p69_l12p16_u9_tap1_rows3_ring, nc at LO, vg at T1, VREF at HI. Both pass drc, lvs and pex and meet res_taps at every corner (at most 0.010 and 0.0064 %). resarray also takes -chains, chains with an open joint between them, shown by res_w2p85_l3_u12_chains3_rows2 and the ladder (`signoff run signoff/prims.toml` on 9f29aa1, docs/prims.md). The top's LVS comes with the layout | met for the sub-cells; open: brief:bmr_layout |
+| R22 | two resistor arrays for the bias resistors (rb; rbn_filter with vg a tap), or an open joint in resarray; LVS of the sub-cells and of the top | RB is the array res_w0p69_l12p16_u1_ring, and RBN with the filter's R the array res_w0p69_l12p16_u9_tap1_rows3_ring, nc at LO, vg at T1, VREF at HI. Both pass drc, lvs and pex and meet res_taps at every corner (at most 0.010 and 0.0064 %). resarray also takes -chains, chains with an open joint between them, shown by res_w2p85_l3_u12_chains3_rows2 and the ladder (the CI run of 8e540b6, docs/prims.md). The top's LVS comes with the layout | met for the sub-cells; open: brief:bmr_layout |
 | R23 | each extracted bench timed at tt_27 before the whole run, the total projected for 2 cores with faults; benches made cheaper, never run at fewer corners, samples, codes or faults | no layout yet. On the schematic the benches were made cheaper: the search runs the middle code first and then interpolates (6 to 8 ops where about twelve were), every bench drops its op plots between ops, startup steps at tramp / 1000 or 100 ns, and the trim bench stops on a core that holds no current; in the CI run of 61f86f9 on 2 cores the bmr sign-off took 29.4 minutes and the whole CI 34m44s (docs/budget.md) | met on the schematic; the extracted benches are not timed yet (brief:bmr_layout) |
 
 ## Second review (cases in the plan)
@@ -77,4 +77,4 @@ Each case was tried with the shortest run that shows it, where a part exists to 
    resistance from NS to VSS at ten codes beside the schematic's own ladder, copied out of the
    reference's schematic by benches/prims/ladder_schematic.tcl: it lies within 0.175 to
    0.237 % of it at every corner, under the project's row ladder_r of 1 %
-   (`signoff run signoff/prims.toml` on 9f29aa1). brief:res_taps_rc left signoff/pending.
+   (the CI run of 8e540b6). brief:res_taps_rc left signoff/pending.
