@@ -250,6 +250,13 @@ proc standin_bench {name edits deck} {
     return "[string range $text 0 [expr {$at - 1}]][bench_after_dut $deck]"
 }
 
+# The kit's tt models at 27 C, included file by file as signoff's header does: ngspice reads
+# them in a fraction of the time that the combined .lib takes.
+proc kit_tt {} {
+    if {[info procs analysis::kit_header] eq ""} { source [file join $::root analysis analysis.tcl] }
+    analysis::kit_header {name tt_27 process tt temp 27 res nom cap nom}
+}
+
 # Magic's DRC reasons for the whole of the cell loaded last, sub-cells included
 proc drc_reasons {} {
     select top cell
@@ -721,8 +728,7 @@ test bias-current-gives-the-overdrive {the written current gives a 0.2 V overdri
     foreach line [split [read_file $inc] \n] {
         if {[regexp {^\.param iin_(\S+) = (\S+)$} $line -> name v]} { dict set params $name $v }
     }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set deck "* second simulation of the bias\n.lib $lib tt\n.temp 27\nVdd vdd 0 1.8\n"
+    set deck "* second simulation of the bias\n[kit_tt]Vdd vdd 0 1.8\n"
     append deck "Xn dn dn 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2\n"
     append deck "In vdd dn [dict get $params small_n_1to2_f2]\n"
     append deck "Xp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4\n"

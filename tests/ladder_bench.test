@@ -16,7 +16,7 @@ proc ladder_run {tag cell {edits {}}} {
     set title [string first \n $deck]
     set dir [file join $::ladder_dir $tag]
     bricks::write_text [file join $dir run.sp] [string cat [string range $deck 0 $title] \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n" \
+        [kit_tt] \
         $cell [string range $deck [expr {$title + 1}] end]]
     bg_start ladder_$tag $dir [list ngspice -b run.sp]
 }

@@ -4,8 +4,8 @@
 # planted in stand-in cells read back with their size and sign. Sourced by tests/all.tcl inside
 # Magic, with its helpers (read_file, spice_lines, sweep_cells, bg_start, bg_wait) and root,
 # scratch and cases.
-# Reading the kit's .lib takes ngspice about 5 s, so every run starts at the top, side by side
-# (each ngspice one thread), and each test waits for the runs it reads.
+# Every run starts at the top, side by side (each ngspice one thread), and each test waits for
+# the runs it reads.
 
 # The harness: runs DECK of benches/prims as signoff would at tt, 27 C, 1.8 V, in
 # build/tests/pairbench/TAG: $ROOT and {vdd} filled in, the kit's tt models and .temp 27 added
@@ -34,7 +34,7 @@ proc pairbench_run {tag deck {plants {}}} {
     set title [string first \n $text]
     set dir [file join $::scratch pairbench $tag]
     bricks::write_text [file join $dir run.sp] [string cat [string range $text 0 $title] \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n" \
+        [kit_tt] \
         $cells [string range $text [expr {$title + 1}] end]]
     bg_start $tag $dir [list ngspice -b run.sp]
 }
@@ -79,7 +79,7 @@ set pairbench_dir [file join $scratch pairbench]
 # instead), prints |vgs| and |vgs| - |vth| at tt, 27 C.
 proc pairbench_overdrive_deck {} {
     set deck "* second simulation of the pair bias\n"
-    append deck ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"
+    append deck [kit_tt]
     append deck ".include $::pairbench_inc\nVdd vdd 0 1.8\n"
     set control ".control\nop\n"
     set k 0

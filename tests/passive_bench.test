@@ -35,7 +35,7 @@ proc passive_run {tag deck kind {plants {}} {cells 1}} {
     set title [string first \n $body]
     set dir [file join $::scratch passivebench $tag]
     bricks::write_text [file join $dir run.sp] [string cat [string range $body 0 $title] \
-        ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n" \
+        [kit_tt] \
         $text [string range $body [expr {$title + 1}] end]]
     bg_start passive_$tag $dir [list ngspice -b run.sp]
 }
