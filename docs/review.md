@@ -77,4 +77,8 @@ Each case was tried with the shortest run that shows it, where a part exists to 
    resistance from NS to VSS at ten codes beside the schematic's own ladder, copied out of the
    reference's schematic by benches/prims/ladder_schematic.tcl: it lies within 0.175 to
    0.237 % of it at every corner, under the project's row ladder_r of 1 %
-   (the CI run of 8e540b6). brief:res_taps_rc left signoff/pending.
+   (the CI run of 8e540b6). A conductance ladder has no trim taps between its ends: its
+   trimmed quantity is the resistance at each code, so that is the figure held here, at the
+   limit of res_taps, in place of a tap voltage. The ladder array's own joints are held to
+   res_taps as well, with "rc": 0.063 % at worst (ss_rl_125). brief:res_taps_rc left
+   signoff/pending on these two.
