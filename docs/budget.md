@@ -24,6 +24,12 @@ thread.
 | `make test` (442 tcltest cases; the suite's own run time) | 44 s (6 cores) | 66 s |
 | `signoff run signoff/bmr.toml`, by check: spec / faults (as above, with op and startup trimming at 1.8 V and the op check's last retry of 100 us) | | 848 / 193 s |
 | `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, after the crossings review (issue 17) | 12m40s (4 cores) | 20m31s |
+| `make test` (742 tcltest cases, with the sub-cells of issue 18; the suite's own run time) | | 139 s |
+| `make test` (747 tcltest cases, the stand-in benches on the kit's model files; the suite's own run time) | | 74 s |
+| `signoff run signoff/prims.toml`, by check: drc / lvs / pex / spec / faults (55 cells: 19 mirrors, 8 pairs, 12 resistor and 8 MiM arrays, 7 switch rows and the ladder test cell; 15 corners of mirror, pair, res, mim and ladder; 30 samples each of mirror_mc and pair_mc; the faults poly_diff and ring_tap_gone) | | 54 / 58 / 77 / 167 / 50 s; 60 / 84 / 95 / 208 / 65 s |
+| `signoff run signoff/bmr.toml`, by check: spec / faults (the reference's schematic as in issue 17) | | 1039 / 253 s; 1368 / 318 s |
+| `HOME=$(mktemp -d) bash .ci/run` on a fresh clone, with the sub-cells of issue 18 | | 27m42s; 34m12s |
+| `tclsh benches/prims/mirror_bias.tcl` with the cascode bias and the saturation check of every cascoded mirror at nine corners (19 mirrors) | | 18.5 s |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: tc at tt_27 / ss_rh_27; startup (both ramps) at tt_27 / ss_rh_m40; trim_mc, 30 samples at tt_27 | 4.1 / 4.7 s; 20.7 / 22.4 s (1 core); 17 s (2 cores) | |
 | one bench of the reference, the whole `signoff sim ... --corner C --schematic`: op / trim / line / psrr at tt_27; trim at ss_rh_m40 | 1.9 / 8.6 / 2.0 / 2.0 s; 19 s | |
 | `tclsh benches/review/bmr_line_study.tcl ff_rh_125 53` (9 variants, each all codes and two supplies) | about 4 min (1 core) | |
@@ -68,8 +74,20 @@ The 6-core test time is `make test` under `taskset -c 2-7` on the tree of 24107b
 at ss_rl_m40) and 658 trim_mc, about half of what each took in the CI run of 61f86f9, which
 shared the machine with another CI run.
 
+The rows of the sub-cells of issue 18: the CI runs of commits 8e540b6 and 15e8096 on fresh
+clones under `taskset -c 0,1`, each figure given in that order, the 742 tests from the first and
+the 747 from the second. Between them the stand-in benches of the tests (ladder_bench,
+passive_bench, pair_bench and the second simulation of the mirror bias) moved from the kit's
+combined .lib, which ngspice reads in about 5 s a run, to its model files included one by one,
+as signoff's header does (kit_tt in tests/all.tcl). Nothing of the reference changed between
+them, and every figure of both sign-offs is the same in both runs, so the spread of their
+times, about a third, is the machine's own. mirror_bias.tcl was timed alone under `taskset -c
+0,1` on the tree of 70cc492.
+
 The plan's budget on 2 cores is 3 minutes for `make build`, 2 for the tests, 15 for the prims
 sign-off and 35 for the bmr sign-off with faults; all of CI under 60 minutes. In the CI run of
+15e8096 the bmr sign-off took 28.1 minutes of its 35, the prims sign-off 8.5 of its 15, the
+tests 74 s of their 120 and the whole CI 34m12s. In the CI run of
 40b5931 the bmr sign-off took 17.4 minutes of its 35, the tests 66 s of their 120 and the whole
 CI 20m31s. In the CI run of 61f86f9, beside another CI run, the bmr sign-off took 29.4 minutes
 and the whole CI 34m44s, and the tests 128 s, over their budget (100 s alone). The bmr
