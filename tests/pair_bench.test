@@ -1,9 +1,5 @@
-# The benches of the differential pair (benches/prims/pair.sp and pair_mc.sp, signoff rows
-# pair_offset and pair_sigma) and their bias generator benches/prims/pair_bias.tcl: bad inputs
-# fail and write nothing, a second simulation holds the bias to its definition, and offsets
-# planted in stand-in cells read back with their size and sign. Sourced by tests/all.tcl inside
-# Magic, with its helpers (read_file, spice_lines, sweep_cells, bg_start, bg_wait) and root,
-# scratch and cases.
+# The differential pair's benches and bias generator, on the sweep and on stand-ins
+
 # Every run starts at the top, side by side (each ngspice one thread), and each test waits for
 # the runs it reads.
 

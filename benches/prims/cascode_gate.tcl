@@ -1,8 +1,7 @@
 # Gate voltage of each cascode device at its current, tt, 27 C
 proc cascode_gate {devices vds vdd dir} {
     if {[dict size $devices] == 0} { return [dict create] }
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lib [kit_lib]
     set deck "* cascode gate: each cascode diode-connected above or below a fixed source\n"
     append deck ".lib $lib tt\n.temp 27\nVdd vdd 0 $vdd\n"
     set control ".control\nset num_threads=1\nop\n"

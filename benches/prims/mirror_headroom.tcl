@@ -1,8 +1,7 @@
 # Least |vds| - |vdsat| of each cascoded mirror's devices at tt, ss and ff, -40 to 125 C
 proc mirror_headroom {cells bias gates vdd dir} {
     if {[dict size $gates] == 0} { return [dict create] }
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lib [kit_lib]
     file mkdir $dir
     set circuit "Vdd vdd 0 $vdd\n"
     set control ""

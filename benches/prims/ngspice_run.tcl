@@ -1,3 +1,11 @@
+# ngspice for the bias generators: the kit's library, and a deck run in a folder of its own
+
+# The kit's combined model library
+proc kit_lib {} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice
+}
+
 # Writes a deck into DIR and runs ngspice on it there; an error line in its log stops the caller
 proc ngspice_run {dir file deck} {
     file mkdir $dir

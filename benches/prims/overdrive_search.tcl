@@ -1,8 +1,7 @@
 # The drain current that gives each device an overdrive |Vgs| - |vth| of vov, tt, 27 C
 proc overdrive_search {devices vov dir} {
     set vdd 1.8
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lib [kit_lib]
     set deck "* overdrive search: each device diode-connected, gate swept\n"
     append deck ".lib $lib tt\n.temp 27\nVg gn 0 0.5\nVgp gp 0 1.3\nVdd vdd 0 $vdd\n"
     # One pass writes each device's circuit lines into the deck and its search into control.
