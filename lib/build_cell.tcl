@@ -1,6 +1,4 @@
-# Builds one cell of a sweep in the running Magic: checks its parameters and writes nothing if
-# they fail; else draws it in a new cell and writes OUTDIR/NAME.mag and OUTDIR/NAME.spice
-# (the netlist from the parameters, never from the layout). Returns the primitive's dict.
+# Builds one cell of a sweep in the running Magic, writing nothing if its parameters fail
 proc bricks::build_cell {sweep name outdir} {
     set cells [read_sweep $sweep]
     if {![dict exists $cells $name]} {

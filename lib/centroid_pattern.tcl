@@ -1,7 +1,4 @@
-# The unit pattern of devices A, B, C ... about one common centroid, from each device's units.
-# A unit is two fingers that share a drain, and the pattern is a palindrome whose left half is
-# dealt one unit at a time to the device furthest behind its share, the later letter on a tie.
-# A device with an odd count takes the middle, so two such devices have no common centroid.
+# The unit pattern of devices A, B, C ... about one common centroid (docs/prims.md)
 proc bricks::centroid_pattern {counts} {
     if {[catch {llength $counts} n] || $n < 2 || $n > 8} {
         error "bricks: unit counts '$counts' must list 2 to 8 devices"

@@ -1,5 +1,4 @@
-# A mirror's netlist from its parameters. End dummies are left out: each is one net, gate,
-# source and drain, and LVS drops it.
+# A mirror's netlist from its parameters, without the end dummies, which LVS drops
 proc bricks::mirror_netlist {name args} {
     set p [mirror_params {*}$args]
     set model [dict get $p model]

@@ -1,6 +1,4 @@
-# A finger pattern given by the caller (BBAABB: one letter a finger) as units of two fingers.
-# It may hold only the letters of the devices, each device exactly its fingers, and each pair
-# of fingers must be one device, as the pair shares a drain strip.
+# A finger pattern given by the caller (BBAABB, one letter a finger) as units of two fingers
 proc bricks::pattern_units {pattern fingers} {
     set letters [lrange {A B C D E F G H} 0 [expr {[llength $fingers] - 1}]]
     if {![regexp "^\[[join $letters {}]\]+\$" $pattern]} {

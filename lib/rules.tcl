@@ -1,6 +1,4 @@
-# Design rules of sky130A used by the primitives, in microns, each named after its rule in the
-# sky130 periphery rules (KLayout deck names; Magic calls the difftap rules diff/tap.N).
-# Every proc reads its numbers from here through bricks::rule.
+# Design rules of sky130A used by the primitives, in microns, by their KLayout deck names
 
 namespace eval bricks {
     variable rules

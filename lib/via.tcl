@@ -1,6 +1,6 @@
-# A via1 at (xc, yc) with its metal1 and metal2 pads. Magic draws a via as its contact area,
-# the via.1a cut plus via.4a on every side, and cuts it when it writes GDS; the pads add
-# via.5a along y on metal1 and m2.5 along x on metal2 (the enclosure on two opposite sides).
+# Vias as Magic draws them, the contact area with its metal pads
+
+# A via1 at (xc, yc): via.5a on metal1 along y, m2.5 on metal2 along x
 proc bricks::via1 {xc yc} {
     set h [expr {[rule via.1a] / 2.0 + [rule via.4a]}]
     set e1 [expr {[rule via.5a] - [rule via.4a]}]

@@ -1,6 +1,4 @@
-# The unit-resistor array (lib/resarray*.tcl): its parameters just inside and just past each
-# limit, its netlist, and the cells that build_cell draws from tests/cases/sweep_passive.tcl.
-# Sourced by tests/all.tcl inside Magic, with its helpers.
+# The unit-resistor array (lib/resarray*.tcl)
 
 set rbase {-w 0.35 -l 2 -units 4}
 

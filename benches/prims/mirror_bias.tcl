@@ -1,5 +1,4 @@
 # Input current and cascode bias of every mirror of the sweep, written to mirror_bias.inc
-#   tclsh benches/prims/mirror_bias.tcl [sweep [out [overdrive]]]
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. .. lib]
 package require bricks

@@ -1,7 +1,4 @@
-# A good sweep of small passive arrays, built by tests/resarray.test and tests/mimarray.test into
-# build/tests/: a resistor array with a tap and a dummy net of its own, one in a ring without
-# taps, one folded into three rows with a tap in each, one of three chains in two rows, and a
-# 1:2 MiM array.
+# Small passive arrays for tests/resarray.test and tests/mimarray.test
 resarray small_res_u4_tap2_vd  -w 0.35 -l 1 -units 4 -taps {2} -dummy VD
 resarray small_res_u3_ring     -w 0.69 -l 1 -units 3 -ring 1
 resarray small_res_u9_taps_rows3 -w 0.35 -l 1 -units 9 -taps {2 4 7} -rows 3 -dummy VD
