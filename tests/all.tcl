@@ -612,13 +612,23 @@ test lists-signoff-cells-equal-sweep {signoff/prims.toml [library] cells = the s
 
 test lists-bench-instantiates-each-cell-once {each kind's bench has one X line for each cell of that kind} -body {
     set bad {}
-    foreach {kind deck} {mirror mirror.sp diffpair pair.sp resarray res.sp mimarray mim.sp} {
+    foreach {kind deck} {mirror mirror.sp diffpair pair.sp resarray res.sp mimarray mim.sp
+                         ladder ladder.sp} {
+        set lines [spice_lines [file join $root benches prims $deck]]
+        # Subcircuits that the deck's own includes define, such as the schematic's ladder
+        set own {}
+        foreach line $lines {
+            if {![regexp {^\.include \$ROOT/(\S+)} $line -> inc]} continue
+            foreach l [spice_lines [file join $root $inc]] {
+                if {[regexp -nocase {^\.subckt (\S+)} $l -> sub]} { lappend own $sub }
+            }
+        }
         set count [dict create]
-        foreach line [spice_lines [file join $root benches prims $deck]] {
+        foreach line $lines {
             if {![regexp -nocase {^X} $line]} continue
             # The kit's own devices, such as a reference unit, are the bench's and no cell.
             set cell [lindex [lsearch -all -inline -not $line *=*] end]
-            if {[string match sky130_fd_pr__* $cell]} continue
+            if {[string match sky130_fd_pr__* $cell] || $cell in $own} continue
             dict incr count $cell
         }
         dict for {name cell} [sweep_cells] {
