@@ -45,7 +45,7 @@ M6 and M6C copy M4's current to IBIAS. VREF is V(vg) behind eight bias units of 
 |---|---|---|
 | VDD | supply | 1.6 to 2.0 V, 1.8 V nominal |
 | VSS | supply | ground and substrate |
-| VREF | output | V(vg) behind the RC filter, trimmed to 0.75 V |
+| VREF | output | V(vg) behind the RC filter, trimmed to 0.75 V, for MOS gates only |
 | IBIAS | output | a cascoded copy of one branch's current, sunk by the user's nfet diode |
 | TRIM0 to TRIM6 | input | the ladder's bits, VDD high, VSS low; TRIM6 is the MSB |
 
@@ -238,6 +238,12 @@ Every row is met at every corner.
 | startup_current | at least 1 uA | 3.40 uA | ss_rh_m40, 1 ms ramp |
 | vref_err_mc | -10 to 10 mV, mean and 3 sigma | -2.49 and +2.65 mV | ss_rl_125 |
 | vref_sigma (stretch) | none | 8.28 mV | tt_27, 40 samples of Vref at code 64 |
+
+vref_err is read at the code that the search finds at each corner, its own temperature included.
+A code found at 27 C and held follows the tc row instead, so at -40 and 125 C it can lie further
+from the target than the 10 mV of the vref_err row. At ss_rl_27 the search keeps code 28, which
+gives 761.7 mV at -40 C, 11.7 mV above the target (`signoff sim signoff/bmr.toml tc --corner
+ss_rl_27 --schematic` on a scratch copy of 475a50a whose tc sweep prints each point).
 
 The supply current follows the hand analysis, which predicted 3.53 to 10.16 uA. The line figure
 is worst where the trimmed code is lowest (ss_rl), and the largest steps sit at the hot ss_rl and
@@ -624,6 +630,11 @@ The start-up settles within 7.02 us of a 1 us ramp at worst (ss_rh_m40), against
 every 1 ms run is inside the band when its ramp ends. At the sf and fs crossings the worst is
 7.12 us (fs_rh_m40), and at the ends of the supply 7.32 us (ss_rh_m40 at 1.6 V), both in the
 crossings run on a clean clone of 19ccd1b.
+
+These figures are for VREF with no load. A capacitance on VREF is charged from vg through the
+filter during start-up and slows it, and 1 pF on VREF fails the start-up row at ss_rh_m40, where
+the reference settles 11.12 us after a 1 us ramp (`signoff sim signoff/bmr.toml startup
+--schematic` on a scratch copy of 475a50a with 1 pF from VREF to VSS in dut.inc).
 
 **Why the first start-up was slow.** With MSI gated by pc (the schematic until the start-up
 study), the 1 us runs took up to 31.41 us at ss_rh_m40, 10 of the 30 runs over the 10 us limit
