@@ -634,7 +634,8 @@ crossings run on a clean clone of 19ccd1b.
 These figures are for VREF with no load. A capacitance on VREF is charged from vg through the
 filter during start-up and slows it, and 1 pF on VREF fails the start-up row at ss_rh_m40, where
 the reference settles 11.12 us after a 1 us ramp (`signoff sim signoff/bmr.toml startup
---schematic` on a scratch copy of 475a50a with 1 pF from VREF to VSS in dut.inc).
+--corner ss_rh_m40,tt_27 --schematic` on a scratch copy of 475a50a with 1 pF from VREF to VSS in
+dut.inc).
 
 **Why the first start-up was slow.** With MSI gated by pc (the schematic until the start-up
 study), the 1 us runs took up to 31.41 us at ss_rh_m40, 10 of the 30 runs over the 10 us limit
